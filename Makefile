@@ -1,0 +1,81 @@
+# Goolev: 1.0 V curvature-compensated current-mode reference on SKY130.
+# make netlist   leaf cells from xschem into build/netlist/
+# make sim       tc bench at typical: VREF against temperature and the TC
+# make test      everything CI checks
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+KITLIB := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
+CELLS := vref_core vref_amp vref_startup vref_comp vref_trim vref_out
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIG := signoff/goolev.toml
+
+BENCHES := tc mc spread psrr startup idd trim loop amp_op line
+CORNER ?= tt
+PYTHON ?= python3
+
+.PHONY: netlist kit sim test clean veb tc-codes core-sizing pytest signoff $(BENCHES)
+
+netlist: $(NETLISTS)
+
+# One xschem run a cell; undo_type memory keeps parallel runs from clashing, and HOME needs .xschem.
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist "$${HOME:-/tmp}/.xschem"
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' --tcl 'set top_is_subckt 1' \
+	  -o $(CURDIR)/build/netlist $< > build/netlist/$*.log 2>&1
+	@test -s $@ || { echo "xschem wrote no netlist for $*"; cat build/netlist/$*.log; exit 1; }
+
+# Kit headers for block benches run outside signoff (plain ngspice), one per corner, written as signoff
+# writes its own: process, resistor and capacitor parameters, then the kit's model files.
+KITDIR := $(PDK_ROOT)/sky130A/libs.tech/combined
+kit: build/kit/tt.spice build/kit/slow_cold.spice build/kit/fast_hot.spice
+build/kit/tt.spice:        KP = tt nom nom typical typical
+build/kit/slow_cold.spice: KP = ss high high high high
+build/kit/fast_hot.spice:  KP = ff low low low low
+build/kit/%.spice:
+	@mkdir -p build/kit
+	@set -- $(KP); { echo "* kit header, corner $*: fet $$1, res $$2, cap $$3 (written by make kit)"; \
+	  echo ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"; \
+	  for f in parameters_fet_$$1 parameters_res_$$2 parameters_cap_$$3 models_global models_fet models_bjt \
+	    models_diodes models_resistors models_capacitors; do echo ".include $(KITDIR)/continuous/$$f.spice"; done; \
+	  echo ".include $(KITDIR)/corners/$$1.spice"; echo ".include $(KITDIR)/corners/$$1/specialized_cells.spice"; \
+	  echo ".include $(KITDIR)/rescap/res_$$4__cap_$$5.spice"; echo ".include $(KITDIR)/rescap/res_$$4__cap_$$5__lin.spice"; } > $@
+
+# The main job: the tc bench at typical, printing VREF against temperature and the trimmed TC.
+sim: netlist
+	signoff sim $(CONFIG) tc --corner tt
+
+# One target per bench, at one corner: make psrr CORNER=slow_cold
+$(BENCHES): netlist
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# VEB(T) of the pnp candidates at the planned currents, and the fit of XTI (docs/notes/veb-characterisation.md)
+veb: kit
+	ngspice -b benches/blocks/veb_char.sp > build/veb_char.log 2>&1
+	$(PYTHON) scripts/veb_fit.py build/veb_char.txt Q1_W3p40_1uA W0p68_1uA Q3_W3p40_2uA Q2_8xW3p40_8uA
+
+# Box TC and VREF of chosen codes at tt (design-review R1, R4), outside CI
+tc-codes: netlist kit
+	ngspice -b benches/blocks/tc_codes.sp > build/tc_codes.log 2>&1
+	grep -A20 '^code ' build/tc_codes.log
+
+# The sizing calculation of the core's ratios, with an ideal amplifier and mirror (design-review R1, R13)
+core-sizing: kit
+	ngspice -b benches/blocks/core_sizing.sp > build/core_sizing.log 2>&1
+	grep -A200 '^R3_kOhm' build/core_sizing.log | grep -v '^Note\|^Doing\|^Using\|^ Ref\|^No\. \|^$$'
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# Everything CI checks: netlists from source, the project's own tests, signoff run on each configuration
+# in signoff/, then the pending list. signoff's exit code decides; the pending list is printed either way.
+test:
+	rm -rf build/netlist
+	$(MAKE) netlist
+	$(MAKE) pytest
+	@rc=0; for c in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  echo "== signoff run $$c"; signoff run $$c || rc=1; done; \
+	  echo "== signoff/pending (open items)"; cat signoff/pending; exit $$rc
+
+clean:
+	rm -rf build

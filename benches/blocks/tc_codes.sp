@@ -1,0 +1,39 @@
+* tc_codes: box TC and VREF at 27 C of chosen trim codes at tt, 1.8 V (block bench, plain ngspice, run by
+* `make tc-codes`; design-review R1 and R4). Sweeping the code sweeps R1's effective weight, so the code
+* of least TC, and its VREF, show where the zero-TC VREF lands within the trim span. Each code: .dc temp
+* -40..125 C in 5 C steps plus an .op at 27 C; every point must lie within 1.0 V +-6% (right branch).
+.include build/kit/tt.spice
+.include build/netlist/vref_core.spice
+.include build/netlist/vref_amp.spice
+.include build/netlist/vref_startup.spice
+.include build/netlist/vref_comp.spice
+.include build/netlist/vref_trim.spice
+.include build/netlist/vref_out.spice
+.include cells/goolev_vref.spice
+.param vdd=1.8
+.temp 27
+Vsup vsrc 0 dc {vdd}
+.include benches/include/dut.spice
+Xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 trim5 goolev_vref
+.control
+set num_threads=1
+compose pw values 1 2 4 8 16 32
+echo code   vref27_V   tc_ppm_per_C   right_branch
+foreach code 0 8 16 20 24 26 28 30 32 34 36 38 40 44 48 56 63
+  foreach k 0 1 2 3 4 5
+    let b = floor($code/pw[$k]) - 2*floor($code/(2*pw[$k]))
+    let vb = b*vhigh
+    alter vt$k dc = $&vb
+  end
+  option temp=27
+  op
+  let v27 = v(vref)
+  dc temp -40 125 5
+  let vmax = max(vecmax(v(vref)), v27)
+  let vmin = min(vecmin(v(vref)), v27)
+  let tc = (vmax - vmin)/(v27*165)*1e6
+  let ok = (vecmin(v(vref)) > 0.94) & (vecmax(v(vref)) < 1.06)
+  echo $code $&v27 $&tc $&ok
+end
+.endc
+.end

@@ -1,0 +1,37 @@
+* psrr: supply rejection at 1 kHz (row psrr). The operating point that .ac linearises about is checked
+* first: a transient from a 10 us supply ramp must reach the right branch (VREF within 1.0 V +-6%,
+* settled, supply current within idd_lo..idd_hi), and the .op must agree with it within 1 mV, or the
+* figure is not printed. psrr_db = -20 log10 |v(vref)/v(vsrc)| with 1 V of AC on the supply source.
+.include $ROOT/cells/goolev_vref.spice
+Vsup vsrc 0 dc {vdd} pwl(0 0 10u {vdd}) ac 1
+.include $ROOT/benches/include/dut.spice
+Xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 trim5 goolev_vref
+.control
+set num_threads=1
+* vectors that outlive an analysis live in the const plot, made before the first one
+let vtr = 0
+let vpr = 0
+let itr = 0
+let vop = 0
+let iop = 0
+tran 0.2u 60u
+meas tran vt avg v(vref) from=50u to=60u
+meas tran vpp pp v(vref) from=50u to=60u
+meas tran it avg i(vsup) from=50u to=60u
+let vtr = vt
+let vpr = vpp
+let itr = it
+op
+let vop = v(vref)
+let iop = i(vsup)
+ac lin 1 1k 1k
+let psrr = -db(v(vref)/v(vsrc))
+let ok = (vtr gt 0.94) & (vtr lt 1.06) & (vpr lt 0.5m) & (-itr gt idd_lo) & (-itr lt idd_hi)
+let ok = ok & (abs(vop - vtr) lt 1m) & (-iop gt idd_lo) & (-iop lt idd_hi)
+if ok
+  echo psrr_db = $&psrr
+else
+  echo no figure: off the right branch: tran vref $&vtr pp $&vpr idd $&itr, op vref $&vop idd $&iop
+end
+.endc
+.end

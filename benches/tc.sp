@@ -1,0 +1,9 @@
+* tc: trimmed VREF over -40..125 C and its box-method TC (rows tc_typ, tc_corners, tc_typ_stretch,
+* vref_typ, vref_corners). Trim at 27 C by a binary search on the trim pins, then a .dc temp sweep.
+.include $ROOT/cells/goolev_vref.spice
+.param tc_max_ppm=35
+Vsup vsrc 0 dc {vdd} pwl(0 0 10u {vdd})
+.include $ROOT/benches/include/dut.spice
+Xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 trim5 goolev_vref
+.include $ROOT/benches/include/trimmed_tc.spice
+.end

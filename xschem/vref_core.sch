@@ -1,0 +1,182 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {vref_core: the matched heart of the reference, cut where the layout cuts. The error amplifier holds
+A (Q1's emitter) equal to SENSE, a tap of the Kelvin divider across R1 above E2 (eight Q2), so the leg
+current is I = VA/R2 + (dVEB/a)/R1' + (VA - VE3)/R3, dVEB = VT ln(8 IQ1/IQ2). The PMOS bank copies I:
+M1 2u to A, M2 2u to B, M3 2u to E3 (Q3, vref_comp), M4 4u to OUT (R4, vref_out), M5 1u to IB
+(amplifier bias). The input pair MN1/MN2 of the amplifier lives here so it can be drawn common-centroid.} -420 -560 0 0 0.3 0.3 {}
+C {devices/iopin.sym} -400 -380 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} -400 -350 0 0 {name=p2 lab=VSS}
+C {devices/iopin.sym} -400 -320 0 0 {name=p3 lab=PG}
+C {devices/iopin.sym} -400 -290 0 0 {name=p4 lab=A}
+C {devices/iopin.sym} -400 -260 0 0 {name=p5 lab=B}
+C {devices/iopin.sym} -400 -230 0 0 {name=p6 lab=E2}
+C {devices/iopin.sym} -400 -200 0 0 {name=p7 lab=SENSE}
+C {devices/iopin.sym} -400 -170 0 0 {name=p8 lab=D1}
+C {devices/iopin.sym} -400 -140 0 0 {name=p9 lab=D2}
+C {devices/iopin.sym} -400 -110 0 0 {name=p10 lab=TAIL}
+C {devices/iopin.sym} -400 -80 0 0 {name=p11 lab=E3}
+C {devices/iopin.sym} -400 -50 0 0 {name=p12 lab=OUT}
+C {devices/iopin.sym} -400 -20 0 0 {name=p13 lab=IB}
+
+T {PMOS bank. Unit u: pfet_01v8 W=40 L=10 (nf=4), about 1 uA. WL = 400 um2 gives a VT sigma of
+0.29 mV a unit (kit: 5.86 mV um); it runs in weak or moderate inversion at slow_cold so PG keeps
+>= 0.3 V for the second stage (review R10). Each unit has its own source degeneration of 45 units
+(0.2 MOhm, 0.2 V): gm Rs of about 5.6 divides the VT mismatch by 6.6, so M2/M1 is about 0.12%
+sigma (review R2); L = 10 um also gives the output resistance that sets line and PSRR.} -420 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MP1[1:0] L=10 W=40 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 170 0 0 {name=l101 lab=s1}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l102 lab=PG}
+C {devices/lab_pin.sym} 20 230 0 0 {name=l103 lab=A}
+C {devices/lab_pin.sym} 20 200 0 0 {name=l104 lab=VDD}
+T {M1: 2u into A} 40 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 100 0 0 {name=RS1[89:0] L=18 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 70 0 0 {name=l105 lab=VDD,rs1a[43:0],VDD,rs1b[43:0]}
+C {devices/lab_pin.sym} 0 130 0 0 {name=l106 lab=rs1a[43:0],s1,rs1b[43:0],s1}
+C {devices/lab_pin.sym} -20 100 0 0 {name=l107 lab=VSS}
+T {RS1: 2 x 45 units, one string a unit of M1} 20 90 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 300 200 0 0 {name=MP2[1:0] L=10 W=40 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 320 170 0 0 {name=l201 lab=s2}
+C {devices/lab_pin.sym} 280 200 0 0 {name=l202 lab=PG}
+C {devices/lab_pin.sym} 320 230 0 0 {name=l203 lab=B}
+C {devices/lab_pin.sym} 320 200 0 0 {name=l204 lab=VDD}
+T {M2: 2u into B, matched to M1} 340 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 300 100 0 0 {name=RS2[89:0] L=18 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 300 70 0 0 {name=l205 lab=VDD,rs2a[43:0],VDD,rs2b[43:0]}
+C {devices/lab_pin.sym} 300 130 0 0 {name=l206 lab=rs2a[43:0],s2,rs2b[43:0],s2}
+C {devices/lab_pin.sym} 280 100 0 0 {name=l207 lab=VSS}
+
+C {sky130_fd_pr/pfet_01v8.sym} 600 200 0 0 {name=MP3[1:0] L=10 W=40 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 620 170 0 0 {name=l301 lab=s3}
+C {devices/lab_pin.sym} 580 200 0 0 {name=l302 lab=PG}
+C {devices/lab_pin.sym} 620 230 0 0 {name=l303 lab=E3}
+C {devices/lab_pin.sym} 620 200 0 0 {name=l304 lab=VDD}
+T {M3: 2u into E3 = M1, so Q3 runs on a copy of I and its emitter resistance stays small (review R13)} 640 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 600 100 0 0 {name=RS3[89:0] L=18 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 70 0 0 {name=l305 lab=VDD,rs3a[43:0],VDD,rs3b[43:0]}
+C {devices/lab_pin.sym} 600 130 0 0 {name=l306 lab=rs3a[43:0],s3,rs3b[43:0],s3}
+C {devices/lab_pin.sym} 580 100 0 0 {name=l307 lab=VSS}
+
+C {sky130_fd_pr/pfet_01v8.sym} 900 200 0 0 {name=MP4[3:0] L=10 W=40 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 920 170 0 0 {name=l401 lab=s4}
+C {devices/lab_pin.sym} 880 200 0 0 {name=l402 lab=PG}
+C {devices/lab_pin.sym} 920 230 0 0 {name=l403 lab=OUT}
+C {devices/lab_pin.sym} 920 200 0 0 {name=l404 lab=VDD}
+T {M4: 4u into OUT: VREF = 2 R4 I, so R4 is half of what M4 = 2u would need (review R6)} 940 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 900 100 0 0 {name=RS4[179:0] L=18 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 900 70 0 0 {name=l405 lab=VDD,rs4a[43:0],VDD,rs4b[43:0],VDD,rs4c[43:0],VDD,rs4d[43:0]}
+C {devices/lab_pin.sym} 900 130 0 0 {name=l406 lab=rs4a[43:0],s4,rs4b[43:0],s4,rs4c[43:0],s4,rs4d[43:0],s4}
+C {devices/lab_pin.sym} 880 100 0 0 {name=l407 lab=VSS}
+
+C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=MP5 L=10 W=40 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1220 170 0 0 {name=l501 lab=s5}
+C {devices/lab_pin.sym} 1180 200 0 0 {name=l502 lab=PG}
+C {devices/lab_pin.sym} 1220 230 0 0 {name=l503 lab=IB}
+C {devices/lab_pin.sym} 1220 200 0 0 {name=l504 lab=VDD}
+T {M5: 1u, the amplifier's bias, tracking the core current} 1240 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1200 100 0 0 {name=RS5[44:0] L=18 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 70 0 0 {name=l505 lab=VDD,rs5a[43:0]}
+C {devices/lab_pin.sym} 1200 130 0 0 {name=l506 lab=rs5a[43:0],s5}
+C {devices/lab_pin.sym} 1180 100 0 0 {name=l507 lab=VSS}
+
+T {PTAT core. Q1, Q2: pnp_05v5_W3p40L3p40 (IS sigma 0.22% a device against 1.7% for W0p68; XTI 5),
+one Q1 and eight Q2 as separate instances so each draws its own mismatch (drawn 3 x 3 common-centroid).} -420 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pnp_05v5.sym} 0 500 0 0 {name=Q1 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 20 470 0 0 {name=l601 lab=A}
+C {devices/lab_pin.sym} -20 500 0 0 {name=l602 lab=VSS}
+C {devices/lab_pin.sym} 20 530 0 0 {name=l603 lab=VSS}
+C {sky130_fd_pr/pnp_05v5.sym} 300 500 0 0 {name=Q2[7:0] model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 320 470 0 0 {name=l604 lab=E2}
+C {devices/lab_pin.sym} 280 500 0 0 {name=l605 lab=VSS}
+C {devices/lab_pin.sym} 320 530 0 0 {name=l606 lab=VSS}
+C {sky130_fd_pr/res_high_po_1p41.sym} 600 500 0 0 {name=R1[19:0] L=18 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 470 0 0 {name=l607 lab=B,r1[18:0]}
+C {devices/lab_pin.sym} 600 530 0 0 {name=l608 lab=r1[18:0],E2}
+C {devices/lab_pin.sym} 580 500 0 0 {name=l609 lab=VSS}
+T {R1: 20 units (88 kOhm), in parallel with the trim divider Rd (about 226 units): R1' about 80 kOhm
+puts the zero-TC point of the core sizing run (tt, R3 = 18 units) at tap a = 0.88, near code 32} 640 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 700 0 0 {name=R2a[125:0] L=18 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 670 0 0 {name=l610 lab=A,r2a[124:0]}
+C {devices/lab_pin.sym} 0 730 0 0 {name=l611 lab=r2a[124:0],VSS}
+C {devices/lab_pin.sym} -20 700 0 0 {name=l612 lab=VSS}
+C {sky130_fd_pr/res_high_po_1p41.sym} 300 700 0 0 {name=R2b[125:0] L=18 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 300 670 0 0 {name=l613 lab=B,r2b[124:0]}
+C {devices/lab_pin.sym} 300 730 0 0 {name=l614 lab=r2b[124:0],VSS}
+C {devices/lab_pin.sym} 280 700 0 0 {name=l615 lab=VSS}
+T {R2a, R2b: 126 units (0.56 MOhm): VA/R2 is the CTAT half of the 2 uA leg current (about 1.2 uA)} 340 690 0 0 0.2 0.2 {}
+
+T {Amplifier input pair: nfet_01v8_lvt W=50 L=20 (nf=5), 1000 um2 each: VT sigma 0.17 mV a device,
+0.25 mV for the pair with its load (budget); lvt keeps TAIL above the sink's VDSAT with VA down to
+0.45 V at fast_hot. MN1 senses A, MN2 senses SENSE; the load mirror's diode is on D1, so PG follows
++(SENSE - A) and the loop through the core is negative.} -420 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1000 0 0 {name=MN1 L=20 W=50 nf=5 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 970 0 0 {name=l701 lab=D1}
+C {devices/lab_pin.sym} -20 1000 0 0 {name=l702 lab=A}
+C {devices/lab_pin.sym} 20 1030 0 0 {name=l703 lab=TAIL}
+C {devices/lab_pin.sym} 20 1000 0 0 {name=l704 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1000 0 0 {name=MN2 L=20 W=50 nf=5 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 320 970 0 0 {name=l705 lab=D2}
+C {devices/lab_pin.sym} 280 1000 0 0 {name=l706 lab=SENSE}
+C {devices/lab_pin.sym} 320 1030 0 0 {name=l707 lab=TAIL}
+C {devices/lab_pin.sym} 320 1000 0 0 {name=l708 lab=VSS}
+
+T {Wire-load estimates (ideal C) of the nets inside the core, from their length in a 200 x 200 um core} -420 1120 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 1200 0 0 {name=Cw1 value=30f m=1}
+C {devices/lab_pin.sym} 0 1170 0 0 {name=l801 lab=PG}
+C {devices/lab_pin.sym} 0 1230 0 0 {name=l802 lab=VSS}
+C {devices/capa.sym} 100 1200 0 0 {name=Cw2 value=15f m=1}
+C {devices/lab_pin.sym} 100 1170 0 0 {name=l803 lab=A}
+C {devices/lab_pin.sym} 100 1230 0 0 {name=l804 lab=VSS}
+C {devices/capa.sym} 200 1200 0 0 {name=Cw3 value=15f m=1}
+C {devices/lab_pin.sym} 200 1170 0 0 {name=l805 lab=B}
+C {devices/lab_pin.sym} 200 1230 0 0 {name=l806 lab=VSS}
+C {devices/capa.sym} 300 1200 0 0 {name=Cw4 value=10f m=1}
+C {devices/lab_pin.sym} 300 1170 0 0 {name=l807 lab=E2}
+C {devices/lab_pin.sym} 300 1230 0 0 {name=l808 lab=VSS}
+C {devices/capa.sym} 400 1200 0 0 {name=Cw5 value=5f m=1}
+C {devices/lab_pin.sym} 400 1170 0 0 {name=l809 lab=D1}
+C {devices/lab_pin.sym} 400 1230 0 0 {name=l810 lab=VSS}
+C {devices/capa.sym} 500 1200 0 0 {name=Cw6 value=5f m=1}
+C {devices/lab_pin.sym} 500 1170 0 0 {name=l811 lab=D2}
+C {devices/lab_pin.sym} 500 1230 0 0 {name=l812 lab=VSS}
+C {devices/capa.sym} 600 1200 0 0 {name=Cw7 value=5f m=1}
+C {devices/lab_pin.sym} 600 1170 0 0 {name=l813 lab=TAIL}
+C {devices/lab_pin.sym} 600 1230 0 0 {name=l814 lab=VSS}
+C {devices/capa.sym} 700 1200 0 0 {name=Cw8 value=5f m=1}
+C {devices/lab_pin.sym} 700 1170 0 0 {name=l815 lab=IB}
+C {devices/lab_pin.sym} 700 1230 0 0 {name=l816 lab=VSS}
+C {devices/capa.sym} 800 1200 0 0 {name=Cw9 value=10f m=1}
+C {devices/lab_pin.sym} 800 1170 0 0 {name=l817 lab=E3}
+C {devices/lab_pin.sym} 800 1230 0 0 {name=l818 lab=VSS}
+C {devices/capa.sym} 900 1200 0 0 {name=Cw10 value=10f m=1}
+C {devices/lab_pin.sym} 900 1170 0 0 {name=l819 lab=OUT}
+C {devices/lab_pin.sym} 900 1230 0 0 {name=l820 lab=VSS}
+C {devices/capa.sym} 1000 1200 0 0 {name=Cw11 value=10f m=1}
+C {devices/lab_pin.sym} 1000 1170 0 0 {name=l821 lab=SENSE}
+C {devices/lab_pin.sym} 1000 1230 0 0 {name=l822 lab=VSS}
