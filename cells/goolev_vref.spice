@@ -14,8 +14,9 @@ Xvref VDD VSS VREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 PG PG goolev_vref_open
 Xcore VDD VSS PGB A B E2 SENSE D1 D2 TAIL E3 VREF IB vref_core
 * rest of the two-stage Miller error amplifier: (+) SENSE, (-) A, output PG
 Xamp VDD VSS D1 D2 TAIL IB PGA vref_amp
-* triode start-up: kicks PG low until the core runs
-Xstart VDD VSS PGB A vref_startup
+* triode start-up: kicks PG low until VREF, the copy of the core current in R4, passes a threshold set
+* by VA (Q1), so the release tracks the core
+Xstart VDD VSS PGB A VREF vref_startup
 * VT lnT compensation junction: Q3 on M3's copy of I, R3a (A-E3), R3b (B-E3)
 Xcomp VSS A B E3 vref_comp
 * 6-bit PTAT-weight trim: Kelvin divider across R1 (B to E2), tap tree to SENSE

@@ -13,6 +13,8 @@
 .control
 set num_threads=1
 option temp=27
+* back to the const plot, so that the vectors below outlive the analyses (a deck may have run some)
+setplot const
 compose pw values 1 2 4 8 16 32
 let nbad = 0
 let code = 0
