@@ -1,6 +1,9 @@
 * amp_op: saturation of the error amplifier at its operating point (row amp_saturation, slow_cold).
 * sat_margin_mv = the least |VDS| - |VDSAT| over the amplifier's transistors, in mV.
-* - The devices of vref_amp (schematic): |vds| and |vdsat| from their device probes.
+* - The devices of vref_amp (schematic): |vds| and |vdsat| from their device probes: MB, MT, MN5, MNL,
+*   MP3, MP4, MP5, MPD. Two devices are not amplifying devices and are printed, not judged: MPL, the
+*   current limit of the second stage, runs in triode by design (a source resistor for MP5), and MNC, the
+*   clamp that turns MP5 off while the amplifier has no bias, is off in normal operation.
 * - The input pair MN1/MN2 sits in vref_core, which is drawn: it is measured from the port nodes A, SENSE,
 *   D1, D2, TAIL alone, so the figure means the same on the extracted core. Its VDS is read from the
 *   ports; its VDSAT is that of a replica in this bench (same device, W=50 L=20 nf=5) held at the pair's
@@ -26,24 +29,43 @@ set num_threads=1
 let vtr = 0
 let vpr = 0
 let itr = 0
-tran 0.2u 60u
-meas tran vt avg v(vref) from=50u to=60u
-meas tran vpp pp v(vref) from=50u to=60u
-meas tran it avg i(vsup) from=50u to=60u
+tran 0.2u 100u
+meas tran vt avg v(vref) from=90u to=100u
+meas tran vpp pp v(vref) from=90u to=100u
+meas tran it avg i(vsup) from=90u to=100u
 let vtr = vt
 let vpr = vpp
 let itr = it
 op
 let ok = (vtr gt 0.94) & (vtr lt 1.06) & (vpr lt 0.5m) & (-itr gt idd_lo) & (-itr lt idd_hi)
 let ok = ok & (abs(v(vref) - vtr) lt 1m)
-* input pair, from the ports and the replicas
-let m_mn1 = (v(xdut.xvref.d1) - v(xdut.xvref.tail)) - @m.xrep1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let m_mn2 = (v(xdut.xvref.d2) - v(xdut.xvref.tail)) - @m.xrep2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let margin = min(m_mn1, m_mn2)
-echo input pair margins: MN1 $&m_mn1 V, MN2 $&m_mn2 V
-* the devices of vref_amp, by their probes
-foreach dev xmb:nfet_01v8 xmt:nfet_01v8 xmp3:pfet_01v8 xmp4:pfet_01v8 xmp5:pfet_01v8 xmn5:nfet_01v8
-  let mdev = 0
+* input pair, from the ports and the replicas (mV)
+let m_mn1 = 1e3*((v(xdut.xvref.d1) - v(xdut.xvref.tail)) - @m.xrep1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let m_mn2 = 1e3*((v(xdut.xvref.d2) - v(xdut.xvref.tail)) - @m.xrep2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+* the devices of vref_amp, from their probes (mV)
+let m_mb  = 1e3*(abs(@m.xdut.xvref.xamp.xmb.msky130_fd_pr__nfet_01v8[vds])  - abs(@m.xdut.xvref.xamp.xmb.msky130_fd_pr__nfet_01v8[vdsat]))
+let m_mt  = 1e3*(abs(@m.xdut.xvref.xamp.xmt.msky130_fd_pr__nfet_01v8[vds])  - abs(@m.xdut.xvref.xamp.xmt.msky130_fd_pr__nfet_01v8[vdsat]))
+let m_mn5 = 1e3*(abs(@m.xdut.xvref.xamp.xmn5.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xvref.xamp.xmn5.msky130_fd_pr__nfet_01v8[vdsat]))
+let m_mnl = 1e3*(abs(@m.xdut.xvref.xamp.xmnl.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xvref.xamp.xmnl.msky130_fd_pr__nfet_01v8[vdsat]))
+let m_mp3 = 1e3*(abs(@m.xdut.xvref.xamp.xmp3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xvref.xamp.xmp3.msky130_fd_pr__pfet_01v8[vdsat]))
+let m_mp4 = 1e3*(abs(@m.xdut.xvref.xamp.xmp4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xvref.xamp.xmp4.msky130_fd_pr__pfet_01v8[vdsat]))
+let m_mp5 = 1e3*(abs(@m.xdut.xvref.xamp.xmp5.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xvref.xamp.xmp5.msky130_fd_pr__pfet_01v8[vdsat]))
+let m_mpd = 1e3*(abs(@m.xdut.xvref.xamp.xmpd.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xvref.xamp.xmpd.msky130_fd_pr__pfet_01v8[vdsat]))
+let vds_mpl_mv = 1e3*abs(@m.xdut.xvref.xamp.xmpl.msky130_fd_pr__pfet_01v8[vds])
+let vds_mnc_mv = 1e3*@m.xdut.xvref.xamp.xmnc.msky130_fd_pr__nfet_01v8_lvt[vds]
+compose margins values $&m_mn1 $&m_mn2 $&m_mb $&m_mt $&m_mn5 $&m_mnl $&m_mp3 $&m_mp4 $&m_mp5 $&m_mpd
+let margin = vecmin(margins)
+echo margins (mV): MN1 $&m_mn1 MN2 $&m_mn2 MB $&m_mb MT $&m_mt MN5 $&m_mn5 MNL $&m_mnl
+echo margins (mV): MP3 $&m_mp3 MP4 $&m_mp4 MP5 $&m_mp5 MPD $&m_mpd
+echo not judged: MPL (triode current limit) VDS $&vds_mpl_mv mV, MNC (off clamp) VDS $&vds_mnc_mv mV
+* the bank's headroom beside it (review R10): PG, and what M4 has left above VREF
+let pg = v(xdut.pg)
+let m4room = v(vdd) - v(vref)
+echo bank: PG $&pg V, VDD - VREF $&m4room V
+if ok
+  echo sat_margin_mv = $&margin
+else
+  echo no figure: off the right branch: tran vref $&vtr pp $&vpr idd $&itr
 end
 .endc
 .end

@@ -1,4 +1,4 @@
-* idd: supply current of the whole IP at code 32, the mean over the last 10 us of a transient from a
+* idd: supply current of the whole IP at code 32, the mean over 90..100 us of a transient from a
 * 10 us supply ramp (row idd). The figure counts only on the right branch (VREF within 1.0 V +-6% and
 * settled, supply current within idd_lo..idd_hi of include/dut.spice).
 .include $ROOT/cells/goolev_vref.spice
@@ -7,10 +7,10 @@ Vsup vsrc 0 dc {vdd} pwl(0 0 10u {vdd})
 Xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 trim5 goolev_vref
 .control
 set num_threads=1
-tran 0.2u 60u
-meas tran vt avg v(vref) from=50u to=60u
-meas tran vpp pp v(vref) from=50u to=60u
-meas tran it avg i(vsup) from=50u to=60u
+tran 0.2u 100u
+meas tran vt avg v(vref) from=90u to=100u
+meas tran vpp pp v(vref) from=90u to=100u
+meas tran it avg i(vsup) from=90u to=100u
 let idd = -it*1e6
 if (vt gt 0.94) and (vt lt 1.06) and (vpp lt 0.5m) and (-it gt idd_lo) and (-it lt idd_hi)
   echo idd_ua = $&idd

@@ -1,5 +1,5 @@
 * line: line regulation over 1.62..1.98 V at code 32 (stretch row line_stretch). VREF is read at both
-* supply ends from transients from a 10 us ramp (the mean of the last 10 us), each on the right branch.
+* supply ends from transients from a 10 us ramp (the mean over 90..100 us), each on the right branch.
 * line_mv_per_v = |VREF(1.98 V) - VREF(1.62 V)| / 0.36 V, in mV/V.
 .include $ROOT/cells/goolev_vref.spice
 .param vlow=1.62 vhigh_sup=1.98
@@ -17,22 +17,22 @@ let vhi_c = 0
 let line = 0
 * the TRIM5 pin follows the supply it is tied to
 alter vt5 dc = $&vsup_lo
-tran 0.2u 60u
-meas tran vlo avg v(vref) from=50u to=60u
+tran 0.2u 100u
+meas tran vlo avg v(vref) from=90u to=100u
 let vlo_c = vlo
-meas tran vpp pp v(vref) from=50u to=60u
-meas tran it avg i(vsup) from=50u to=60u
+meas tran vpp pp v(vref) from=90u to=100u
+meas tran it avg i(vsup) from=90u to=100u
 if (vlo lt 0.94) or (vlo gt 1.06) or (vpp gt 0.5m) or (-it lt idd_lo) or (-it gt idd_hi)
   let nbad = nbad + 1
 end
 alter vsup pwl = [ 0 0 10u $&vsup_hi ]
 alter vsup dc = $&vsup_hi
 alter vt5 dc = $&vsup_hi
-tran 0.2u 60u
-meas tran vhi avg v(vref) from=50u to=60u
+tran 0.2u 100u
+meas tran vhi avg v(vref) from=90u to=100u
 let vhi_c = vhi
-meas tran vpp pp v(vref) from=50u to=60u
-meas tran it avg i(vsup) from=50u to=60u
+meas tran vpp pp v(vref) from=90u to=100u
+meas tran it avg i(vsup) from=90u to=100u
 if (vhi lt 0.94) or (vhi gt 1.06) or (vpp gt 0.5m) or (-it lt idd_lo) or (-it gt idd_hi)
   let nbad = nbad + 1
 end

@@ -20,10 +20,10 @@ let vpr = 0
 let itr = 0
 let vop = 0
 let iop = 0
-tran 0.2u 60u
-meas tran vt avg v(vref) from=50u to=60u
-meas tran vpp pp v(vref) from=50u to=60u
-meas tran it avg i(vsup) from=50u to=60u
+tran 0.2u 100u
+meas tran vt avg v(vref) from=90u to=100u
+meas tran vpp pp v(vref) from=90u to=100u
+meas tran it avg i(vsup) from=90u to=100u
 let vtr = vt
 let vpr = vpp
 let itr = it

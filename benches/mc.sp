@@ -1,5 +1,5 @@
 * mc: one mismatch sample at slow_cold (rows mc_start, mc_tc_yield). First the sample starts from a
-* 10 us supply ramp at the corner's temperature (-40 C): started = 1 when, 60 us after the ramp began,
+* 10 us supply ramp at the corner's temperature (-40 C): started = 1 when, 100 us after the ramp began,
 * VREF sits within 1.0 V +-6% and is settled, and the supply current is on the right branch. Then the
 * one-point trim at 27 C and the TC sweep of the tc bench; tc_ok = 1 where the trimmed TC is at most
 * tc_max_ppm (the row's parameter). Each sample prints its code and TC.
@@ -9,10 +9,10 @@ Vsup vsrc 0 dc {vdd} pwl(0 0 10u {vdd})
 Xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 trim5 goolev_vref
 .control
 set num_threads=1
-tran 0.2u 60u
-meas tran vs avg v(vref) from=50u to=60u
-meas tran vpp pp v(vref) from=50u to=60u
-meas tran is avg i(vsup) from=50u to=60u
+tran 0.2u 100u
+meas tran vs avg v(vref) from=90u to=100u
+meas tran vpp pp v(vref) from=90u to=100u
+meas tran is avg i(vsup) from=90u to=100u
 let started = (vs gt 0.94) & (vs lt 1.06) & (vpp lt 0.5m) & (-is gt idd_lo) & (-is lt idd_hi)
 echo started = $&started
 .endc

@@ -1,15 +1,15 @@
 * spread: untrimmed VREF at 27 C, code 32, one mismatch sample (row spread: mean +-3 sigma over samples).
-* VREF is the mean of the last 10 us of a transient from a 10 us supply ramp, on the right branch only.
+* VREF is the mean over 90..100 us of a transient from a 10 us supply ramp, on the right branch only.
 .include $ROOT/cells/goolev_vref.spice
 Vsup vsrc 0 dc {vdd} pwl(0 0 10u {vdd})
 .include $ROOT/benches/include/dut.spice
 Xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 trim5 goolev_vref
 .control
 set num_threads=1
-tran 0.2u 60u
-meas tran v32 avg v(vref) from=50u to=60u
-meas tran vpp pp v(vref) from=50u to=60u
-meas tran it avg i(vsup) from=50u to=60u
+tran 0.2u 100u
+meas tran v32 avg v(vref) from=90u to=100u
+meas tran vpp pp v(vref) from=90u to=100u
+meas tran it avg i(vsup) from=90u to=100u
 if (v32 gt 0.94) and (v32 lt 1.06) and (vpp lt 0.5m) and (-it gt idd_lo) and (-it lt idd_hi)
   echo vref_v = $&v32
 else

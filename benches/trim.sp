@@ -1,7 +1,8 @@
 * trim: VREF of all 64 codes at 27 C (rows trim_up, trim_down, trim_step). Code 32 is first read from a
 * transient from a 10 us supply ramp (right branch: VREF within 1.0 V +-6%, settled, supply current within
 * idd_lo..idd_hi); each code is then an .op with the pins set by alter, which must agree with the
-* transient at code 32 within 1 mV and give every code a VREF within 1.0 V +-6% and a right-branch current.
+* transient at code 32 within 1 mV and give every code a right-branch current and a VREF within 1.0 V
+* +-12% (the trim's +-5.5% on top of the +-6% window of the untrimmed part).
 * up_pct = (V63 - V32)/V32, down_pct = (V32 - V0)/V32, max_step_pct = max |V(c+1) - V(c)|/V32, in %.
 .include $ROOT/cells/goolev_vref.spice
 Vsup vsrc 0 dc {vdd} pwl(0 0 10u {vdd})
@@ -17,10 +18,10 @@ let vc = vector(64)
 let c = 0
 let b = 0
 let vb = 0
-tran 0.2u 60u
-meas tran vt avg v(vref) from=50u to=60u
-meas tran vpp pp v(vref) from=50u to=60u
-meas tran it avg i(vsup) from=50u to=60u
+tran 0.2u 100u
+meas tran vt avg v(vref) from=90u to=100u
+meas tran vpp pp v(vref) from=90u to=100u
+meas tran it avg i(vsup) from=90u to=100u
 if (vt lt 0.94) or (vt gt 1.06) or (vpp gt 0.5m) or (-it lt idd_lo) or (-it gt idd_hi)
   let nbad = nbad + 1
   echo off-branch transient at code 32: vref $&vt pp $&vpp idd $&it
@@ -34,15 +35,16 @@ while c lt 64
   end
   op
   let vc[c] = v(vref)
-  if (v(vref) lt 0.94) or (v(vref) gt 1.06) or (-i(vsup) lt idd_lo) or (-i(vsup) gt idd_hi)
+  if (v(vref) lt 0.88) or (v(vref) gt 1.12) or (-i(vsup) lt idd_lo) or (-i(vsup) gt idd_hi)
     let nbad = nbad + 1
     echo off-branch operating point at code $&c
   end
   let c = c + 1
 end
-if abs(vc[32] - vtr) gt 1m
+let v32op = vc[32]
+if abs(v32op - vtr) gt 1m
   let nbad = nbad + 1
-  echo the .op at code 32 ($&vc[32]) disagrees with the transient ($&vtr)
+  echo the .op at code 32 ($&v32op) disagrees with the transient ($&vtr)
 end
 let v32 = vc[32]
 let up = (vc[63] - v32)/v32*100

@@ -4,9 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {vref_amp: the error amplifier less its input pair (MN1, MN2 in vref_core). Two-stage Miller op-amp:
-PMOS mirror load with its diode on D1, output D2; PMOS common-source second stage into an NMOS sink,
-driving PG, the gates of the PMOS bank. Its bias IB comes from M5 (1u) of the bank, so it tracks the core.} -420 -460 0 0 0.3 0.3 {}
+T {vref_amp: the rest of the two-stage Miller error amplifier; its input pair MN1 (gate A, drain D1) and MN2
+(gate SENSE, drain D2) sit in vref_core. PMOS mirror load with its diode on D1, output D2; PMOS
+common-source second stage MP5 (gate D2) into an NMOS sink MN5, driving PG, the gates of the PMOS bank;
+PG follows +(SENSE - A). Miller CC with series RZ from D2 to PG. All bias is a ratio of IB, 1 uA from the
+bank's M5. Design notes, sizes and measured figures: docs/design/vref_amp.md.} -420 -560 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -300 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -400 -270 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} -400 -240 0 0 {name=p3 lab=D1}
@@ -14,71 +16,135 @@ C {devices/iopin.sym} -400 -210 0 0 {name=p4 lab=D2}
 C {devices/iopin.sym} -400 -180 0 0 {name=p5 lab=TAIL}
 C {devices/iopin.sym} -400 -150 0 0 {name=p6 lab=IB}
 C {devices/iopin.sym} -400 -120 0 0 {name=p7 lab=PG}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MB L=8 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MB L=4 W=32 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 270 0 0 {name=l1 lab=IB}
-C {devices/lab_pin.sym} -20 300 0 0 {name=l2 lab=IB}
-C {devices/lab_pin.sym} 20 330 0 0 {name=l3 lab=VSS}
-C {devices/lab_pin.sym} 20 300 0 0 {name=l4 lab=VSS}
-T {MB: diode of the bias mirror, takes IB = 1 uA; L = 8 for matching and output resistance} 40 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=MT L=8 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 20 370 0 0 {name=l1 lab=IB}
+C {devices/lab_pin.sym} -20 400 0 0 {name=l2 lab=IB}
+C {devices/lab_pin.sym} 20 430 0 0 {name=l3 lab=VSS}
+C {devices/lab_pin.sym} 20 400 0 0 {name=l4 lab=VSS}
+T {MB: 2 units of W=32 L=4, the diode that takes IB (1 uA). Unit chosen so that at 0.5 uA it sits in
+weak inversion: VDSAT 0.06 V at ff, 125 C, where TAIL is only 0.12 V} 50 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MT L=4 W=32 nf=1 mult=3 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 320 270 0 0 {name=l5 lab=TAIL}
-C {devices/lab_pin.sym} 280 300 0 0 {name=l6 lab=IB}
-C {devices/lab_pin.sym} 320 330 0 0 {name=l7 lab=VSS}
-C {devices/lab_pin.sym} 320 300 0 0 {name=l8 lab=VSS}
-T {MT: tail, 1:1 with MB, 1 uA} 340 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP3 L=8 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 20 570 0 0 {name=l5 lab=TAIL}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l6 lab=IB}
+C {devices/lab_pin.sym} 20 630 0 0 {name=l7 lab=VSS}
+C {devices/lab_pin.sym} 20 600 0 0 {name=l8 lab=VSS}
+T {MT: tail, 3 units = 1.5 uA: sets gm of the pair (UGB with CC) and the slew of D2 (0.27 V/us); the
+start-up settles faster than with 1 uA} 50 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MN5 L=4 W=32 nf=1 mult=7 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l9 lab=D1}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l10 lab=D1}
-C {devices/lab_pin.sym} 20 -30 0 0 {name=l11 lab=VDD}
-C {devices/lab_pin.sym} 20 0 0 0 {name=l12 lab=VDD}
-T {MP3: load diode on D1, 0.5 uA; L = 8 for matching} 40 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MP4 L=8 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 20 770 0 0 {name=l9 lab=PG}
+C {devices/lab_pin.sym} -20 800 0 0 {name=l10 lab=ibf}
+C {devices/lab_pin.sym} 20 830 0 0 {name=l11 lab=VSS}
+C {devices/lab_pin.sym} 20 800 0 0 {name=l12 lab=VSS}
+T {MN5: second-stage sink, 7 units = 3.5 uA. Its gate is fed from IB through RF: the bank's M5 makes IB follow
+PG, a positive path PG - M5 - IB - MN5 - PG that would flatten the loop gain near -10 dB above 100 kHz} 50 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 1000 0 0 {name=RF[69:0] L=18 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 970 0 0 {name=l13 lab=IB,rf[68:0]}
+C {devices/lab_pin.sym} 0 1030 0 0 {name=l14 lab=rf[68:0],ibf}
+C {devices/lab_pin.sym} -20 1000 0 0 {name=l15 lab=VSS}
+T {RF: 70 units in series (0.31 MOhm): with MN5's gates (3.9 pF) a low-pass near 130 kHz on that path;
+the loop's gain margin rises from about 10 to 18 dB (no DC current, so no offset)} 40 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=MP3 L=10 W=160 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 320 30 0 0 {name=l13 lab=D2}
-C {devices/lab_pin.sym} 280 0 0 0 {name=l14 lab=D1}
-C {devices/lab_pin.sym} 320 -30 0 0 {name=l15 lab=VDD}
-C {devices/lab_pin.sym} 320 0 0 0 {name=l16 lab=VDD}
-T {MP4: load mirror output, equal to MP3} 340 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MP5 L=8 W=32 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 1420 30 0 0 {name=l16 lab=D1}
+C {devices/lab_pin.sym} 1380 0 0 0 {name=l17 lab=D1}
+C {devices/lab_pin.sym} 1420 -30 0 0 {name=l18 lab=VDD}
+C {devices/lab_pin.sym} 1420 0 0 0 {name=l19 lab=VDD}
+T {MP3: load diode on D1, 0.75 uA, W=160 L=10 (nf=8): weak inversion, VSG 1.12 V at ss, -40 C, so the pair keeps
+0.24 V of VDS at 1.62 V; 1600 um2 for sigma(dVT) 0.21 mV, and the mirror pole near 150 kHz (a slower
+mirror puts a doublet under the UGB and a slow tail in the settling)} 1450 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 200 0 0 {name=MP4 L=10 W=160 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 620 30 0 0 {name=l17 lab=PG}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l18 lab=D2}
-C {devices/lab_pin.sym} 620 -30 0 0 {name=l19 lab=VDD}
-C {devices/lab_pin.sym} 620 0 0 0 {name=l20 lab=VDD}
-T {MP5: second stage, W/L 8x MP3 so that at balance it carries 8 x 0.5 uA = the sink's 4 uA (no
-systematic offset)} 640 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=MN5 L=8 W=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 1420 230 0 0 {name=l20 lab=D2}
+C {devices/lab_pin.sym} 1380 200 0 0 {name=l21 lab=D1}
+C {devices/lab_pin.sym} 1420 170 0 0 {name=l22 lab=VDD}
+C {devices/lab_pin.sym} 1420 200 0 0 {name=l23 lab=VDD}
+T {MP4: mirror output, equal to MP3} 1450 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 400 0 0 {name=MNC L=1 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 620 270 0 0 {name=l21 lab=PG}
-C {devices/lab_pin.sym} 580 300 0 0 {name=l22 lab=IB}
-C {devices/lab_pin.sym} 620 330 0 0 {name=l23 lab=VSS}
-C {devices/lab_pin.sym} 620 300 0 0 {name=l24 lab=VSS}
-T {MN5: second-stage sink, 4x MB = 4 uA, sets the slew and the pole at PG} 640 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 0 0 0 {name=CC model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 900 -30 0 0 {name=l25 lab=D2}
-C {devices/lab_pin.sym} 900 30 0 0 {name=l26 lab=z}
-T {CC: Miller capacitor, about 1 pF} 940 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 900 150 0 0 {name=RZ[9:0] L=18 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 900 120 0 0 {name=l27 lab=z,rz[8:0]}
-C {devices/lab_pin.sym} 900 180 0 0 {name=l28 lab=rz[8:0],PG}
-C {devices/lab_pin.sym} 880 150 0 0 {name=l29 lab=VSS}
-T {RZ: 10 units (44 kOhm) in series with CC, moves the Miller zero} 940 140 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 0 0 0 {name=Cw1 value=5f m=1}
-C {devices/lab_pin.sym} 1200 -30 0 0 {name=l30 lab=z}
-C {devices/lab_pin.sym} 1200 30 0 0 {name=l31 lab=VSS}
-T {Cw1: wire-load estimate of net z (ideal C)} 1220 -10 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1420 370 0 0 {name=l24 lab=D1}
+C {devices/lab_pin.sym} 1380 400 0 0 {name=l25 lab=D1}
+C {devices/lab_pin.sym} 1420 430 0 0 {name=l26 lab=D2}
+C {devices/lab_pin.sym} 1420 400 0 0 {name=l27 lab=VSS}
+T {MNC: clamp, diode from D1 to D2, off in balance (VDS = 0, no current). With the mirror unbiased (zero state)
+D1 rises to VDD; MNC then lifts D2 so that MP5 turns off and the start-up's kick is not fought} 1450 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 200 0 0 {name=MP5 L=1.25 W=85 nf=5 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2820 230 0 0 {name=l28 lab=PG}
+C {devices/lab_pin.sym} 2780 200 0 0 {name=l29 lab=D2}
+C {devices/lab_pin.sym} 2820 170 0 0 {name=l30 lab=s5}
+C {devices/lab_pin.sym} 2820 200 0 0 {name=l31 lab=VDD}
+T {MP5: second stage, 3.5 uA, W=85 L=1.25 (nf=5): weak inversion for gm (about 60 uS; with the bank's 8.3 pF at PG
+and CC the pole at PG is near 0.9 MHz); short L keeps its gate (0.4 pF) small. Its density matches the load's (D2 = D1 at
+balance, no systematic offset): 85 um, not 8 x 160/10, is the value that centres it at all corners} 2850 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=MPL L=2 W=240 nf=12 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2820 30 0 0 {name=l32 lab=s5}
+C {devices/lab_pin.sym} 2780 0 0 0 {name=l33 lab=nbp}
+C {devices/lab_pin.sym} 2820 -30 0 0 {name=l34 lab=VDD}
+C {devices/lab_pin.sym} 2820 0 0 0 {name=l35 lab=VDD}
+T {MPL: current limit of MP5, 96 x MPD = 24 uA at IB = 1 uA, in triode (about 10 mV) in operation. It scales
+with IB, so in start-up and overload MP5 cannot source more than a few times MN5, and the loop does
+not swing PG high enough to drop the core into the false region} 2850 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 600 0 0 {name=MNL L=4 W=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2820 570 0 0 {name=l36 lab=nbp}
+C {devices/lab_pin.sym} 2780 600 0 0 {name=l37 lab=IB}
+C {devices/lab_pin.sym} 2820 630 0 0 {name=l38 lab=VSS}
+C {devices/lab_pin.sym} 2820 600 0 0 {name=l39 lab=VSS}
+T {MNL: half a unit, 0.25 uA, the reference of the limit} 2850 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 400 0 0 {name=MPD L=2 W=2.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2820 430 0 0 {name=l40 lab=nbp}
+C {devices/lab_pin.sym} 2780 400 0 0 {name=l41 lab=nbp}
+C {devices/lab_pin.sym} 2820 370 0 0 {name=l42 lab=VDD}
+C {devices/lab_pin.sym} 2820 400 0 0 {name=l43 lab=VDD}
+T {MPD: diode of the limit's reference} 2850 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 0 0 0 {name=CC model=cap_mim_m3_1 W=26 L=26 MF=4 spiceprefix=X}
+C {devices/lab_pin.sym} 4200 -30 0 0 {name=l44 lab=D2}
+C {devices/lab_pin.sym} 4200 30 0 0 {name=l45 lab=z}
+T {CC: Miller capacitor, 4 x 26 x 26 um (about 5.5 pF): UGB of the loop 58..63 kHz over the corners} 4240 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 4200 200 0 0 {name=RZ[35:0] L=18 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 4200 170 0 0 {name=l46 lab=z,rz[34:0]}
+C {devices/lab_pin.sym} 4200 230 0 0 {name=l47 lab=rz[34:0],PG}
+C {devices/lab_pin.sym} 4180 200 0 0 {name=l48 lab=VSS}
+T {RZ: 36 units (0.16 MOhm) in series with CC: puts the left-half-plane zero near 200 kHz, on the SENSE
+pole of the core (190..240 kHz); more RZ raises the feed-forward floor of the loop gain (less gain margin)} 4240 190 0 0 0.2 0.2 {}
+C {devices/capa.sym} 4200 450 0 0 {name=Cw1 value=5f m=1}
+C {devices/lab_pin.sym} 4200 420 0 0 {name=l49 lab=z}
+C {devices/lab_pin.sym} 4200 480 0 0 {name=l50 lab=VSS}
+T {Cw1: wire-load estimate of net z (ideal C)} 4220 440 0 0 0.2 0.2 {}
+C {devices/capa.sym} 4200 600 0 0 {name=Cw2 value=10f m=1}
+C {devices/lab_pin.sym} 4200 570 0 0 {name=l51 lab=ibf}
+C {devices/lab_pin.sym} 4200 630 0 0 {name=l52 lab=VSS}
+T {Cw2: wire-load estimate of net ibf (ideal C)} 4220 590 0 0 0.2 0.2 {}
+C {devices/capa.sym} 4200 750 0 0 {name=Cw3 value=10f m=1}
+C {devices/lab_pin.sym} 4200 720 0 0 {name=l53 lab=s5}
+C {devices/lab_pin.sym} 4200 780 0 0 {name=l54 lab=VSS}
+T {Cw3: wire-load estimate of net s5 (ideal C)} 4220 740 0 0 0.2 0.2 {}
+C {devices/capa.sym} 4200 900 0 0 {name=Cw4 value=5f m=1}
+C {devices/lab_pin.sym} 4200 870 0 0 {name=l55 lab=nbp}
+C {devices/lab_pin.sym} 4200 930 0 0 {name=l56 lab=VSS}
+T {Cw4: wire-load estimate of net nbp (ideal C)} 4220 890 0 0 0.2 0.2 {}

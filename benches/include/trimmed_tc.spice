@@ -2,9 +2,11 @@
 * tc and mc decks, after include/dut.spice).
 * Trim: a binary search on VREF at 27 C, MSB first: a bit stays set while VREF at the trial code is at
 * or below 1.000 V; then the code or the one above it, whichever is nearer 1.000 V. Each VREF is the
-* mean of the last 10 us of a transient from a 10 us supply ramp (a real start-up at each code), and
-* counts only on the right branch: VREF within 1.0 V +-6%, settled (peak-to-peak under 0.5 mV), and the
-* supply current within idd_lo..idd_hi. Any reading off the right branch voids the figures.
+* mean over 90..100 us of a transient from a 10 us supply ramp (a real start-up at each code), and
+* counts only on the right branch: settled (peak-to-peak under 0.5 mV), the supply current within
+* idd_lo..idd_hi, and VREF within 1.0 V +-12% for a trial code (the trim's +-5.5% on top of the +-6%
+* window of the untrimmed part) and +-6% for the chosen one. Any reading off the right branch voids the
+* figures.
 * Box TC: (max - min) of VREF over a .dc temp -40..125 C sweep and VREF at 27 C, divided by VREF at
 * 27 C and 165 C; every swept point must lie within 1.0 V +-6% too, and the sweep must pass within 1 mV
 * of the transient's VREF at 27 C.
@@ -38,11 +40,11 @@ while bit ge 1
     let vb = b*vhigh
     alter vt$k dc = $&vb
   end
-  tran 0.2u 60u
-  meas tran vt avg v(vref) from=50u to=60u
-  meas tran vpp pp v(vref) from=50u to=60u
-  meas tran it avg i(vsup) from=50u to=60u
-  if (vt lt 0.94) or (vt gt 1.06) or (vpp gt 0.5m) or (-it lt idd_lo) or (-it gt idd_hi)
+  tran 0.2u 100u
+  meas tran vt avg v(vref) from=90u to=100u
+  meas tran vpp pp v(vref) from=90u to=100u
+  meas tran it avg i(vsup) from=90u to=100u
+  if (vt lt 0.88) or (vt gt 1.12) or (vpp gt 0.5m) or (-it lt idd_lo) or (-it gt idd_hi)
     let nbad = nbad + 1
     echo off-branch reading at code $&trial: vref $&vt pp $&vpp idd $&it
   end
@@ -57,8 +59,8 @@ if code eq 0
   foreach k 0 1 2 3 4 5
     alter vt$k dc = 0
   end
-  tran 0.2u 60u
-  meas tran vt avg v(vref) from=50u to=60u
+  tran 0.2u 100u
+  meas tran vt avg v(vref) from=90u to=100u
   let vcode = vt
 end
 * the code one above the search's result, where there is one: the nearer of the two to 1.000 V
@@ -70,8 +72,8 @@ if code lt 63
     let vb = b*vhigh
     alter vt$k dc = $&vb
   end
-  tran 0.2u 60u
-  meas tran vt avg v(vref) from=50u to=60u
+  tran 0.2u 100u
+  meas tran vt avg v(vref) from=90u to=100u
   if abs(vt - 1.0) lt abs(vcode - 1.0)
     let best = trial
   end
@@ -81,10 +83,12 @@ end
 * reset (a .dc right after a transient in the same circuit was seen to start from a false solution)
 alterparam tcode = $&best
 reset
-tran 0.2u 60u
-meas tran vt avg v(vref) from=50u to=60u
-meas tran vpp pp v(vref) from=50u to=60u
-meas tran it avg i(vsup) from=50u to=60u
+* a reset reloads the deck's own temperature (the corner's): back to 27 C
+option temp=27
+tran 0.2u 100u
+meas tran vt avg v(vref) from=90u to=100u
+meas tran vpp pp v(vref) from=90u to=100u
+meas tran it avg i(vsup) from=90u to=100u
 let v27 = vt
 if (vt lt 0.94) or (vt gt 1.06) or (vpp gt 0.5m) or (-it lt idd_lo) or (-it gt idd_hi)
   let nbad = nbad + 1

@@ -13,3 +13,7 @@ Fix: the bench sets the chosen code as a parameter (`alterparam tcode`), reloads
 which keeps the run's mismatch), reads VREF at 27 C from a transient, reloads once more, then sweeps.
 The sweep must also pass within 1 mV of the transient's VREF at 27 C, or the figures are void; this
 check stays, so a sweep on a false solution can never give a TC.
+
+A second trap met on the same path: `reset` reloads the deck's own temperature. At slow_cold the
+transient after the reset ran at the corner's -40 C, not at 27 C, and read VREF 1.1 mV off the sweep's
+27 C point, so the check above voided the figures. The bench sets `option temp=27` again after the reset.

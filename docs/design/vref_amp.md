@@ -1,0 +1,149 @@
+# vref_amp: the error amplifier
+
+Schematic `xschem/vref_amp.sch`, netlisted by `make build/netlist/vref_amp.spice`. Ports, in order:
+`VDD VSS D1 D2 TAIL IB PG`. The input pair (MN1: gate A, drain D1; MN2: gate SENSE, drain D2; sources
+TAIL; nfet_01v8_lvt W=50 L=20 nf=5) is in vref_core; this cell is the rest of a two-stage Miller op-amp.
+Every figure below is from the schematic (xschem netlists of all six cells, kit models) through the
+block benches named beside it. The trim cell in those runs is `build/netlist/vref_trim.spice` as it stood
+(a fixed tap at code 32, resistors only, no switch tree), and the start-up is the comparator version of
+`xschem/vref_startup.sch`.
+
+## 1. Topology
+
+```
+ VDD ──┬────────────┬──────────────┬───────────────┬──────────┐
+      MP3 ◄──────── MP4            MPD ─────────── MPL         │
+  (diode)│          │          (diode)│         s5 │          │
+        D1 ──MNC──► D2 ──────────────────────── MP5 (gate D2)  │
+        │ (clamp)   │ └── CC ── RZ ──┐            │           │
+   MN1 (core)  MN2 (core)            └─────────── PG ── to the PMOS bank
+        └──TAIL─────┘                             │
+           MT                      MNL (nbp)     MN5 ◄─ RF ── IB
+ IB ──── MB (diode) ── gates of MT, MNL; of MN5 through RF
+```
+
+- **First stage**: the core's pair into a PMOS mirror (diode MP3 on D1, output MP4 on D2), tail MT.
+- **Second stage**: PMOS common-source MP5 (gate D2) into the NMOS sink MN5, output PG. PG follows
+  +(SENSE - A), so the core's loop through SENSE stays negative.
+- **Compensation**: Miller CC in series with RZ, D2 to PG.
+- **Bias**: all from IB (1 uA from the bank's M5). MB is the diode; MT (1.5 uA) and MNL (0.25 uA) take
+  their gates from it directly, MN5 (3.5 uA) through RF.
+- **Three large-signal parts** (sections 3.3, 3.4): MPL limits MP5's current to a multiple of IB; MNC clamps
+  D2 to D1 minus a threshold when the mirror has no bias; RF filters MN5's gate.
+
+## 2. Sizes and why
+
+| device | size | why |
+|---|---|---|
+| MB, MT, MN5 | nfet_01v8 W=32 L=4, mult 2, 3, 7 | one unit at 0.5 uA, weak inversion: VDSAT of MT 0.061 V at ff, 125 C, where TAIL is 0.117 V (margin 56 mV). MT = 1.5 uA: gm of the pair with CC sets the UGB; the start-up settles faster than with 1 uA. MN5 = 3.5 uA: gm of MP5 |
+| MNL | nfet_01v8 W=16 L=4 | 0.25 uA, the reference of MP5's current limit |
+| MPD | pfet_01v8 W=2.5 L=2 | diode of that reference |
+| MPL | pfet_01v8 W=240 L=2 nf=12 | MP5's current limit, 96 x MPD: 24 uA at IB = 1 uA, in triode (10..13 mV) in operation. It scales with IB |
+| MP3, MP4 | pfet_01v8 W=160 L=10 nf=8 | weak inversion: VSG 1.12 V at ss, -40 C, 1.62 V leaves the pair 0.24 V of VDS at 1.62 V (lvt loads were not needed). 1600 um2: sigma(dVT) 0.21 mV. The mirror pole is near 170 kHz (gm 12.2 uS, 11.2 pF): a slower mirror puts a doublet under the UGB and a slow tail in the settling (`docs/notes/amp-offset-against-speed.md`) |
+| MP5 | pfet_01v8 W=85 L=1.25 nf=5 | weak inversion, gm 55..68 uS; short L keeps its gate at 0.4 pF. Its density matches the load's, so D2 = D1 at balance and there is no systematic offset; 85 um (not 8 x 160/10 x 1.25) is the width that centres it at every corner (section 3.2) |
+| MNC | nfet_01v8_lvt W=1 L=1 | clamp from D1 to D2, off in balance (VDS -2..-3 mV) |
+| CC | cap_mim_m3_1 4 x 26 x 26 um | 5.47 pF: UGB 58..63 kHz |
+| RZ | 36 units res_high_po_1p41 L=18 in series (0.16 MOhm) | left-half-plane zero 1/(2 pi CC (RZ - 1/gm5)), near 200 kHz, on the core's SENSE pole (190..240 kHz) |
+| RF | 70 units in series (0.31 MOhm) | with MN5's gates (3.9 pF) a low-pass near 130 kHz on the path PG - M5 - IB - MN5 - PG |
+| Cw1..Cw4 | 5, 10, 10, 5 fF | wire-load estimates of z, ibf, s5, nbp (ideal C) |
+
+Current of the amplifier (IB + MT + MN5 + MNL, `amp_sat.sp`): 6.04 uA at tt, 1.8 V; 5.30..6.75 uA over the
+seven points. Supply current of the whole reference at tt: 15.9 uA.
+
+## 3. Measured (schematic)
+
+### 3.1 Loop (`benches/blocks/amp_loop.sp`)
+
+The loop is broken at PG by double injection (Middlebrook); the formula lines are checked against a circuit
+with a known return ratio by `benches/blocks/amp_loop_check.sp` (error 1.2e-11; with the two runs swapped,
+2.4e2, so the check can fail). SENSE and A poles: -3 dB of v(node)/v(PGB) with the loop open at AC only.
+PG load: the capacitance that the bank and start-up present to the amplifier at 10 kHz.
+
+| corner | VDD | PM (deg) | GM (dB) | UGB (kHz) | gain at 10 Hz (dB) | SENSE pole (kHz) | A pole (kHz) | PG load (pF) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.80 | 68.2 | 18.1 | 62.1 | 65.2 | 224 | 1176 | 8.3 |
+| slow_cold | 1.62 | 64.9 | 18.6 | 57.9 | 60.5 | 189 | 970 | 8.1 |
+| slow_cold | 1.98 | 69.5 | 17.4 | 58.9 | 64.9 | 206 | 1017 | 8.0 |
+| fast_hot | 1.62 | 68.4 | 18.8 | 62.9 | 65.6 | 236 | 2207 | 8.6 |
+| fast_hot | 1.98 | 69.1 | 18.6 | 62.9 | 66.6 | 239 | 2213 | 8.5 |
+| tt | 1.62 | 67.3 | 18.4 | 61.9 | 63.8 | 221 | 1159 | 8.3 |
+| tt | 1.98 | 68.6 | 18.0 | 62.1 | 65.7 | 226 | 1188 | 8.3 |
+
+The PG pole is not a single node's pole in a Miller stage. Computed from the simulated gm5 (59 uS at tt),
+the PG load (8.3 pF), CC and the D2 node (about 0.6 pF), the second pole gm5 CC / (2 pi (C1 CL + CC (C1 + CL)))
+is about 0.9 MHz. The SENSE pole is 3.0..3.8 x UGB with this trim stand-in, under the 5 x of review R9;
+the loop has the margins above with it. `docs/notes/trim-sense-pole.md` gives 259..433 kHz at slow_cold for the real tree.
+The project's own `benches/loop.sp` gives the same figures at tt, 1.98 V (PM 68.6, GM 18.0).
+
+### 3.2 Operating point (`benches/blocks/amp_sat.sp`)
+
+Margins |VDS| - |VDSAT| at slow_cold, 1.62 V, -40 C (mV): MN1 192, MN2 195 (from the ports D1, D2, TAIL
+and a replica of the pair in the bench, review R11), MB 523, MT 223, MN5 141, MNL 432, MP3 1080, MP4 1077,
+MP5 1388, MPD 1083; least 141 (MN5). MPL is in triode by design (VDS 10 mV) and MNC is off (VDS -2.4 mV):
+neither is a gain device, and the bench prints them apart. Least margin at the other points: tt 164,
+slow_cold 1.98 V 225, fast_hot 1.62 V 56 (MT), fast_hot 1.98 V 57 (MT).
+
+PG at slow_cold, 1.62 V is 0.176 V (review R10 asks the bank to keep it at 0.3 V or more; this is the bank's
+VSG plus its degeneration, not this cell). MN5 is still saturated there, by 141 mV.
+
+Systematic offset v(SENSE) - v(A): -0.047..+0.004 mV over the seven points.
+
+Random offset, input-referred, from the kit's VT mismatch coefficients and the simulated gm at tt (an
+estimate, not a Monte Carlo run): input pair sqrt(2) x 5.456 mV um / sqrt(1000 um2) = 0.244 mV; load MP3/MP4
+sqrt(2) x 5.856 / sqrt(1600) = 0.207 mV times gm_load/gm_pair = 12.2/15.5, 0.163 mV; MP5 and MN5 enter
+through the first stage's gain (about 200) and add under 0.01 mV. Amplifier total 0.29 mV.
+
+### 3.3 Start-up from a 10 us supply ramp (`benches/blocks/amp_startup.sp`)
+
+Time after which VREF stays within 0.1% of its final value (final = mean over 140..150 us, equal to the
+.op within 1 mV); peak of VREF; peak-to-peak over the last 20 us.
+
+| corner | VDD | t_settle (us) | VREF peak (V) | p-p, last 20 us |
+|---|---|---|---|---|
+| tt | 1.80 | 47.5 | 1.45 | 0.09 uV |
+| slow_cold | 1.62 | 60.9 | 1.24 | 0.01 uV |
+| slow_cold | 1.98 | 55.2 | 1.61 | 0.15 uV |
+| fast_hot | 1.62 | 46.0 | 1.28 | 0.01 uV |
+| fast_hot | 1.98 | 33.6 | 1.46 | 0.004 uV |
+| tt | 1.62 | 52.3 | 1.29 | 0.10 uV |
+| tt | 1.98 | 43.2 | 1.56 | 0.10 uV |
+
+No relaxation and no ringing at the end. The settling is not "well under 50 us": the kick holds PG near ground
+until the filtered VREF passes the comparator (`docs/notes/startup-vref-lag.md`), the core reaches 1.2..1.6 V,
+and the loop, slewing down, overshoots PG into the false region once; the start-up kicks again, and the
+second approach ends the run (`docs/notes/amp-overshoot-false-region.md`). Open.
+
+### 3.4 PSRR (`benches/blocks/amp_psrr.sp`)
+
+| corner | VDD | 10 Hz (dB) | 1 kHz (dB) | 100 kHz (dB) |
+|---|---|---|---|---|
+| tt | 1.80 | 56.2 | 45.7 | 16.7 |
+| slow_cold | 1.62 | 48.6 | 42.2 | 15.7 |
+| slow_cold | 1.98 | 57.0 | 44.9 | 17.0 |
+| fast_hot | 1.62 | 52.7 | 46.3 | 17.1 |
+| fast_hot | 1.98 | 59.0 | 47.2 | 17.4 |
+| tt | 1.62 | 51.9 | 44.9 | 16.5 |
+| tt | 1.98 | 57.6 | 45.9 | 16.9 |
+
+Over the 40 dB limit everywhere, under the 55 dB target at tt (`docs/notes/amp-psrr-1k.md`). Open.
+
+## 4. Open
+
+- Start-up settling 34..61 us (target well under 50): needs a faster release in the start-up (its note
+  lists a lead on the VREF input) or a smaller kick overdrive; MPL would allow a weaker strong kick.
+- PSRR at 1 kHz 42..47 dB against 55.
+- Load offset 0.16 mV against about 0.1: 0.1 mV needs about 2.7 times the load's area, and the mirror pole
+  drops to about 60 kHz, under the UGB.
+- The six points were run with the trim stand-in; rerun with the trim cell's tree when it is netlisted.
+
+## 5. How to run
+
+From the project root, after `make netlist kit`, one corner per run, for example:
+
+    AMP_KIT=build/kit/slow_cold.spice amp_vdd=1.62 amp_temp=-40 ngspice -b benches/blocks/amp_loop.sp
+    AMP_KIT=build/kit/slow_cold.spice amp_vdd=1.62 amp_temp=-40 ngspice -b benches/blocks/amp_sat.sp
+    AMP_KIT=build/kit/tt.spice amp_vdd=1.8 amp_temp=27 ngspice -b benches/blocks/amp_startup.sp
+    AMP_KIT=build/kit/tt.spice amp_vdd=1.8 amp_temp=27 ngspice -b benches/blocks/amp_psrr.sp
+    ngspice -b benches/blocks/amp_loop_check.sp
+
+The points of the tables: tt 27 C, slow_cold -40 C, fast_hot 125 C, each at the supplies shown.

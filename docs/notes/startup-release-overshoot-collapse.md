@@ -1,0 +1,45 @@
+# Start-up: after the first release the loop collapses into the false region (open)
+
+**What failed.** From the 10 us ramp, VREF settles within 0.1% only after 33.6..60.7 us (work-folder runs
+of the whole IP, code 32, 12 corner points and tt 27 C). That is over 50 us at ss 1.62 V -40 C (60.7), ss
+1.62 V 125 C (56.8), tt 1.62 V -40 C (51.6) and tt 1.62 V 125 C (50.7). Every slow point has a second kick.
+
+**Cause (waveforms at ss, 1.62 V, -40 C).**
+
+- During the first kick the core runs at 1.4..1.65 of nominal from about 12 us, with PG near 0. The kick is
+  not what holds PG there. From 14 us the weak kick draws only 0.1 uA, because its VDS is near zero. The
+  amplifier cannot pull PG up: its current-limit bias nbp (gate of MPL, W=240 L=2) is slewed by MNL from
+  VDD only once IB exists. nbp crosses about 1.0 V at 15.5 us, so MP5 is off until then, with D2
+  already low (wound up towards "PG up").
+- At the release (17.4 us) MP5 slews PG from 0.06 to 0.46 V in about 2 us (nominal 0.176 V). SENSE and A
+  lag the current, so the core falls to 0.06..0.17 of nominal, under the false-region edge (about 0.45),
+  and stays there.
+- The re-kick comes about 9..15 us later. VREF lags the current by R4 (C1 + 10 pF), about 3.3 us, and X
+  is then pulled up by only Ib/4 (8..25 nA) into about 70 fF.
+- The second kick is gentle (core at 1.03 of nominal, no overshoot), but VREF has to climb through its RC
+  from about 0.4 V. From any start below 0.6 of nominal, that takes at least ln(600) x 3.3 us, about
+  21 us.
+
+**Variants tried (work folder only, none adopted).** Settling time at ss 1.62 V -40 C / ss 1.98 V -40 C /
+tt 1.62 V -40 C:
+
+| variant | ss 1.62 -40 | ss 1.98 -40 | tt 1.62 -40 | remark |
+|---|---|---|---|---|
+| present cell | 60.7 | 48.5 | 51.6 | |
+| CPU 20 fF | 57.5 | 55.3 | 51.0 | re-kick 2..3 us sooner |
+| CPU 20 fF, X inverter threshold lowered | 57.1 | 55.2 | 50.7 | extra kick at 1.98 V |
+| MNK only while A is low (gated by WK) | 60.0 | 43.1 | 53.9 | the amplifier alone still takes PG to 0 |
+| injection into A only while A is low | 62.4 | 54.9 | 53.0 | |
+| both of the above | 63.4 | 48.5 | 56.2 | |
+| MNK x2 / x4 | 60.3 / 66.3 | none / none | 52.8 / 58.1 | relaxation at 1.98 V -40 C |
+| PMOS floor on the kick (replica VSG) | none | none | none | impossible at 1.62 V: floor gate would sit below VSS (PG_nom 0.18 V, VSG 0.75 V) |
+
+The operating point gives two useful facts. PG_nom depends on VDD and temperature but hardly on the kit
+corner: 0.18/0.54 V at 1.62/1.98 V at -40 C, and 0.44/0.81 V at 125 C. VDD - VS1 is 0.193 V at every
+point, so the core current is flat.
+
+**Status.** Open. Within the start-up's ports (VDD VSS PG A VREF), the largest single lever is the
+amplifier's own large-signal behaviour: the MPL bias comes up late, then MP5 slews past the running point.
+The start-up can shorten the re-kick, but from a collapse it cannot beat the VREF RC time. Candidates not
+yet tried: a fading MNK after release (gate decaying over about 3 us, a brake on the PG slew), and a lead
+from VREF into the comparator.
