@@ -44,6 +44,9 @@ build/kit/%.spice:
 # The main job: the tc bench at typical, printing VREF against temperature and the trimmed TC.
 sim: netlist
 	signoff sim $(CONFIG) tc --corner tt
+	@echo "VREF against temperature at tt, 1.8 V, trimmed (schematic; bench tc):"
+	@awk '/temp-sweep/ {on=1; print "  temp_C   VREF_V"; next} on && /^[0-9]+\t/ {print "  " $$2 "   " $$3} on && /^$$/ && n++ > 2 {on=0}' \
+	  build/signoff/goolev.sim.tc/spec/tc/tt/run.log
 
 # One target per bench, at one corner: make psrr CORNER=slow_cold
 $(BENCHES): netlist
@@ -57,12 +60,12 @@ veb: kit
 # Box TC and VREF of chosen codes at tt (design-review R1, R4), outside CI
 tc-codes: netlist kit
 	ngspice -b benches/blocks/tc_codes.sp > build/tc_codes.log 2>&1
-	grep -A20 '^code ' build/tc_codes.log
+	grep -E '^(code |[0-9]+ [0-9.]+ )' build/tc_codes.log
 
 # The sizing calculation of the core's ratios, with an ideal amplifier and mirror (design-review R1, R13)
 core-sizing: kit
 	ngspice -b benches/blocks/core_sizing.sp > build/core_sizing.log 2>&1
-	grep -A200 '^R3_kOhm' build/core_sizing.log | grep -v '^Note\|^Doing\|^Using\|^ Ref\|^No\. \|^$$'
+	grep -E '^(R3_kOhm|[0-9.]+k [0-9.]+k |floor for|IQ3)' build/core_sizing.log
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -1,7 +1,8 @@
 * tc_codes: box TC and VREF at 27 C of chosen trim codes at tt, 1.8 V (block bench, plain ngspice, run by
 * `make tc-codes`; design-review R1 and R4). Sweeping the code sweeps R1's effective weight, so the code
 * of least TC, and its VREF, show where the zero-TC VREF lands within the trim span. Each code: .dc temp
-* -40..125 C in 5 C steps plus an .op at 27 C; every point must lie within 1.0 V +-6% (right branch).
+* -40..125 C in 5 C steps plus an .op at 27 C; every point must lie within 1.0 V +-12% (right branch:
+* the trim's +-5.5% on top of the untrimmed +-6%), printed as right_branch = 1.
 .include build/kit/tt.spice
 .include build/netlist/vref_core.spice
 .include build/netlist/vref_amp.spice
@@ -11,13 +12,22 @@
 .include build/netlist/vref_out.spice
 .include cells/goolev_vref.spice
 .param vdd=1.8
+.option reltol=1e-5 vntol=1e-7 abstol=1e-13
 .temp 27
 Vsup vsrc 0 dc {vdd}
 .include benches/include/dut.spice
 Xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 trim5 goolev_vref
 .control
 set num_threads=1
+* vectors that outlive an analysis live in the const plot, made before the first one
 compose pw values 1 2 4 8 16 32
+let b = 0
+let vb = 0
+let v27 = 0
+let vmax = 0
+let vmin = 0
+let tc = 0
+let ok = 0
 echo code   vref27_V   tc_ppm_per_C   right_branch
 foreach code 0 8 16 20 24 26 28 30 32 34 36 38 40 44 48 56 63
   foreach k 0 1 2 3 4 5
@@ -29,10 +39,16 @@ foreach code 0 8 16 20 24 26 28 30 32 34 36 38 40 44 48 56 63
   op
   let v27 = v(vref)
   dc temp -40 125 5
-  let vmax = max(vecmax(v(vref)), v27)
-  let vmin = min(vecmin(v(vref)), v27)
+  let vmax = vecmax(v(vref))
+  let vmin = vecmin(v(vref))
+  let ok = (vmin gt 0.88) & (vmax lt 1.12)
+  if v27 gt vmax
+    let vmax = v27
+  end
+  if v27 lt vmin
+    let vmin = v27
+  end
   let tc = (vmax - vmin)/(v27*165)*1e6
-  let ok = (vecmin(v(vref)) > 0.94) & (vecmax(v(vref)) < 1.06)
   echo $code $&v27 $&tc $&ok
 end
 .endc

@@ -18,7 +18,43 @@ rests on ratios.
        └── amplifier: (+) SENSE = tree(taps of Rd, TRIM[5:0]),  (-) A,  out PG ──┘
 ```
 
-RESULTS_TABLE
+## Results
+
+Every figure below comes from the schematic (xschem netlists of the six cells with the kit's models; no
+layout is drawn yet), from the sign-off run `signoff run signoff/goolev.toml` that `make test` makes,
+through the bench named in each row, at the corners named. Corners: tt (1.8 V, 27 C), slow_cold (ss, high
+R and C, 1.62 V, -40 C), fast_hot (ff, low R and C, 1.98 V, 125 C); rows marked "both supplies" run each
+corner at 1.62 and 1.98 V.
+
+| row | limit | figure | where (bench) | status |
+|---|---|---|---|---|
+| TC at typical, trimmed | <= 15 ppm/C | 9.67 ppm/C (code 35) | tt (tc) | met |
+| TC at every corner and supply, trimmed | <= 25 ppm/C | 9.44..15.58 ppm/C, worst fast_hot 1.62 V | all, both supplies (tc) | met |
+| trimmed VREF at 27 C, typical | 0.999..1.001 V | 0.99964 V | tt (tc) | met |
+| trimmed VREF at 27 C, every corner and supply | 0.999..1.001 V | 0.99929..1.00060 V | all, both supplies (tc) | met |
+| every mismatch sample starts at -40 C | 1 | 1 in all 50 samples | slow_cold, 50 seeds (mc) | met |
+| share of samples with trimmed TC <= 35 ppm/C | >= 0.9 | **0.80** (40 of 50) | slow_cold, 50 seeds (mc) | missed, pending |
+| untrimmed VREF at 27 C, mean +-3 sigma | 0.96..1.04 V | 0.9749..1.0113 V | tt, 50 seeds (spread) | met |
+| PSRR at 1 kHz | >= 40 dB | 42.4..47.4 dB, worst slow_cold 1.62 V | all, both supplies (psrr) | met |
+| start-up to 0.1% from a 10 us ramp | <= 50 us | **60.7 us** at slow_cold 1.62 V; 54.9 at slow_cold 1.98 V; 52.1 at tt 1.62 V; 33.4..45.7 elsewhere | all, both supplies (startup) | missed, pending |
+| supply current | <= 40 uA | 15.9 uA | tt (idd) | met |
+| trim span up (code 63 over 32) | >= 5% | 5.31..5.33% | all, at 27 C (trim) | met |
+| trim span down (code 0 under 32) | >= 5% | 5.48..5.49% | all, at 27 C (trim) | met |
+| largest trim step | <= 0.2% | 0.1751..0.1756% | all, at 27 C (trim) | met |
+| loop phase margin | >= 45 deg | 64.8..69.5 deg | all, both supplies (loop) | met |
+| loop gain margin | >= 10 dB | 17.4..18.8 dB | all, both supplies (loop) | met |
+| amplifier saturation margin | >= 0 mV | 140.8 mV (MN5) | slow_cold (amp_op) | met |
+| model against transistors | <= 0.5 mV | not built (step 3) | | pending |
+| stretch: TC at typical | <= 8 ppm/C | 9.67 ppm/C | tt (tc) | missed (stretch) |
+| stretch: line regulation | <= 1 mV/V | 1.46..1.90 mV/V | all (line) | missed (stretch) |
+
+**The principal risk, measured.** The trimmed TC over mismatch at slow_cold (mc, 50 fixed seeds,
+schematic): median 18.4 ppm/C, mean 23.8, standard deviation 12.4, 90th percentile 39.2, largest 62.3;
+40 of the 50 samples are within 35 ppm/C. The chosen codes run from 27 to 43 (the nominal slow_cold part
+trims to code 35). The plan's budget expected a sigma of about 20 ppm/C; the yield row stays open in
+`signoff/pending`.
+
+The sign-off's verdict for this state is SIGNOFF OPEN: every failing item stands in `signoff/pending`.
 
 ## Commands
 
@@ -45,7 +81,40 @@ judge here.
 
 ## Architecture
 
-ARCH_SECTION
+The cells follow the plan's cut (the matched devices that will be drawn live in `vref_core`):
+
+| cell | contents | ports |
+|---|---|---|
+| `vref_core` | Q1, Q2 x 8 (pnp_05v5_W3p40L3p40), R1, R2a, R2b, the degenerated PMOS bank M1..M5, the amplifier's input pair MN1/MN2 (nfet_01v8_lvt) | VDD VSS PG A B E2 SENSE D1 D2 TAIL E3 OUT IB |
+| `vref_amp` | the rest of the two-stage Miller amplifier: tail, PMOS load mirror, current-limited PMOS second stage, NMOS sink, CC with RZ, a clamp that keeps MP5 off without bias | VDD VSS D1 D2 TAIL IB PG |
+| `vref_startup` | triode bias, a comparator that holds a kick on PG until VREF passes VA + about 5 kT/q, and a strong kick while A is near ground | VDD VSS PG A **VREF** |
+| `vref_comp` | Q3, R3a (A to E3), R3b (B to E3) | VSS A B E3 |
+| `vref_trim` | Kelvin divider Rd across R1 (193 units below, 63 graded segments in five groups, 18 above; 229.4 units), a 6-level tree of nfet_01v8_lvt switches in an isolated p-well, six inverters | VDD VSS B E2 SENSE T0..T5 |
+| `vref_out` | R4 (58 units) and cap_mim_m3_1 (about 2.9 pF) | VSS OUT |
+
+Port change: `vref_startup` has a fifth port, VREF. Its release must track the core current; with PG and A
+alone that needs a copy of the bank current into a resistor matched to R2, about 1000..2400 unit resistors
+at the start-up's 0.5 uA budget (docs/notes/startup-copy-resistor-area.md). VREF is that signal already
+(2 R4 I, R4 of the same unit as R2), and the start-up puts only a gate on it.
+
+Estimated parasitics in the schematics: every cell has wire-load estimates (ideal C) on its nets, and the
+top cell on the nets between cells. `vref_trim` also has one estimated diode, the junction of the switch
+tree's isolated p-well to its deep n-well (500 um2), until the cell is drawn and extracted.
+
+Every resistor is one `res_high_po_1p41` unit, L = 18 um (about 4.4 kOhm), in series and parallel. Sizes
+and the reasons for them stand beside each device in the schematics; the design notes are in
+`docs/design/` (core, amplifier, start-up, trim, pnp choice).
+
+The top cell `cells/goolev_vref.spice` also defines `goolev_vref_open`, the same circuit with the gate line
+split at the amplifier's output into PGA and PGB; `goolev_vref` is that with PGA and PGB joined, and the
+loop bench injects between them (Tian's method).
+
+**Benches.** Every bench drives the top cell through 1 Ohm of supply, trim pins behind 1 kOhm, and the rated
+10 pF on VREF (`benches/include/dut.spice`). A figure is printed only on the right branch: VREF within
+1.0 V +-6% (+-12% for trial trim codes), settled (under 0.5 mV peak to peak over 90..100 us of a transient
+from a 10 us supply ramp), and the supply current within +-30% of nominal; startup settles against the
+.op's value and must end there; psrr, loop and amp_op check that their .op agrees with the transient. tc
+and mc trim at 27 C by a binary search on the pins (set with `alter`), then sweep -40..125 C.
 
 ## Layout of the project
 

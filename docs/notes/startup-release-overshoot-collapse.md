@@ -43,3 +43,22 @@ amplifier's own large-signal behaviour: the MPL bias comes up late, then MP5 sle
 The start-up can shorten the re-kick, but from a collapse it cannot beat the VREF RC time. Candidates not
 yet tried: a fading MNK after release (gate decaying over about 3 us, a brake on the PG slew), and a lead
 from VREF into the comparator.
+
+**Further variants (third round, netlist copies in a work folder; the sign-off startup bench's deck run in
+plain ngspice at the corners' own temperatures).** Settling time in us at tt 1.62 V 27 C / ss 1.62 V
+-40 C / ss 1.98 V -40 C / ff 1.62 V 125 C:
+
+| variant | tt 1.62 | ss 1.62 | ss 1.98 | ff 1.62 | remark |
+|---|---|---|---|---|---|
+| present cells | 52.1 | 60.7 | 54.4 | 45.9 | |
+| release comparator MNA 16 units (offset about 3 kT/q) | 53.2 | 59.7 | 51.6 | 46.3 | |
+| MNA 6 units (offset about 1 kT/q) | 53.1 | 59.2 | 51.3 | 46.3 | the release lag, not its level, dominates |
+| zero-state detector MNV 1/1 (4 x weaker) | 53.3 | 56.9 | 48.0 | 44.1 | catches the collapse a little sooner |
+| MNV 1/2 (8 x weaker) | 54.9 | 56.9 | 48.1 | 44.1 | |
+| amplifier MPL W = 120 (limit 12 x IB) | 53.5 | 64.2 | none | 47.2 | slower slew, later recovery |
+| amplifier MPL W = 60 (limit 6 x IB) | none | none | none | 64.1 | the amplifier cannot lift PG in time |
+
+None is adopted. The sign-off run (`make test`, schematic) gives 52.1 us at tt 1.62 V, 60.7 and 54.9 us at
+slow_cold 1.62 and 1.98 V, and 43.2, 45.7 and 33.4 us at the other three points: the row stays open in
+signoff/pending. Next to try: a brake on the PG slew after release (a fading kick), and a lead on the
+VREF input of the release comparator to cancel the 3.3 us lag of R4 (C1 + 10 pF).
