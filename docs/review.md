@@ -21,5 +21,5 @@ findings that this step owes; the others are owed by later steps and say how far
 | R9 | second-stage pole and SENSE pole against the UGB | loop at the six corner-supply points; .ac of the PG, SENSE and A poles | PM 64.8..69.5 deg, GM 17.4..18.8 dB (sign-off); UGB 58..63 kHz, SENSE pole 189..239 kHz (3.0..3.8 x UGB, plan 5 x), A pole 0.97..2.2 MHz (`benches/blocks/amp_loop.sp`, with the trim stand-in) | open (SENSE pole) |
 | R10 (step 1) | a strong-inversion bank leaves the second stage no room at ss, 1.62 V, -40 C | amp_op at slow_cold with the bank's margins beside it (sign-off) | least margin 140.8 mV (MN5), input pair 192/195 mV from its ports; PG 0.176 V, under the 0.3 V budget, VDD - VREF 0.62 V | row met; PG budget open |
 | R11 (step 1) | amp_saturation cannot use device probes once the core is extracted | amp_op measures the pair from its ports and a bench replica; run once on the schematic and once on the extracted core | schematic run: 192/195 mV for MN1/MN2; the extracted core does not exist yet | open (step 2) |
-| R12 (step 1) | a binary search by alterparam and reset re-expands the netlist at each step | trim pins set with alter in the search; the whole of CI timed once | the search uses alter (one alterparam and reset for the chosen code only); the whole .ci/run is timed in the CI log: TIMING | TIMING_STATUS |
+| R12 (step 1) | a binary search by alterparam and reset re-expands the netlist at each step | trim pins set with alter in the search; the whole of CI timed once | the search uses alter (one alterparam and reset for the chosen code only); the whole of .ci/run from a clean clone with an empty HOME took 806 s (13.4 min) on 8 cores, of which the spec check 803 s | closed (under 30 min) |
 | R13 (step 1) | Q3's emitter resistance eats the compensation unless IQ3 is large | core and comp at tt, .dc temp, IQ3(T); R3 swept (`make core-sizing`, ideal amplifier and mirror) | M3 = 2u. IQ3 1.74..1.75 uA over -40..125 C with the leg current 2.11..1.93 uA; least TC over R1 for R3 = 60..120 kOhm: 12.6, 7.2, 7.1, 7.4, 6.4, 51.8 ppm/C (R1 in 0.5..1 kOhm steps, so upper bounds), against the hand estimate of about 2; R3 = 80 kOhm chosen | closed (floor about 7 ppm/C, not 2) |
