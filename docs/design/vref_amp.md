@@ -130,7 +130,7 @@ Over the 40 dB limit everywhere, under the 55 dB target at tt (`docs/notes/amp-p
 ## 4. Open
 
 - Start-up settling 34..61 us (target well under 50): needs a faster release in the start-up (its note
-  lists a lead on the VREF input) or a smaller kick overdrive; MPL would allow a weaker strong kick.
+  lists a phase-lead network on the VREF input) or a smaller kick overdrive; MPL would allow a weaker strong kick.
 - PSRR at 1 kHz 42..47 dB against 55.
 - Load offset 0.16 mV against about 0.1: 0.1 mV needs about 2.7 times the load's area, and the mirror pole
   drops to about 60 kHz, under the UGB.

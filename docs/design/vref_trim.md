@@ -46,7 +46,7 @@ Rd is 1.5% above the 226 units of the core sizing run that gave the law. That mo
 
 ### Why bypassed strings, and these groups
 
-The law in the brief asks for segments of 0.265 units (code 63) rising to 0.314 units (code 0). With
+The trim law (docs/design/vref_core.md, core sizing at tt) asks for segments of 0.265 units (code 63) rising to 0.314 units (code 0). With
 plain parallel units, a segment is 1/3 (0.333, 3 units) or 1/4 (0.25, 4 units). A step must stay
 between 0.150% and 0.190% against a target of 0.172%, so a segment must lie within -13% and +10% of
 its ideal size. 1/4 fits ideal sizes up to 0.287 and 1/3 fits from 0.302, so nothing made of these two
@@ -87,7 +87,7 @@ code. Widening it further buys less than 3% of pole frequency, and the junction 
 
 Run: `ngspice -b benches/blocks/trim_taps.sp` (kit header `build/kit/tt.spice`), from the netlisted cell.
 The bench measures a(c) = (V(SENSE) - V(E2))/(V(B) - V(E2)) with E2 = 0.62 V and B = 0.69 V. VREF is
-the law of the brief (core sizing run at tt, 27 C, ideal amplifier, Rd = 226 units), fitted as a quartic
+the trim law (core sizing run at tt, 27 C, ideal amplifier, Rd = 226 units), fitted as a quartic
 in a - 0.88 with a largest residual of 5 uV. The step at code c is VREF(c) - VREF(c-1) as a share of
 VREF(32). The law error is VREF(c)/VREF(32) - 1 - (c - 32) x 0.172%.
 

@@ -41,7 +41,7 @@ point, so the core current is flat.
 **Status.** Open. Within the start-up's ports (VDD VSS PG A VREF), the largest single lever is the
 amplifier's own large-signal behaviour: the MPL bias comes up late, then MP5 slews past the running point.
 The start-up can shorten the re-kick, but from a collapse it cannot beat the VREF RC time. Candidates not
-yet tried: a fading MNK after release (gate decaying over about 3 us, a brake on the PG slew), and a lead
+yet tried: a fading MNK after release (gate decaying over about 3 us, a brake on the PG slew), and a phase-lead
 from VREF into the comparator.
 
 **Further variants (third round, netlist copies in a work folder; the sign-off startup bench's deck run in
@@ -60,5 +60,5 @@ plain ngspice at the corners' own temperatures).** Settling time in us at tt 1.6
 
 None is adopted. The sign-off run (`make test`, schematic) gives 52.1 us at tt 1.62 V, 60.7 and 54.9 us at
 slow_cold 1.62 and 1.98 V, and 43.2, 45.7 and 33.4 us at the other three points: the row stays open in
-signoff/pending. Next to try: a brake on the PG slew after release (a fading kick), and a lead on the
+signoff/pending. Next to try: a brake on the PG slew after release (a fading kick), and a phase-lead network on the
 VREF input of the release comparator to cancel the 3.3 us lag of R4 (C1 + 10 pF).

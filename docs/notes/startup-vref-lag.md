@@ -17,5 +17,5 @@ times at 1.98 V. On the A side, the false-region node A is itself slow, R2 times
 - The amplifier's loop must recover from the overshoot without dipping under the release threshold, which is
   0.92 at -40 C.
 - A current-limited amplifier output stage would allow a weaker strong kick, and so a smaller overshoot.
-- A lead on the VREF input, a capacitor from VREF into the comparator's mirror of about gm_B R4 (C1 + 10 pF),
+- A phase-lead network on the VREF input, a capacitor from VREF into the comparator's mirror of about gm_B R4 (C1 + 10 pF),
   would cancel the lag to first order. Its size depends on the bias, so it was not tried.

@@ -1,6 +1,6 @@
 # Trim: SENSE pole below 500 kHz at slow_cold
 
-What failed: the brief asks for the SENSE pole at 500 kHz or more at slow_cold (ss, 1.62 V, -40 C).
+What failed: the design target puts the SENSE pole at 500 kHz or more at slow_cold (ss, 1.62 V, -40 C).
 `benches/blocks/trim_taps.sp` on the schematic gives 258.6 kHz at the worst code, code 57, and 433 kHz
 at the best, code 0. At tt and -40 C the worst is 307 kHz, and at fast_hot 369 kHz.
 
@@ -15,7 +15,7 @@ the pole was 201 kHz (`docs/notes/trim-tree-junction-leakage.md`).
 
 Fix: none inside this cell. For a given two-terminal resistance and tap fraction, the series string
 already has the lowest tap resistance, a(1 - a) Rd. 500 kHz needs about 92 kOhm in all:
-- Rd of about 0.5 MOhm. That is 113 units, outside the +-10% the brief allows, and it changes R1' and
+- Rd of about 0.5 MOhm. That is 113 units, outside the +-10% the trim design allowed itself, and it changes R1' and
   the law.
 - Or MN2's gate at about 1.7 pF. That is about 500 um2, which costs offset (sigma grows by about 1.4).
 - Or the loop accepts the pole at 5 x UGB with UGB at 50 kHz or less (259 kHz / 5 = 52 kHz).
