@@ -62,3 +62,13 @@ None is adopted. The sign-off run (`make test`, schematic) gives 52.1 us at tt 1
 slow_cold 1.62 and 1.98 V, and 43.2, 45.7 and 33.4 us at the other three points: the row stays open in
 signoff/pending. Next to try: a brake on the PG slew after release (a fading kick), and a phase-lead network on the
 VREF input of the release comparator to cancel the 3.3 us lag of R4 (C1 + 10 pF).
+
+**Fourth round (same decks).** A derivative release (a MIM capacitor of 5..14 um square from VREF into a
+diode-connected nfet mirrored onto X, so that a fast-rising VREF ends the kick) moves the release from
+14.8 to 13.1 us at tt 1.62 V, yet the settling times do not move (52.0..52.2 us at tt 1.62 V, 60.9 at
+slow_cold 1.62 V): after the release PG stays near 0 until about 14.5 us, held by the amplifier itself,
+whose current-limit bias nbp is still coming down (MNL's 0.25 uA into MPL's gate), and then MP5 slews PG
+past its running point. Speeding nbp up (MNL and MPD 4 or 8 times wider) makes it worse (tt 1.62 V 55..60 us,
+slow_cold 1.62 V 74..79 us), with or without the derivative release. The collapse is the amplifier's
+wind-up and recovery, not the start-up's release; the next attempt belongs in vref_amp (an anti-wind-up
+clamp on D2 and a second stage whose bias is up before the kick ends).
