@@ -25,7 +25,6 @@ let bit = 32
 let trial = 0
 let b = 0
 let vb = 0
-let vread = 0
 let best = 0
 let v27 = 0
 let vmax = 0
@@ -74,6 +73,12 @@ if code lt 63
   end
   tran 0.2u 100u
   meas tran vt avg v(vref) from=90u to=100u
+  meas tran vpp pp v(vref) from=90u to=100u
+  meas tran it avg i(vsup) from=90u to=100u
+  if (vt lt 0.88) or (vt gt 1.12) or (vpp gt 0.5m) or (-it lt idd_lo) or (-it gt idd_hi)
+    let nbad = nbad + 1
+    echo off-branch reading at code $&trial: vref $&vt pp $&vpp idd $&it
+  end
   if abs(vt - 1.0) lt abs(vcode - 1.0)
     let best = trial
   end
