@@ -52,7 +52,7 @@ sim: netlist
 $(BENCHES): netlist
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-# VEB(T) of the pnp candidates at the planned currents, and the fit of XTI (docs/notes/veb-characterisation.md)
+# VEB(T) of the pnp candidates at the planned currents, and the fit of XTI (doc/notes/veb-characterisation.md)
 veb: kit
 	ngspice -b benches/blocks/veb_char.sp > build/veb_char.log 2>&1
 	$(PYTHON) scripts/veb_fit.py build/veb_char.txt Q1_W3p40_1uA W0p68_1uA Q3_W3p40_2uA Q2_8xW3p40_8uA

@@ -3,7 +3,7 @@ Second review of the plan: cases
 
 Cases found by reading the plan and the specification (nothing was simulated in that review), and what
 the project does with each. Each case that held for the plan is entered here; the project's review table
-of the first round is ``docs/review.md``.
+of the first round is ``doc/design_review.rst``.
 
 1. The model's agreement judged at one code
 -------------------------------------------

@@ -8,7 +8,7 @@ T {vref_amp: the rest of the two-stage Miller error amplifier; its input pair MN
 (gate SENSE, drain D2) sit in vref_core. PMOS mirror load with its diode on D1, output D2; PMOS
 common-source second stage MP5 (gate D2) into an NMOS sink MN5, driving PG, the gates of the PMOS bank;
 PG follows +(SENSE - A). Miller CC with series RZ from D2 to PG. All bias is a ratio of IB, 1 uA from the
-bank's M5. Design notes, sizes and measured figures: docs/design/vref_amp.md.} -420 -560 0 0 0.3 0.3 {}
+bank's M5. Design notes, sizes and measured figures: doc/design/vref_amp.md.} -420 -560 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -300 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -400 -270 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} -400 -240 0 0 {name=p3 lab=D1}

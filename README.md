@@ -94,7 +94,7 @@ The cells follow the plan's cut (the matched devices that will be drawn live in 
 
 Port change: `vref_startup` has a fifth port, VREF. Its release must track the core current; with PG and A
 alone that needs a copy of the bank current into a resistor matched to R2, about 1000..2400 unit resistors
-at the start-up's 0.5 uA budget (docs/notes/startup-copy-resistor-area.md). VREF is that signal already
+at the start-up's 0.5 uA budget (doc/notes/startup-copy-resistor-area.md). VREF is that signal already
 (2 R4 I, R4 of the same unit as R2), and the start-up puts only a gate on it.
 
 Estimated parasitics in the schematics: every cell has wire-load estimates (ideal C) on its nets, and the
@@ -103,7 +103,7 @@ tree's isolated p-well to its deep n-well (500 um2), until the cell is drawn and
 
 Every resistor is one `res_high_po_1p41` unit, L = 18 um (about 4.4 kOhm), in series and parallel. Sizes
 and the reasons for them stand beside each device in the schematics; the design notes are in
-`docs/design/` (core, amplifier, start-up, trim, pnp choice).
+`doc/design/` (core, amplifier, start-up, trim, pnp choice).
 
 The top cell `cells/goolev_vref.spice` also defines `goolev_vref_open`, the same circuit with the gate line
 split at the amplifier's output into PGA and PGB; `goolev_vref` is that with PGA and PGB joined, and the
@@ -126,6 +126,6 @@ and mc trim at 27 C by a binary search on the pins (set with `alter`), then swee
 | `benches/blocks/` | block decks run outside CI (plain ngspice with `build/kit/` headers) |
 | `signoff/goolev.toml` | the sign-off configuration; `goolev.limits.toml` is the locked copy; `pending` the open items |
 | `scripts/`, `tests/` | the project's own measurement script (VEB fit) and its tests |
-| `docs/review.md` | the review table, one row a finding, with the test or run that closes it |
-| `docs/design/` | design notes of the blocks; `docs/notes/` one note a design failure met |
+| `doc/design_review.rst` | the review table, one row a finding, with the test or run that closes it |
+| `doc/design/` | design notes of the blocks; `doc/notes/` one note a design failure met |
 | `doc/design_review.rst` | cases of the second review of the plan |

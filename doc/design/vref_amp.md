@@ -39,7 +39,7 @@ block benches named beside it. The trim cell in those runs is `build/netlist/vre
 | MNL | nfet_01v8 W=16 L=4 | 0.25 uA, the reference of MP5's current limit |
 | MPD | pfet_01v8 W=2.5 L=2 | diode of that reference |
 | MPL | pfet_01v8 W=240 L=2 nf=12 | MP5's current limit, 96 x MPD: 24 uA at IB = 1 uA, in triode (10..13 mV) in operation. It scales with IB |
-| MP3, MP4 | pfet_01v8 W=160 L=10 nf=8 | weak inversion: VSG 1.12 V at ss, -40 C, 1.62 V leaves the pair 0.24 V of VDS at 1.62 V (lvt loads were not needed). 1600 um2: sigma(dVT) 0.21 mV. The mirror pole is near 170 kHz (gm 12.2 uS, 11.2 pF): a slower mirror puts a doublet under the UGB and a slow tail in the settling (`docs/notes/amp-offset-against-speed.md`) |
+| MP3, MP4 | pfet_01v8 W=160 L=10 nf=8 | weak inversion: VSG 1.12 V at ss, -40 C, 1.62 V leaves the pair 0.24 V of VDS at 1.62 V (lvt loads were not needed). 1600 um2: sigma(dVT) 0.21 mV. The mirror pole is near 170 kHz (gm 12.2 uS, 11.2 pF): a slower mirror puts a doublet under the UGB and a slow tail in the settling (`doc/notes/amp-offset-against-speed.md`) |
 | MP5 | pfet_01v8 W=85 L=1.25 nf=5 | weak inversion, gm 55..68 uS; short L keeps its gate at 0.4 pF. Its density matches the load's, so D2 = D1 at balance and there is no systematic offset; 85 um (not 8 x 160/10 x 1.25) is the width that centres it at every corner (section 3.2) |
 | MNC | nfet_01v8_lvt W=1 L=1 | clamp from D1 to D2, off in balance (VDS -2..-3 mV) |
 | CC | cap_mim_m3_1 4 x 26 x 26 um | 5.47 pF: UGB 58..63 kHz |
@@ -72,7 +72,7 @@ PG load: the capacitance that the bank and start-up present to the amplifier at 
 The PG pole is not a single node's pole in a Miller stage. Computed from the simulated gm5 (59 uS at tt),
 the PG load (8.3 pF), CC and the D2 node (about 0.6 pF), the second pole gm5 CC / (2 pi (C1 CL + CC (C1 + CL)))
 is about 0.9 MHz. The SENSE pole is 3.0..3.8 x UGB with this trim stand-in, under the 5 x of review R9;
-the loop has the margins above with it. `docs/notes/trim-sense-pole.md` gives 259..433 kHz at slow_cold for the real tree.
+the loop has the margins above with it. `doc/notes/trim-sense-pole.md` gives 259..433 kHz at slow_cold for the real tree.
 The project's own `benches/loop.sp` gives the same figures at tt, 1.98 V (PM 68.6, GM 18.0).
 
 ### 3.2 Operating point (`benches/blocks/amp_sat.sp`)
@@ -109,9 +109,9 @@ Time after which VREF stays within 0.1% of its final value (final = mean over 14
 | tt | 1.98 | 43.2 | 1.56 | 0.10 uV |
 
 No relaxation and no ringing at the end. The settling is not "well under 50 us": the kick holds PG near ground
-until the filtered VREF passes the comparator (`docs/notes/startup-vref-lag.md`), the core reaches 1.2..1.6 V,
+until the filtered VREF passes the comparator (`doc/notes/startup-vref-lag.md`), the core reaches 1.2..1.6 V,
 and the loop, slewing down, overshoots PG into the false region once; the start-up kicks again, and the
-second approach ends the run (`docs/notes/amp-overshoot-false-region.md`). Open.
+second approach ends the run (`doc/notes/amp-overshoot-false-region.md`). Open.
 
 ### 3.4 PSRR (`benches/blocks/amp_psrr.sp`)
 
@@ -125,7 +125,7 @@ second approach ends the run (`docs/notes/amp-overshoot-false-region.md`). Open.
 | tt | 1.62 | 51.9 | 44.9 | 16.5 |
 | tt | 1.98 | 57.6 | 45.9 | 16.9 |
 
-Over the 40 dB limit everywhere, under the 55 dB target at tt (`docs/notes/amp-psrr-1k.md`). Open.
+Over the 40 dB limit everywhere, under the 55 dB target at tt (`doc/notes/amp-psrr-1k.md`). Open.
 
 ## 4. Open
 

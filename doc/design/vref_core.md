@@ -11,7 +11,7 @@ series strings, so each ratio is a ratio of unit counts and carries no TC.
 | resistor | units | at tt | set by |
 |---|---|---|---|
 | R2a, R2b | 126 each | 557 kOhm | VA/R2 about 1.2 uA, the CTAT half of the 2 uA leg |
-| R3a, R3b (vref_comp) | 18 each | 80 kOhm | the flat part of the TC floor, `make core-sizing` (docs/design/pnp-choice.md) |
+| R3a, R3b (vref_comp) | 18 each | 80 kOhm | the flat part of the TC floor, `make core-sizing` (doc/design/pnp-choice.md) |
 | R1 | 20 | 88.5 kOhm | with the trim divider Rd (229.4 units) across it, the zero-TC point at tap a = 0.88, near code 32 |
 | R4 (vref_out) | 58 | 257 kOhm | VREF = 2 R4 I = 1.000 V at the zero-TC point of the sizing run |
 | source degeneration | 45 a bank unit | 199 kOhm | 0.2 V: gm Rs about 5.6 divides the bank's VT mismatch by 6.6 |
@@ -19,7 +19,7 @@ series strings, so each ratio is a ratio of unit counts and carries no TC.
 ## Devices
 
 - Q1, Q2 (8), Q3: pnp_05v5_W3p40L3p40, separate instances (each draws its own mismatch); the choice and the
-  fitted XTI are in docs/design/pnp-choice.md.
+  fitted XTI are in doc/design/pnp-choice.md.
 - PMOS bank: unit pfet_01v8 W = 40, L = 10 um (nf = 4), about 1 uA; M1 2u (A), M2 2u (B), M3 2u (E3, so Q3
   runs on a copy of I, review R13), M4 4u (VREF), M5 1u (the amplifier's IB). In weak to moderate
   inversion at slow_cold.
@@ -37,7 +37,7 @@ series strings, so each ratio is a ratio of unit counts and carries no TC.
    there at R4 = 256 kOhm. It also prints IQ3(T), about 1.74 uA from -40 to 125 C with the leg current
    falling from 2.11 to 1.93 uA (the resistors' TC): Q3's emitter resistance stays small against R3.
 3. The trim law (VREF against tap fraction a at tt, 27 C, from the same circuit) went to the trim cell's
-   design (docs/design/vref_trim.md).
+   design (doc/design/vref_trim.md).
 4. The transistor reference at tt (bench tc in `make test`): the search picks code 35 (VREF 0.99964 V), trimmed
    TC 9.67 ppm/C; `make tc-codes` gives 12.9 ppm/C at code 32 and 8.7 at code 34, the least of the codes it
    sweeps, where VREF is 0.998 V: the zero-TC VREF sits about two codes from 1.000 V.

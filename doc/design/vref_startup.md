@@ -9,7 +9,7 @@ The release has to track the core current, so it needs a voltage proportional to
 alone, that means a copy of the bank current into a resistor matched to R2. At the 0.5 uA budget, the copy
 can carry only 0.1 to 0.25 uA, and it has to reach the 0.8 to 1 V that VA works at. That takes 4 to 10
 MOhm, or 1000 to 2400 unit resistors, plus a degeneration string for the copy itself
-(`docs/notes/startup-copy-resistor-area.md`). VREF is already that signal: VREF = 2 R4 I, where R4 is the
+(`doc/notes/startup-copy-resistor-area.md`). VREF is already that signal: VREF = 2 R4 I, where R4 is the
 same unit as R2 and the current comes from the bank's own M4. The start-up connects only a gate to VREF,
 so it draws no DC current from the pin. The top cell must pass VREF: `Xstart VDD VSS PGB A VREF vref_startup`.
 
@@ -29,12 +29,12 @@ so it draws no DC current from the pin. The top cell must pass VREF: `Xstart VDD
 - **Strong kick while A is still near ground.** MNV has its gate on A. Below 0.36 to 0.53 V of VA (core
   at 25..35% of nominal), MNV lets W rise, and W turns on MNKS. MNKS carries 105 to 290 uA, which is more
   than the amplifier's PMOS output stage MP5 can source at full drive (37 to 117 uA). This is what
-  restarts a dead core whose amplifier output holds PG high (`docs/notes/startup-kick-vs-amp.md`).
+  restarts a dead core whose amplifier output holds PG high (`doc/notes/startup-kick-vs-amp.md`).
 - **Bias.** MPB, 12 pfet W=0.42 L=16 in series with their gates at VSS, is the triode device. It sets
   Ib = 32 to 97 nA, and every other current in the cell is a ratio of Ib. This stack is an RC line of
   several us. While the kick is on, MPBB (3 in series, gate XB) adds about 4 Ib, and the 50 fF MIM CPU
   from X to VDD makes X ride up with the supply ramp. Together they start the kick and the bias during
-  the ramp (`docs/notes/startup-rc-line-bias.md`).
+  the ramp (`doc/notes/startup-rc-line-bias.md`).
 
 ## Sizes and why (the schematic carries the same reasons)
 

@@ -11,7 +11,7 @@ as measured. The load is MN2's gate (nfet_01v8_lvt W = 50, L = 20, 1000 um2, fix
 budget). In its operating point, 1 uA tail in weak inversion with the tail following half the signal,
 it is about 3.4 pF. With an ideal tree the pole would be about 320 kHz. Switch width stopped paying at
 W = 2 (266 kHz with every level at W = 2; 264 kHz with the chosen 1/1/2/2/4/4). With the bodies on VSS
-the pole was 201 kHz (`docs/notes/trim-tree-junction-leakage.md`).
+the pole was 201 kHz (`doc/notes/trim-tree-junction-leakage.md`).
 
 Fix: none inside this cell. For a given two-terminal resistance and tap fraction, the series string
 already has the lowest tap resistance, a(1 - a) Rd. 500 kHz needs about 92 kOhm in all:

@@ -12,7 +12,7 @@ pole was near the UGB even after CC was raised (`amp-density-locks-gm5.md`).
 
 **Fix.** CC 5.5 pF (4 x 26 x 26 um) for a UGB of 58..63 kHz at all seven points, a weak-inversion MP5
 (55..68 uS), RZ placing the zero on the SENSE pole, and the bias filter RF (`amp-bias-positive-path.md`):
-PM 64.9..69.5 deg, GM 17.4..18.8 dB (`benches/blocks/amp_loop.sp`, `docs/design/vref_amp.md`).
+PM 64.9..69.5 deg, GM 17.4..18.8 dB (`benches/blocks/amp_loop.sp`, `doc/design/vref_amp.md`).
 A run with an idealised amplifier (gm5 1 mS, instant mirror, CC 5.8 pF) in the same core showed the limit
 that the core sets: phase -180 deg at 273..314 kHz, so a gain margin of 15 dB allows a UGB of about
 50 kHz at most without a zero; the RZ zero moves that point above 500 kHz.

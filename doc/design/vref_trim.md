@@ -25,7 +25,7 @@ the kit header the bench includes (section 5).
 - **Tree bodies in an isolated p-well tied to the middle tap tp[32]**, inside a deep n-well tied to VDD.
   Every source/drain junction of the tree then sits within a few mV of its p-well, not 0.45 to 0.8 V
   above a grounded body. This is what keeps the tree's junction leakage at 125 C out of the taps
-  (section 4 and `docs/notes/trim-tree-junction-leakage.md`). It also removes the body effect, which
+  (section 4 and `doc/notes/trim-tree-junction-leakage.md`). It also removes the body effect, which
   cuts a W = 1 switch's on-resistance at slow_cold from 29 to 6.7 kOhm. The p-well's own junction to the deep n-well
   is not a schematic device. The cell carries an estimate of it (500 um2, 90 um; the kit's pw2dn
   parameters) in a netlist block, so that every bench sees its leakage and its coupling to VDD.
@@ -46,7 +46,7 @@ Rd is 1.5% above the 226 units of the core sizing run that gave the law. That mo
 
 ### Why bypassed strings, and these groups
 
-The trim law (docs/design/vref_core.md, core sizing at tt) asks for segments of 0.265 units (code 63) rising to 0.314 units (code 0). With
+The trim law (doc/design/vref_core.md, core sizing at tt) asks for segments of 0.265 units (code 63) rising to 0.314 units (code 0). With
 plain parallel units, a segment is 1/3 (0.333, 3 units) or 1/4 (0.25, 4 units). A step must stay
 between 0.150% and 0.190% against a target of 0.172%, so a segment must lie within -13% and +10% of
 its ideal size. 1/4 fits ideal sizes up to 0.287 and 1/3 fits from 0.302, so nothing made of these two
@@ -153,12 +153,12 @@ a(c) is a ratio of identical units. It came out the same to within 1e-6 in the t
   slow_cold, with res high), plus the tree. That resistance drives MN2's gate, about 3.4 pF in its
   operating point by the measured pole and resistance (1 uA tail, weak inversion, the tail following half the signal). Even with an ideal
   tree, the pole would sit near 320 kHz, so 500 kHz is out of reach in this cell with Rd of about
-  1 MOhm. See `docs/notes/trim-sense-pole.md`: open.
+  1 MOhm. See `doc/notes/trim-sense-pole.md`: open.
 - **Leakage.** Channel leakage of the off switches is nil, because an off gate sits 0.4 to 0.8 V below
   its source. The leakage is junction leakage, and with grounded bodies the tree's 252 diffusions drew
   about 4 nA from the taps at 125 C: 399 uV, 4.2 pitches. The isolated p-well on tp[32] cuts the tree's
   own share to 3.9 uV. What is left is the estimated p-well to deep n-well junction, which injects about
-  0.35 nA into tp[32] at 125 C. See `docs/notes/trim-tree-junction-leakage.md`: open, and its size
+  0.35 nA into tp[32] at 125 C. See `doc/notes/trim-tree-junction-leakage.md`: open, and its size
   depends on the drawn well.
 - **VDD coupling.** The p-well to deep n-well capacitance (about 0.15 pF from VDD to tp[32]) and
   the switch gates driven by the inverters couple VDD into the taps. At the amplifier's offset gain of
@@ -178,7 +178,7 @@ one thread.
 | fast_hot | `sed 's#build/kit/tt.spice#build/kit/fast_hot.spice#' benches/blocks/trim_taps.sp \| ngspice -b` | leakage error |
 
 The corner switch is the include line. ngspice's `.if` around `.include` breaks the kit's subckt
-parameters (`docs/notes/trim-netlist-and-bench-traps.md`). Within a run, the bench sets temperature and
+parameters (`doc/notes/trim-netlist-and-bench-traps.md`). Within a run, the bench sets temperature and
 supply for each analysis (27 C and 1.8 V; -40 C and 1.62 V; 125 C and 1.98 V), so each corner's run
 prints every figure. The table above names the run each figure comes from.
 
