@@ -126,6 +126,5 @@ and mc trim at 27 C by a binary search on the pins (set with `alter`), then swee
 | `benches/blocks/` | block decks run outside CI (plain ngspice with `build/kit/` headers) |
 | `signoff/goolev.toml` | the sign-off configuration; `goolev.limits.toml` is the locked copy; `pending` the open items |
 | `scripts/`, `tests/` | the project's own measurement script (VEB fit) and its tests |
-| `doc/design_review.rst` | the review table, one row a finding, with the test or run that closes it |
+| `doc/design_review.rst` | the review table: one row a finding, with its severity, fix and the run that covers it |
 | `doc/design/` | design notes of the blocks; `doc/notes/` one note a design failure met |
-| `doc/design_review.rst` | cases of the second review of the plan |

@@ -35,3 +35,19 @@ against -83 dB without it). Other choices were tried (W = 0.42, exploration runs
 
 Still to do: keep the drawn p-well small (about 7 uV per 100 um2 at 125 C). If the residual must reach
 a tenth of a pitch, the lever is outside this cell: a lower Rd, or a leakage-free reading of SENSE.
+
+**Bodies on VSS, measured in the whole circuit.** The review of the first landing asked for the switch
+bodies on VSS, reading the tree as free of junction current. Three copies of the project, differing only
+in vref_trim, were run with `signoff sim signoff/goolev.toml tc --corner fast_hot` (schematic; trimmed
+box TC at 1.98 / 1.62 V):
+
+| tree bodies | TC at fast_hot (ppm/C) | code |
+|---|---|---|
+| isolated p-well on tp[32], p-well junction estimate (the design) | 14.4 / 15.6 | 36 / 36 |
+| the same with no p-well junction at all | 15.0 / 16.3 | 36 / 36 |
+| bodies on VSS, no p-well | 73.0 / 79.2 | 35 / 36 |
+
+The trim rows at fast_hot (trim bench, 27 C) do not move: up 5.33 / 5.33%, down 5.49 / 5.50%, step
+0.1756 / 0.1756%. Bodies on VSS stay refused: the source and drain junctions of the 252 switches are the
+leak, not the p-well. The p-well junction that remains moves the fast_hot TC by under 1 ppm/C (here in the
+helpful direction), so the 0.42-pitch shift at SENSE is kept, with the drawn p-well held to 500 um2 or less.
