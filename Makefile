@@ -14,7 +14,7 @@ BENCHES := tc mc spread psrr startup idd trim loop amp_op line
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: netlist kit sim test clean veb tc-codes core-sizing pytest signoff $(BENCHES)
+.PHONY: netlist kit sim test clean veb tc-codes core-sizing pytest signoff crossings $(BENCHES)
 
 netlist: $(NETLISTS)
 
@@ -66,6 +66,20 @@ tc-codes: netlist kit
 core-sizing: kit
 	ngspice -b benches/blocks/core_sizing.sp > build/core_sizing.log 2>&1
 	grep -E '^(R3_kOhm|[0-9.]+k [0-9.]+k |floor for|IQ3)' build/core_sizing.log
+
+# The crossings of the specification's ranges, once, outside CI (crossings/goolev.toml): each block's
+# shortest bench at five corners that the locked three keep apart. Every run's table and values stay in
+# build/crossings/; a bench that misses a row or gives no figure makes the target fail at the end, after
+# all runs. The results are written up in doc/crossings.md.
+CROSS_CORNERS := ss_hot ff_cold ff_hot_low ss_low_rc ff_high_rc
+CROSS_BENCHES := startup loop amp_op psrr trim tc
+crossings: netlist
+	@mkdir -p build/crossings; rc=0; for b in $(CROSS_BENCHES); do for c in $(CROSS_CORNERS); do \
+	  echo "== $$b at $$c"; signoff sim crossings/goolev.toml $$b --corner $$c > build/crossings/$$b.$$c.log 2>&1 || rc=1; \
+	  grep -E '^row ' build/crossings/$$b.$$c.log || { echo "   no row printed"; rc=1; }; \
+	  cp build/signoff/goolev-crossings.sim.$$b/spec/table.md build/crossings/$$b.$$c.md 2>/dev/null; \
+	  cp build/signoff/goolev-crossings.sim.$$b/spec/values.csv build/crossings/$$b.$$c.csv 2>/dev/null; \
+	  grep -q 'missed\|no figure\|failed' build/crossings/$$b.$$c.log && rc=1; done; done; exit $$rc
 
 pytest:
 	$(PYTHON) -m pytest -q tests
