@@ -70,7 +70,9 @@ core-sizing: kit
 # The crossings of the specification's ranges, once, outside CI (crossings/goolev.toml): each block's
 # shortest bench at five corners that the locked three keep apart. Every run's table and values stay in
 # build/crossings/; a bench that misses a row or gives no figure makes the target fail at the end, after
-# all runs. The results are written up in doc/crossings.md.
+# all runs. `signoff sim` prints the rows held at typical alone (tc_typ, its stretch, vref_typ) at any
+# corner it is given; at a crossing they are read against the rows for every corner (tc_corners,
+# vref_corners) and do not fail the target. The results are written up in doc/crossings.md.
 CROSS_CORNERS := ss_hot ff_cold ff_hot_low ss_low_rc ff_high_rc
 CROSS_BENCHES := startup loop amp_op psrr trim tc
 crossings: netlist
@@ -79,7 +81,8 @@ crossings: netlist
 	  grep -E '^row ' build/crossings/$$b.$$c.log || { echo "   no row printed"; rc=1; }; \
 	  cp build/signoff/goolev-crossings.sim.$$b/spec/table.md build/crossings/$$b.$$c.md 2>/dev/null; \
 	  cp build/signoff/goolev-crossings.sim.$$b/spec/values.csv build/crossings/$$b.$$c.csv 2>/dev/null; \
-	  grep -q 'missed\|no figure\|failed' build/crossings/$$b.$$c.log && rc=1; done; done; exit $$rc
+	  grep -E '^row ' build/crossings/$$b.$$c.log | grep -vE '^row (tc_typ|tc_typ_stretch|vref_typ),' \
+	    | grep -q 'missed\|no figure\|failed' && rc=1; done; done; exit $$rc
 
 pytest:
 	$(PYTHON) -m pytest -q tests
