@@ -1,6 +1,7 @@
 # Goolev: 1.0 V curvature-compensated current-mode reference on SKY130.
 # make netlist   leaf cells from xschem into build/netlist/
 # make sim       tc bench at typical: VREF against temperature and the TC
+# make layout    the drawn core (Magic, layout/vref_core.tcl) into build/layout/vref_core.gds
 # make test      everything CI checks
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
@@ -13,8 +14,11 @@ CONFIG := signoff/goolev.toml
 BENCHES := tc mc spread psrr startup idd trim loop amp_op line
 CORNER ?= tt
 PYTHON ?= python3
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := build/layout/vref_core.gds
 
-.PHONY: netlist kit sim test clean veb tc-codes core-sizing pytest signoff $(BENCHES)
+.PHONY: netlist kit layout layout-png sim test clean veb tc-codes core-sizing pytest signoff $(BENCHES)
 
 netlist: $(NETLISTS)
 
@@ -24,6 +28,21 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' --tcl 'set top_is_subckt 1' \
 	  -o $(CURDIR)/build/netlist $< > build/netlist/$*.log 2>&1
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; cat build/netlist/$*.log; exit 1; }
+
+# The drawn core: Magic runs the Tcl script, which writes the GDS once and quits (stdin from /dev/null, so a
+# Tcl error ends the run instead of waiting at a prompt); no GDS means the build failed.
+layout: $(LAYOUT)
+$(LAYOUT): layout/vref_core.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	LAYOUT_DIR=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/vref_core.tcl \
+	  < /dev/null > build/layout/vref_core.log 2>&1 || true
+	@grep '^vref_core:' build/layout/vref_core.log || true
+	@test -s $@ || { echo "magic wrote no layout"; tail -20 build/layout/vref_core.log; exit 1; }
+
+# The picture of the layout in doc/ (committed with scripts/layout_png.py, its generator)
+layout-png: $(LAYOUT)
+	$(PYTHON_EXE) scripts/layout_png.py $(LAYOUT) vref_core doc/vref_core_layout.png 600
 
 # Kit headers for block benches run outside signoff (plain ngspice), one per corner, written as signoff
 # writes its own: process, resistor and capacitor parameters, then the kit's model files.
@@ -70,11 +89,12 @@ core-sizing: kit
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Everything CI checks: netlists from source, the project's own tests, signoff run on each configuration
+# Everything CI checks: netlists and the drawn core from source, the project's own tests, signoff run on each configuration
 # in signoff/, then the pending list. signoff's exit code decides; the pending list is printed either way.
 test:
-	rm -rf build/netlist
+	rm -rf build/netlist build/layout
 	$(MAKE) netlist
+	$(MAKE) layout
 	$(MAKE) pytest
 	@rc=0; for c in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "== signoff run $$c"; signoff run $$c || rc=1; done; \

@@ -145,38 +145,3 @@ C {devices/lab_pin.sym} 320 970 0 0 {name=l705 lab=D2}
 C {devices/lab_pin.sym} 280 1000 0 0 {name=l706 lab=SENSE}
 C {devices/lab_pin.sym} 320 1030 0 0 {name=l707 lab=TAIL}
 C {devices/lab_pin.sym} 320 1000 0 0 {name=l708 lab=VSS}
-
-T {Wire-load estimates (ideal C) of the nets inside the core, from their length in a 200 x 200 um core} -420 1120 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 1200 0 0 {name=Cw1 value=30f m=1}
-C {devices/lab_pin.sym} 0 1170 0 0 {name=l801 lab=PG}
-C {devices/lab_pin.sym} 0 1230 0 0 {name=l802 lab=VSS}
-C {devices/capa.sym} 100 1200 0 0 {name=Cw2 value=15f m=1}
-C {devices/lab_pin.sym} 100 1170 0 0 {name=l803 lab=A}
-C {devices/lab_pin.sym} 100 1230 0 0 {name=l804 lab=VSS}
-C {devices/capa.sym} 200 1200 0 0 {name=Cw3 value=15f m=1}
-C {devices/lab_pin.sym} 200 1170 0 0 {name=l805 lab=B}
-C {devices/lab_pin.sym} 200 1230 0 0 {name=l806 lab=VSS}
-C {devices/capa.sym} 300 1200 0 0 {name=Cw4 value=10f m=1}
-C {devices/lab_pin.sym} 300 1170 0 0 {name=l807 lab=E2}
-C {devices/lab_pin.sym} 300 1230 0 0 {name=l808 lab=VSS}
-C {devices/capa.sym} 400 1200 0 0 {name=Cw5 value=5f m=1}
-C {devices/lab_pin.sym} 400 1170 0 0 {name=l809 lab=D1}
-C {devices/lab_pin.sym} 400 1230 0 0 {name=l810 lab=VSS}
-C {devices/capa.sym} 500 1200 0 0 {name=Cw6 value=5f m=1}
-C {devices/lab_pin.sym} 500 1170 0 0 {name=l811 lab=D2}
-C {devices/lab_pin.sym} 500 1230 0 0 {name=l812 lab=VSS}
-C {devices/capa.sym} 600 1200 0 0 {name=Cw7 value=5f m=1}
-C {devices/lab_pin.sym} 600 1170 0 0 {name=l813 lab=TAIL}
-C {devices/lab_pin.sym} 600 1230 0 0 {name=l814 lab=VSS}
-C {devices/capa.sym} 700 1200 0 0 {name=Cw8 value=5f m=1}
-C {devices/lab_pin.sym} 700 1170 0 0 {name=l815 lab=IB}
-C {devices/lab_pin.sym} 700 1230 0 0 {name=l816 lab=VSS}
-C {devices/capa.sym} 800 1200 0 0 {name=Cw9 value=10f m=1}
-C {devices/lab_pin.sym} 800 1170 0 0 {name=l817 lab=E3}
-C {devices/lab_pin.sym} 800 1230 0 0 {name=l818 lab=VSS}
-C {devices/capa.sym} 900 1200 0 0 {name=Cw10 value=10f m=1}
-C {devices/lab_pin.sym} 900 1170 0 0 {name=l819 lab=OUT}
-C {devices/lab_pin.sym} 900 1230 0 0 {name=l820 lab=VSS}
-C {devices/capa.sym} 1000 1200 0 0 {name=Cw11 value=10f m=1}
-C {devices/lab_pin.sym} 1000 1170 0 0 {name=l821 lab=SENSE}
-C {devices/lab_pin.sym} 1000 1230 0 0 {name=l822 lab=VSS}

@@ -20,9 +20,10 @@ rests on ratios.
 
 ## Results
 
-Every figure below comes from the schematic (xschem netlists of the six cells with the kit's models; no
-layout is drawn yet), from the sign-off run `signoff run signoff/goolev.toml` that `make test` makes,
-through the bench named in each row, at the corners named. Corners: tt (1.8 V, 27 C), slow_cold (ss, high
+Every figure below comes from the schematic (xschem netlists of the six cells with the kit's models, with
+the default sparse solver), from a sign-off run `signoff run signoff/goolev.toml` made before the core was
+drawn, through the bench named in each row, at the corners named; the drawn core's own figures are under
+"The drawn core" below. Corners: tt (1.8 V, 27 C), slow_cold (ss, high
 R and C, 1.62 V, -40 C), fast_hot (ff, low R and C, 1.98 V, 125 C); rows marked "both supplies" run each
 corner at 1.62 and 1.98 V.
 
@@ -71,7 +72,9 @@ Design runs outside CI: `make veb` (VEB(T) of the pnp candidates and the fitted 
 - `signoff`, the machine's sign-off command, is the project's sign-off: `make test` runs
   `signoff run signoff/goolev.toml`. Its last line is the verdict, and only **SIGNOFF PASS** is signed
   off; SIGNOFF OPEN means every failing item stands in `signoff/pending`, which `make test` prints.
-- ngspice (45), xschem (3.4) and the SKY130 kit under `$PDK_ROOT` (sky130A: device models, xschem symbols).
+- ngspice (45), xschem (3.4) and the SKY130 kit under `$PDK_ROOT` (sky130A: device models, xschem symbols,
+  Magic's device generators and technology).
+- Magic (8.3), for `make layout`; `$PYTHON_EXE` with KLayout's Python module for `make layout-png`.
 - Python 3 with NumPy and pytest, for the project's own measurement script and its tests.
 
 The specification asks for no logic: the trim pins drive the switch tree through six transistor
@@ -97,8 +100,9 @@ alone that needs a copy of the bank current into a resistor matched to R2, about
 at the start-up's 0.5 uA budget (doc/notes/startup-copy-resistor-area.md). VREF is that signal already
 (2 R4 I, R4 of the same unit as R2), and the start-up puts only a gate on it.
 
-Estimated parasitics in the schematics: every cell has wire-load estimates (ideal C) on its nets, and the
-top cell on the nets between cells. `vref_trim` also has one estimated diode, the junction of the switch
+Estimated parasitics in the schematics: every cell but `vref_core` has wire-load estimates (ideal C) on
+its nets, and the top cell on the nets between cells. `vref_core` is drawn (`layout/vref_core.tcl`), and
+every sign-off row simulates its extracted netlist in its place (below, "The drawn core"). `vref_trim` also has one estimated diode, the junction of the switch
 tree's isolated p-well to its deep n-well (500 um2), until the cell is drawn and extracted.
 
 Every resistor is one `res_high_po_1p41` unit, L = 18 um (about 4.4 kOhm), in series and parallel. Sizes
@@ -116,16 +120,31 @@ from a 10 us supply ramp), and the supply current within +-30% of nominal; start
 .op's value and must end there; psrr, loop and amp_op check that their .op agrees with the transient. tc
 and mc trim at 27 C by a binary search on the pins (set with `alter`), then sweep -40..125 C.
 
+**The drawn core.** `make layout` draws `vref_core` in Magic from `layout/vref_core.tcl` (the kit's
+devices, straight wires; the counts and sizes of the schematic are variables at its top) into
+`build/layout/vref_core.gds`; `signoff/vref_core.toml` judges it (kind analog: DRC in the kit's KLayout
+deck and in Magic, LVS, extraction, and its row core_loop_pm, the loop bench on the whole reference with
+the extracted core), and `signoff/goolev.toml` names its layout, so every row above simulates the
+extracted core from the next full run on. The table above is still the schematic run. Floor plan,
+matching and results: `doc/design/vref_core_layout.md`; picture: `doc/vref_core_layout.png`.
+`signoff run signoff/vref_core.toml --only drc,lvs,pex`: no DRC violation in either deck, 789 devices
+and 13 ports match, 2939 fF of wiring; 189.99 x 316.28 um (60,080 um2), 50% over the plan's 200 x 200 um.
+Run on the extracted core against the schematic, both `signoff sim` at one corner: loop at tt 66.94 deg
+and 18.28 dB (schematic 68.31 deg, 18.13 dB); tc at tt 9.689 ppm/C, code 35, 0.999636 V (schematic
+9.674 ppm/C, code 35, 0.999643 V). All sign-off runs solve with KLU (the extracted core's coupling
+capacitors made the default solver about 8 times slower, doc/notes/layout-extracted-solver-time.md).
+
 ## Layout of the project
 
 | path | what |
 |---|---|
 | `xschem/*.sch` | the six leaf cells (netlisted by `make netlist` into `build/netlist/`) |
 | `cells/goolev_vref.spice` | the top cell (hand-written SPICE), and its open-loop form for the loop bench |
+| `layout/vref_core.tcl` | the drawn core (Magic Tcl), built by `make layout` into `build/layout/` |
 | `benches/*.sp` | the sign-off benches, plain ngspice decks; `benches/include/` what they share |
 | `benches/blocks/` | block decks run outside CI (plain ngspice with `build/kit/` headers) |
 | `signoff/goolev.toml` | the sign-off configuration; `goolev.limits.toml` is the locked copy; `pending` the open items |
-| `scripts/`, `tests/` | the project's own measurement script (VEB fit) and its tests |
+| `scripts/`, `tests/` | the project's own measurement script (VEB fit) and its tests; `scripts/layout_png.py` draws `doc/vref_core_layout.png` (`make layout-png`); `tests/faults/` the planted faults |
 | `doc/design_review.rst` | the review table, one row a finding, with the test or run that closes it |
 | `doc/design/` | design notes of the blocks; `doc/notes/` one note a design failure met |
 | `doc/design_review.rst` | cases of the second review of the plan |

@@ -1,0 +1,137 @@
+# vref_core layout: the drawn PTAT core
+
+`layout/vref_core.tcl` draws vref_core in Magic with the kit's own devices: `magic::gencell sky130::...`
+for the PMOS bank units, the input pair's halves and the rows of unit resistors, and the kit's fixed cell
+`sky130_fd_pr__rf_pnp_05v5_W3p40L3p40` for the pnp. Every wire is a straight run painted by the script;
+no router or placer is involved. `make layout` runs it (about 1 s) and writes build/layout/vref_core.gds,
+which is never committed; `make test` builds it before the sign-off runs. `make layout-png` draws
+`doc/vref_core_layout.png` with `scripts/layout_png.py` (KLayout's Python module, `$PYTHON_EXE`).
+
+![vref_core layout](../vref_core_layout.png)
+
+## Sizes are variables
+
+The counts and sizes that the schematic may still change stand at the top of the script, so that a change
+of `xschem/vref_core.sch` is a change of a few numbers there:
+
+| variable | now | what it sets |
+|---|---|---|
+| `N_M4` | 4 | M4 units, and with them M4's degeneration strings and its place in the bank row |
+| `PB_W`, `PB_L` | 40, 10 | the PMOS bank unit, pfet_01v8 W and L (um) |
+| `PB_FINGERS` | 1 | fingers drawn a bank unit (W/PB_FINGERS each); see "Open" for the schematic's nf = 4 |
+| `PB_DUMMIES` | 1 | dummy units at each end of the bank row |
+| `N_DEG` | 45 | unit resistors in one degeneration string |
+| `DEG_PER_DEV` | 1 | degeneration strings a bank transistor (M1, M2, M3 have two, M4 four, M5 one) |
+| `MN_W`, `MN_L` | 50, 20 | the input pair MN1, MN2 (nfet_01v8_lvt), each drawn as two halves of MN_W/2 |
+| `MN_FINGERS` | 1 | fingers a half |
+| `N_R1`, `N_R2` | 20, 126 | units of R1 and of R2a, R2b |
+| `UNIT_W`, `UNIT_L` | 1.41, 18 | the unit resistor res_high_po_1p41 |
+| `LANE` | `N_DEG` | units of one string in one row |
+| `PNP_DUMMY_RING` | 1 | the ring of 16 dummy pnp around the 3 x 3 array |
+| `BANK` | M1 2 A, M2 2 B, M3 2 E3, M4 N_M4 OUT, M5 1 IB | bank groups: transistors and drain net |
+
+From these the script plans the resistor rows, the bank order, the tracks and the buses. It checks the
+geometry it draws against (the generators' boxes) and stops with a message if a generator draws otherwise.
+
+## Floor plan
+
+```
+ y ^  [ PMOS bank: 13 units in one row (D M1 M2 M3 M4 M4 M5 M4 M4 M3 M2 M1 D), met2 tracks over it ]
+   |  [ left  ][ row 8  RS M2_1 | RS M1_1   (two strings a row, interleaved unit by unit)        ][ right ]
+   |  [ bus   ][ row 7  RS M4_1 | RS M3_1                                                          ][ bus   ]
+   |  [ met3: ][ row 6  RS M4_2 | RS M4_3                                                          ][ met3: ]
+   |  [ s_M*, ][ row 5  RS M3_0 | RS M4_0                                                          ][ VDD,  ]
+   |  [ VSS,   ][ row 4  RS M1_0 | RS M2_0                                                          ][ A, B, ]
+   |  [ B,     ][ row 3  RS M5_0 (45) | R1 (20)                                                     ][ E2,   ]
+   |  [ links  ][ row 2  R2a 36 | R2b 36                                                            ][ links ]
+   |  [        ][ row 1  R2b 45 | R2a 45                                                            ][       ]
+   |  [        ][ row 0  R2a 45 | R2b 45                                                            ][       ]
+   |  [ bottom channel: met2 tracks VSS A E2 SENSE D1 D2 TAIL                                          ]
+   |  [ input pair: 2 x 2 cross-coupled quad ]                          [ pnp: 5 x 5, Q1 in the centre ]
+```
+
+- **Resistor field**: 9 rows of one gencell each (res_high_po_1p41, W 1.41, L 18, 92 units side by side at
+  1.89 um, no guard ring), 23.46 um apart. Each unit keeps its own two heads, so every resistor is a
+  series string of whole units, as in the schematic. Two strings share a row (lanes A and B), interleaved
+  unit by unit; lane A's jumpers run on met1 just outside the heads, lane B's on met2 over the heads. A
+  string longer than a row continues in the next one (R2a, R2b: 45 + 45 + 36), joined through the edge
+  bus; the lanes swap from row to row.
+- **Edge buses**: one met3 run a net on each side of the field, from its lowest row terminal up to its
+  bank track or down to its channel track.
+- **PMOS bank**: 13 pfet_01v8 units (W 40, L 10, one finger) that share their n-tap rings, in one row above
+  the field; 11 tracks on met2 (VDD, the five source nodes, A, B, E3, OUT, IB) over the units, each
+  source/drain strip dropping a via1 on its own track; gate lines (PG) on met1 along the top and bottom.
+- **Input pair**: four halves of nfet_01v8_lvt (W 25, L 20) in a 2 x 2 quad with shared p-tap rings;
+  per row, met2 tracks for D1, D2 and TAIL; the gates leave on met1 (top contacts in the upper row,
+  bottom contacts in the lower row) and go up on met3.
+- **pnp**: 25 kit cells at the kit's 6.44 um step; Q1 in the centre, the eight Q2 around it, 16 dummies
+  around those. The eight Q2 emitters share a square met2 ring (E2); Q1 leaves on met3 (A).
+
+**Area.** 189.99 x 316.28 um, 60,080 um2 (`vref_core.area_um2` of the sign-off run below), against the
+plan's 200 x 200 um (40,000 um2): 50% over. The resistor units decide it. At the present counts the
+field holds 828 units (767 of the schematic's, 61 dummies) of 1.89 x 23.46 um each, with their share of
+the jumpers: 36,700 um2, 92% of the plan's whole core. The bank takes 149 x 42 um, the quad 43 x 55 um,
+the pnp array 32.5 x 32.5 um. A 200 x 200 um core with the bank, the pair and the pnp beside a field of
+about 200 x 135 um would hold about 5 rows of 93 units, about 465 units: R1, R2a and R2b (272) would leave
+about 190 for the eleven degeneration strings, about 17 units a string (0.075 MOhm in place of 0.2), which
+would divide the bank's VT mismatch by about 3 in place of 6.6. The degeneration count is the mismatch
+budget's to set; this layout draws what the schematic holds.
+
+## Matching
+
+- **pnp**: 3 x 3 common centroid, Q1 in the centre and the eight Q2 around it, inside a full ring of 16
+  dummies (5 x 5, 32.5 um square: the ring fits the budget easily). Dummies have their emitter tied to
+  their base in li. In every cell the base ring is joined to the collector ring in li. The collectors are
+  the substrate: VSS is the substrate tie (the pnp collector rings and the quad's p-tap rings, on VSS),
+  one ground.
+- **Unit resistors**: every resistor is built of the one unit (res_high_po_1p41, L 18 um, each unit with
+  its own heads). Each row interleaves two strings unit by unit, with a dummy unit at each end and a
+  dummy in every unused column; dummies are shorted by li and tied to VSS. Degeneration strings: the
+  rows form a palindrome (M1|M2, M3|M4, M4|M4, M4|M3, M2|M1), so every group's centroid sits on the
+  middle row, and M1's and M2's strings take both lanes. R2a and R2b interleave over three rows with the
+  lanes swapped in the middle row. R1 interleaves with the M5 string in the row above R2.
+- **Input pair**: each of MN1, MN2 is drawn as two halves on the diagonals of a 2 x 2 quad (MN1 upper
+  left and lower right). The right column is drawn mirrored (source and drain strips swapped), so each
+  device has one half of each orientation.
+- **PMOS bank**: one row, order D M1 M2 M3 M4 M4 M5 M4 M4 M3 M2 M1 D: every group is symmetric about the
+  middle unit (M5). Units right of the middle are mirrored (source strip on the other side). The two
+  dummies have gate, source and drain on VDD.
+
+## Checks and their results
+
+Run on this layout (commit of this file), from the project's root:
+
+    make netlist layout
+    signoff run signoff/vref_core.toml --only drc,lvs,pex
+
+| check | result |
+|---|---|
+| DRC, the kit's KLayout deck (sky130A_mr.drc, FEOL and BEOL, one thread) | no violation |
+| DRC, Magic's full rules (drc(full)) | no error |
+| LVS (Magic extraction, netgen against build/netlist/vref_core.spice) | 789 devices and 13 ports match |
+| pex (capacitance only) | 2939 fF of wiring, in 3518 capacitors |
+
+Antenna rules are not run by the sign-off (it says so); the layout has no density fill.
+
+## Extracted figures beside the schematic's
+
+Each run below is `signoff sim` at one corner, once with the extracted core (the other cells from their
+schematics) and once with `--schematic`. The schematic no longer carries the wire-load estimates of the
+core (ideal capacitors fail LVS), so its figures differ slightly from the README's earlier ones.
+
+| bench, corner | figure | extracted core | schematic |
+|---|---|---|---|
+| loop, tt (vref_core.toml) | phase margin | 66.94 deg | 68.31 deg |
+| | gain margin | 18.28 dB | 18.13 dB |
+| | unity-gain frequency | 62.0 kHz | 62.1 kHz |
+| | VREF at code 32 | 0.99459 V | 0.99460 V |
+| tc, tt, 1.8 V (goolev.toml) | trimmed TC | 9.689 ppm/C | 9.674 ppm/C |
+| | code, trimmed VREF at 27 C | 35, 0.999636 V | 35, 0.999643 V |
+
+## Open
+
+- The bank unit is drawn as one finger of 40 um; the schematic has nf = 4 (10 um fingers). LVS compares
+  the total width, and the extracted netlist simulates what is drawn (one 40 um finger, which the kit's
+  model bins by its own width). Four fingers a unit would make the row about 560 um long.
+- The input pair's halves are one finger of 25 um each; the schematic has nf = 5 (10 um fingers).
+- 50% over the plan's area (above).
