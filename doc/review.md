@@ -20,6 +20,6 @@ findings that this step owes; the others are owed by later steps and say how far
 | R8 (step 1) | benches can pass on a wrong branch | each figure only on the right branch (benches/include/dut.spice); a copy of the project with both kick transistors of the start-up cut from PG, run outside CI with `signoff sim` at tt | the copy stays in the zero state (VREF 2..6 uV): startup, psrr and idd give no value, so their rows fail. The planted fault entries come with the faults (pending) | closed by a run outside CI; fault entry pending |
 | R9 | second-stage pole and SENSE pole against the UGB | loop at the six corner-supply points; .ac of the PG, SENSE and A poles | PM 64.8..69.5 deg, GM 17.4..18.8 dB (sign-off); UGB 58..63 kHz, SENSE pole 189..239 kHz (3.0..3.8 x UGB, plan 5 x), A pole 0.97..2.2 MHz (`benches/blocks/amp_loop.sp`, with the trim stand-in) | open (SENSE pole) |
 | R10 (step 1) | a strong-inversion bank leaves the second stage no room at ss, 1.62 V, -40 C | amp_op at slow_cold with the bank's margins beside it (sign-off) | least margin 140.8 mV (MN5), input pair 192/195 mV from its ports; PG 0.176 V, under the 0.3 V budget, VDD - VREF 0.62 V | row met; PG budget open |
-| R11 (step 1) | amp_saturation cannot use device probes once the core is extracted | amp_op measures the pair from its ports and a bench replica; run once on the schematic and once on the extracted core | schematic run: 192/195 mV for MN1/MN2; the extracted core does not exist yet | open (step 2) |
+| R11 (step 1) | amp_saturation cannot use device probes once the core is extracted | amp_op measures the pair from its ports and a bench replica; run once on the schematic and once on the extracted core | `signoff sim signoff/goolev.toml amp_op --corner slow_cold`, with and without `--schematic` (KLU): extracted core 136.72 mV (MN5), MN1/MN2 191.97/194.46 mV from their ports; schematic 140.81 mV (MN5), MN1/MN2 192.18/194.61 mV. The row's figure moves by 4.09 mV, the pair's by 0.21/0.15 mV, within the 10 mV asked; PG is 0.172 V against 0.176 V (the bank unit drawn as one finger, doc/design/vref_core_layout.md) | closed |
 | R12 (step 1) | a binary search by alterparam and reset re-expands the netlist at each step | trim pins set with alter in the search; the whole of CI timed once | the search uses alter (one alterparam and reset for the chosen code only); the whole of .ci/run from a clean clone with an empty HOME took 806 s (13.4 min) on 8 cores, of which the spec check 803 s | closed (under 30 min) |
 | R13 (step 1) | Q3's emitter resistance eats the compensation unless IQ3 is large | core and comp at tt, .dc temp, IQ3(T); R3 swept (`make core-sizing`, ideal amplifier and mirror) | M3 = 2u. IQ3 1.74..1.75 uA over -40..125 C with the leg current 2.11..1.93 uA; least TC over R1 for R3 = 60..120 kOhm: 12.6, 7.2, 7.1, 7.4, 6.4, 51.8 ppm/C (R1 in 0.5..1 kOhm steps, so upper bounds), against the hand estimate of about 2; R3 = 80 kOhm chosen | closed (floor about 7 ppm/C, not 2) |

@@ -27,7 +27,9 @@ series strings, so each ratio is a ratio of unit counts and carries no TC.
   mV VT sigma a device.
 - C1 (vref_out): cap_mim_m3_1 38 x 38 um, about 2.9 pF; with the 10 pF load, tau = R4 (C1 + 10 pF), about
   3.4 us at tt.
-- Wire-load estimates (ideal C, 5..30 fF) on every net inside the cells and between them in the top cell.
+- Wire-load estimates (ideal C): 10 fF on E3 in vref_comp, 20 fF on OUT in vref_out, 10..20 fF on the nets
+  between the cells in the top cell. vref_core has none: it is drawn (doc/design/vref_core_layout.md), and the sign-off
+  simulates its extracted netlist, wiring capacitance included.
 
 ## The sizing path
 
