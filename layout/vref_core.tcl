@@ -28,7 +28,7 @@ set N_DEG       45     ;# unit resistors in one degeneration string
 set DEG_PER_DEV 1      ;# degeneration strings a bank transistor (in parallel, VDD to its source node)
 set MN_W        50     ;# input pair MN1, MN2: nfet_01v8_lvt total width (um) of each ...
 set MN_L        20     ;# ... length (um); each is drawn as two halves of MN_W/2
-set MN_FINGERS  1      ;# fingers a half
+set MN_FINGERS  2      ;# fingers a half (12.5 um each: the quad stays as low as the pnp array)
 set N_R1        20     ;# R1, unit resistors in series (B to E2)
 set N_R2        126    ;# R2a (A to VSS) and R2b (B to VSS), unit resistors in series
 set UNIT_W      1.41   ;# the unit resistor: res_high_po_1p41 ...
@@ -181,22 +181,20 @@ set blocks [list [list R2a R2b +1]]
 if {[llength $single] == 1} { lappend blocks [list [lindex $single 0] R1 -1] } else { lappend blocks [list R1 {} -1] }
 foreach p $pairs { lappend blocks [list [lindex $p 0] [lindex $p 1] -1] }
 
-# rows: list of {laneA_string nA laneB_string nB dir}; dir +1 runs left to right
+# rows: list of {laneA_string nA laneB_string nB dir}; dir +1 runs left to right. A block longer than a
+# row spreads its units evenly over as few rows as LANE allows.
 set rows {}
-set left [dict create]
-dict for {s v} $strings { dict set left $s [lindex $v 2] }
 foreach blk $blocks {
     lassign $blk sa sb dir
-    set r 0
-    while {([dict get $left $sa] > 0) || ($sb ne {} && [dict get $left $sb] > 0)} {
-        set na [expr {min($LANE, [dict get $left $sa])}]
-        set nb [expr {$sb eq {} ? 0 : min($LANE, [dict get $left $sb])}]
-        dict set left $sa [expr {[dict get $left $sa] - $na}]
-        if {$sb ne {}} { dict set left $sb [expr {[dict get $left $sb] - $nb}] }
+    set ta [lindex [dict get $strings $sa] 2]
+    set tb [expr {$sb eq {} ? 0 : [lindex [dict get $strings $sb] 2]}]
+    set nrow [expr {(max($ta, $tb) + $LANE - 1) / $LANE}]
+    for {set r 0} {$r < $nrow} {incr r} {
+        set na [expr {$ta * ($r + 1) / $nrow - $ta * $r / $nrow}]
+        set nb [expr {$tb * ($r + 1) / $nrow - $tb * $r / $nrow}]
         # lanes swap from row to row inside a block, so each string sees both column parities
         if {$r % 2 == 0} { lappend rows [list $sa $na $sb $nb $dir] } else { lappend rows [list $sb $nb $sa $na $dir] }
         set dir [expr {-$dir}]
-        incr r
     }
 }
 set NR [llength $rows]

@@ -128,11 +128,12 @@ the extracted core), and `signoff/goolev.toml` names its layout, so every row ab
 extracted core from the next full run on. The table above is still the schematic run. Floor plan,
 matching and results: `doc/design/vref_core_layout.md`; picture: `doc/vref_core_layout.png`.
 `signoff run signoff/vref_core.toml --only drc,lvs,pex`: no DRC violation in either deck, 789 devices
-and 13 ports match, 2939 fF of wiring; 189.99 x 316.28 um (60,080 um2), 50% over the plan's 200 x 200 um.
-Run on the extracted core against the schematic, both `signoff sim` at one corner: loop at tt 66.94 deg
-and 18.28 dB (schematic 68.31 deg, 18.13 dB); tc at tt 9.689 ppm/C, code 35, 0.999636 V (schematic
-9.674 ppm/C, code 35, 0.999643 V). All sign-off runs solve with KLU (the extracted core's coupling
-capacitors made the default solver about 8 times slower, doc/notes/layout-extracted-solver-time.md).
+and 13 ports match, 2985 fF of wiring; 189.99 x 295.43 um (56,118 um2), 40% over the plan's 200 x 200 um.
+Run on the extracted core against the schematic, each `signoff sim` at one corner: loop at tt 66.87 deg
+and 18.30 dB (schematic 68.31 deg, 18.13 dB); tc at tt 9.692 ppm/C, code 35, 0.999637 V (schematic
+9.674 ppm/C, code 35, 0.999643 V); amp_op at slow_cold 136.72 mV (schematic 140.81 mV). All sign-off
+runs solve with KLU (the extracted core's coupling capacitors made the default solver about 8 times
+slower, doc/notes/layout-extracted-solver-time.md).
 
 ## Layout of the project
 

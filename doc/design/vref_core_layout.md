@@ -23,7 +23,7 @@ of `xschem/vref_core.sch` is a change of a few numbers there:
 | `N_DEG` | 45 | unit resistors in one degeneration string |
 | `DEG_PER_DEV` | 1 | degeneration strings a bank transistor (M1, M2, M3 have two, M4 four, M5 one) |
 | `MN_W`, `MN_L` | 50, 20 | the input pair MN1, MN2 (nfet_01v8_lvt), each drawn as two halves of MN_W/2 |
-| `MN_FINGERS` | 1 | fingers a half |
+| `MN_FINGERS` | 2 | fingers a half (12.5 um each, so the quad is no taller than the pnp array) |
 | `N_R1`, `N_R2` | 20, 126 | units of R1 and of R2a, R2b |
 | `UNIT_W`, `UNIT_L` | 1.41, 18 | the unit resistor res_high_po_1p41 |
 | `LANE` | `N_DEG` | units of one string in one row |
@@ -43,9 +43,9 @@ geometry it draws against (the generators' boxes) and stops with a message if a 
    |  [ s_M*, ][ row 5  RS M3_0 | RS M4_0                                                          ][ VDD,  ]
    |  [ VSS,   ][ row 4  RS M1_0 | RS M2_0                                                          ][ A, B, ]
    |  [ B,     ][ row 3  RS M5_0 (45) | R1 (20)                                                     ][ E2,   ]
-   |  [ links  ][ row 2  R2a 36 | R2b 36                                                            ][ links ]
-   |  [        ][ row 1  R2b 45 | R2a 45                                                            ][       ]
-   |  [        ][ row 0  R2a 45 | R2b 45                                                            ][       ]
+   |  [ links  ][ row 2  R2a 42 | R2b 42                                                            ][ links ]
+   |  [        ][ row 1  R2b 42 | R2a 42                                                            ][       ]
+   |  [        ][ row 0  R2a 42 | R2b 42                                                            ][       ]
    |  [ bottom channel: met2 tracks VSS A E2 SENSE D1 D2 TAIL                                          ]
    |  [ input pair: 2 x 2 cross-coupled quad ]                          [ pnp: 5 x 5, Q1 in the centre ]
 ```
@@ -54,27 +54,27 @@ geometry it draws against (the generators' boxes) and stops with a message if a 
   1.89 um, no guard ring), 23.46 um apart. Each unit keeps its own two heads, so every resistor is a
   series string of whole units, as in the schematic. Two strings share a row (lanes A and B), interleaved
   unit by unit; lane A's jumpers run on met1 just outside the heads, lane B's on met2 over the heads. A
-  string longer than a row continues in the next one (R2a, R2b: 45 + 45 + 36), joined through the edge
-  bus; the lanes swap from row to row.
+  string longer than a row continues in the next one, spread evenly over its rows (R2a, R2b: 42 + 42 +
+  42), joined through the edge bus; the lanes swap from row to row.
 - **Edge buses**: one met3 run a net on each side of the field, from its lowest row terminal up to its
   bank track or down to its channel track.
 - **PMOS bank**: 13 pfet_01v8 units (W 40, L 10, one finger) that share their n-tap rings, in one row above
   the field; 11 tracks on met2 (VDD, the five source nodes, A, B, E3, OUT, IB) over the units, each
   source/drain strip dropping a via1 on its own track; gate lines (PG) on met1 along the top and bottom.
-- **Input pair**: four halves of nfet_01v8_lvt (W 25, L 20) in a 2 x 2 quad with shared p-tap rings;
-  per row, met2 tracks for D1, D2 and TAIL; the gates leave on met1 (top contacts in the upper row,
-  bottom contacts in the lower row) and go up on met3.
+- **Input pair**: four halves of nfet_01v8_lvt (W 25 in two fingers of 12.5, L 20) in a 2 x 2 quad with
+  shared p-tap rings; per row, met2 tracks for D1, D2 and TAIL; the gates leave on met1 (top contacts in
+  the upper row, bottom contacts in the lower row) and go up on met3.
 - **pnp**: 25 kit cells at the kit's 6.44 um step; Q1 in the centre, the eight Q2 around it, 16 dummies
   around those. The eight Q2 emitters share a square met2 ring (E2); Q1 leaves on met3 (A).
 
-**Area.** 189.99 x 316.28 um, 60,080 um2 (`vref_core.area_um2` of the sign-off run below), against the
-plan's 200 x 200 um (40,000 um2): 50% over. The resistor units decide it. At the present counts the
+**Area.** 189.99 x 295.43 um, 56,118 um2 (`vref_core.area_um2` of the sign-off run below), against the
+plan's 200 x 200 um (40,000 um2): 40% over. The resistor units decide it. At the present counts the
 field holds 828 units (767 of the schematic's, 61 dummies) of 1.89 x 23.46 um each, with their share of
-the jumpers: 36,700 um2, 92% of the plan's whole core. The bank takes 149 x 42 um, the quad 43 x 55 um,
-the pnp array 32.5 x 32.5 um. A 200 x 200 um core with the bank, the pair and the pnp beside a field of
-about 200 x 135 um would hold about 5 rows of 93 units, about 465 units: R1, R2a and R2b (272) would leave
-about 190 for the eleven degeneration strings, about 17 units a string (0.075 MOhm in place of 0.2), which
-would divide the bank's VT mismatch by about 3 in place of 6.6. The degeneration count is the mismatch
+the jumpers: 36,700 um2, 92% of the plan's whole core. The bank takes 149 x 42 um, the quad 84 x 28 um,
+the pnp array 32.5 x 32.5 um. By estimate, with this floor plan a 200 x 200 um core leaves about 112 um of
+height to the field: 4 rows of about 95 units, about 380 units. R1, R2a and R2b (272) would leave about
+108 for the eleven degeneration strings, about 10 units a string (44 kOhm in place of 0.2 MOhm), which
+would divide the bank's VT mismatch by about 2 in place of 6.6. The degeneration count is the mismatch
 budget's to set; this layout draws what the schematic holds.
 
 ## Matching
@@ -109,7 +109,7 @@ Run on this layout (commit of this file), from the project's root:
 | DRC, the kit's KLayout deck (sky130A_mr.drc, FEOL and BEOL, one thread) | no violation |
 | DRC, Magic's full rules (drc(full)) | no error |
 | LVS (Magic extraction, netgen against build/netlist/vref_core.spice) | 789 devices and 13 ports match |
-| pex (capacitance only) | 2939 fF of wiring, in 3518 capacitors |
+| pex (capacitance only) | 2985 fF of wiring, in 3570 capacitors |
 
 Antenna rules are not run by the sign-off (it says so); the layout has no density fill.
 
@@ -121,17 +121,30 @@ core (ideal capacitors fail LVS), so its figures differ slightly from the README
 
 | bench, corner | figure | extracted core | schematic |
 |---|---|---|---|
-| loop, tt (vref_core.toml) | phase margin | 66.94 deg | 68.31 deg |
-| | gain margin | 18.28 dB | 18.13 dB |
-| | unity-gain frequency | 62.0 kHz | 62.1 kHz |
+| loop, tt (vref_core.toml, row core_loop_pm) | phase margin | 66.87 deg | 68.31 deg |
+| | gain margin | 18.30 dB | 18.13 dB |
+| | unity-gain frequency | 61.97 kHz | 62.14 kHz |
 | | VREF at code 32 | 0.99459 V | 0.99460 V |
-| tc, tt, 1.8 V (goolev.toml) | trimmed TC | 9.689 ppm/C | 9.674 ppm/C |
-| | code, trimmed VREF at 27 C | 35, 0.999636 V | 35, 0.999643 V |
+| tc, tt, 1.8 V (goolev.toml) | trimmed TC | 9.692 ppm/C | 9.674 ppm/C |
+| | code, trimmed VREF at 27 C | 35, 0.999637 V | 35, 0.999643 V |
+| amp_op, slow_cold (goolev.toml, row amp_saturation) | least margin (MN5) | 136.72 mV | 140.81 mV |
+| | MN1, MN2 from their ports (review R11) | 192.17, 194.66 mV | 192.18, 194.61 mV |
+| | PG | 0.1721 V | 0.1761 V |
+
+Commands: `signoff sim signoff/vref_core.toml loop --corner tt`, `signoff sim signoff/goolev.toml tc
+--corner tt --at vdd=1.8`, `signoff sim signoff/goolev.toml amp_op --corner slow_cold`, each also with
+`--schematic`, all with KLU (doc/notes/layout-extracted-solver-time.md). The amplifier's saturation row
+reads the input pair from its ports (review R11): on the extracted core its figure moves by 4.09 mV and the
+pair's margins by 0.01 and 0.05 mV, within the 10 mV asked. The 4 mV lower PG comes from the bank's
+one-finger units (below): the schematic netlist with its bank units at nf = 1 (a scratch copy, run outside
+CI) gave PG 0.17204 V and 136.72 mV, the extracted core's figures. The loop at slow_cold and fast_hot, and
+every other goolev row on the extracted core, were not run here; they run in CI.
 
 ## Open
 
 - The bank unit is drawn as one finger of 40 um; the schematic has nf = 4 (10 um fingers). LVS compares
   the total width, and the extracted netlist simulates what is drawn (one 40 um finger, which the kit's
   model bins by its own width). Four fingers a unit would make the row about 560 um long.
-- The input pair's halves are one finger of 25 um each; the schematic has nf = 5 (10 um fingers).
-- 50% over the plan's area (above).
+- The input pair's halves are drawn in two fingers of 12.5 um; the schematic has nf = 5 (10 um fingers).
+- 40% over the plan's area (above).
+- Antenna rules and density fill are not checked.
