@@ -411,7 +411,10 @@ set pxb [dict get $PB px]
 set spb [dict get $PB sp]
 set XB0 [expr {$XFC - ($NU - 1) / 2.0 * $pxb}]
 for {set i 0} {$i < $NU} {incr i} { PLACE $PBC [expr {$XB0 + $i * $pxb}] $yb }
-foreach n $BTNETS { HW metal2 0.2 [expr {$XMAX - 0.2}] $ybt($n) 0.4 }
+# the tracks reach both buses, and the whole row if the bank is the wider
+set xbt0 [expr {min(0.2, $XB0 - [dict get $PB rx])}]
+set xbt1 [expr {max($XMAX - 0.2, $XB0 + ($NU - 1) * $pxb + [dict get $PB rx])}]
+foreach n $BTNETS { HW metal2 $xbt0 $xbt1 $ybt($n) 0.4 }
 set ytop [expr {$yb + $fwb / 2.0}]
 set ybot [expr {$yb - $fwb / 2.0}]
 set yg   [expr {$fwb / 2.0 + [dict get $PB gy]}]
@@ -512,6 +515,7 @@ foreach c {0 1} {
 # ---- pnp array: Q1 in the centre, the eight Q2 around it, a ring of dummies ----
 set PNPC sky130_fd_pr__rf_pnp_05v5_W3p40L3p40
 set xp0 [expr {[ucol [expr {$NC - 1}]] - 4.0 - $PNPS}]
+if {$xq(1) + $rxq + 4.0 > $xp0} { die "the input quad and the pnp array do not fit side by side under the field" }
 set yp0 [expr {($band_h - $PNPS) / 2.0}]
 set ring [expr {$PNP_DUMMY_RING ? 1 : 0}]
 set ic [expr {$ring + 1}]

@@ -31,7 +31,11 @@ of `xschem/vref_core.sch` is a change of a few numbers there:
 | `BANK` | M1 2 A, M2 2 B, M3 2 E3, M4 N_M4 OUT, M5 1 IB | bank groups: transistors and drain net |
 
 From these the script plans the resistor rows, the bank order, the tracks and the buses. It checks the
-geometry it draws against (the generators' boxes) and stops with a message if a generator draws otherwise.
+geometry it draws against (the generators' boxes) and stops with a message if a generator draws otherwise,
+or if the input quad and the pnp array no longer fit side by side under the field. Two other sets of sizes
+were drawn in scratch copies outside CI, each with the schematic edited to match, and both passed
+`signoff run signoff/vref_core.toml --only drc,lvs`: N_M4 2, bank unit W 30 L 8, N_DEG 40, MN_W 40
+(172.09 x 285.43 um); and N_M4 8 (194.84 x 342.35 um, a bank of 17 units wider than the field).
 
 ## Floor plan
 
