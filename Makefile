@@ -89,8 +89,9 @@ core-sizing: kit
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Everything CI checks: netlists and the drawn core from source, the project's own tests, signoff run on each configuration
-# in signoff/, then the pending list. signoff's exit code decides; the pending list is printed either way.
+# Everything CI checks: netlists and the drawn core from source, the project's own tests, signoff run on
+# each configuration in signoff/, then the pending list. signoff's exit code decides; the pending list is
+# printed either way.
 test:
 	rm -rf build/netlist build/layout
 	$(MAKE) netlist

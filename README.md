@@ -60,12 +60,15 @@ The sign-off's verdict for this state is SIGNOFF OPEN: every failing item stands
 ## Commands
 
     make sim     # the tc bench at typical: VREF against temperature after the one-point trim, and the TC
-    make test    # everything CI checks: netlists from source, the project's own tests, signoff run, pending list
+    make layout  # the drawn core: layout/vref_core.tcl in Magic, into build/layout/vref_core.gds
+    make test    # everything CI checks: netlists and the drawn core from source, the project's own tests,
+                 # signoff run on each configuration, pending list
 
 `make test` is what `.ci/run` calls. One target per bench runs it at one corner through the sign-off
-command: `make psrr CORNER=slow_cold` (benches tc mc spread psrr startup idd trim loop amp_op line).
-Design runs outside CI: `make veb` (VEB(T) of the pnp candidates and the fitted XTI), `make core-sizing`
-(the ratios with an ideal amplifier and mirror), `make tc-codes` (TC and VREF of chosen codes at tt).
+command: `make psrr CORNER=slow_cold` (benches tc mc spread psrr startup idd trim loop amp_op line). `make
+layout-png` redraws the layout's picture, `doc/vref_core_layout.png`. Design runs outside CI: `make veb`
+(VEB(T) of the pnp candidates and the fitted XTI), `make core-sizing` (the ratios with an ideal amplifier
+and mirror), `make tc-codes` (TC and VREF of chosen codes at tt).
 
 ## Tools this project needs
 
