@@ -106,7 +106,11 @@ Held on the first version of the plan, before any circuit existed, by reading an
      - medium
      - the bench reads the input pair from its ports (A, SENSE, D1, D2, TAIL) and a bench replica
      - amp_op once on the schematic and once with the extracted core, same margin within 10 mV
-     - schematic: 192/195 mV for MN1/MN2 (first landing); the extracted run is listed with the drawn core
+     - closed. ``signoff sim signoff/goolev.toml amp_op --corner slow_cold``, with and without
+       ``--schematic``: extracted core 136.72 mV (MN5), MN1/MN2 191.97/194.46 mV from their ports;
+       schematic 140.81 mV, 192.18/194.61 mV. The row moves by 4.09 mV, the pair by 0.21/0.15 mV, within
+       the 10 mV asked (the 4 mV is the bank unit drawn as one finger; the schematic with nf = 1 gives the
+       extracted figure)
    * - R12
      - a binary search by alterparam and reset re-expands the netlist at each step: CI time
      - medium
