@@ -14,9 +14,11 @@ Xvref VDD VSS VREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 PG PG goolev_vref_open
 Xcore VDD VSS PGB A B E2 SENSE D1 D2 TAIL E3 VREF IB vref_core
 * rest of the two-stage Miller error amplifier: (+) SENSE, (-) A, output PG
 Xamp VDD VSS D1 D2 TAIL IB PGA vref_amp
-* triode start-up: kicks PG low until VREF, the copy of the core current in R4, passes a threshold set
-* by VA (Q1), so the release tracks the core
-Xstart VDD VSS PGB A VREF vref_startup
+* start-up: while the amplifier's bias IB (a copy of the core current) is under about 4 Ib of its triode
+* bias, it pulls PG low, pulls the load mirror's gate line D1 down to where it conducts and ties D2 to D1
+* (no wind-up of the second stage); while VREF (4 R4 I) is under VA + n VT ln 24, a core-tracking
+* threshold, it injects Ib/4 into A, which lifts the core out of the false region through the amplifier
+Xstart VDD VSS PGB A VREF IB D1 D2 vref_startup
 * VT lnT compensation junction: Q3 on M3's copy of I, R3a (A-E3), R3b (B-E3)
 Xcomp VSS A B E3 vref_comp
 * 6-bit PTAT-weight trim: Kelvin divider across R1 (B to E2), tap tree to SENSE
@@ -36,4 +38,8 @@ CwD2 D2 VSS 10f
 CwTAIL TAIL VSS 10f
 CwIB IB VSS 10f
 CwVREF VREF VSS 20f
+* the start-up's branches of IB, D1 and D2 (about 100 um each from the amplifier)
+CwIBs IB VSS 10f
+CwD1s D1 VSS 10f
+CwD2s D2 VSS 10f
 .ends goolev_vref_open

@@ -7,7 +7,7 @@ E {}
 T {vref_core: the matched heart of the reference, cut where the layout cuts. The error amplifier holds
 A (Q1's emitter) equal to SENSE, a tap of the Kelvin divider across R1 above E2 (eight Q2), so the leg
 current is I = VA/R2 + (dVEB/a)/R1' + (VA - VE3)/R3, dVEB = VT ln(8 IQ1/IQ2). The PMOS bank copies I:
-M1 2u to A, M2 2u to B, M3 2u to E3 (Q3, vref_comp), M4 4u to OUT (R4, vref_out), M5 1u to IB
+M1 2u to A, M2 2u to B, M3 2u to E3 (Q3, vref_comp), M4 8u to OUT (R4, vref_out), M5 1u to IB
 (amplifier bias). The input pair MN1/MN2 of the amplifier lives here so it can be drawn common-centroid.} -420 -560 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -380 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -400 -350 0 0 {name=p2 lab=VSS}
@@ -71,7 +71,7 @@ C {devices/lab_pin.sym} 600 70 0 0 {name=l305 lab=VDD,rs3a[43:0],VDD,rs3b[43:0]}
 C {devices/lab_pin.sym} 600 130 0 0 {name=l306 lab=rs3a[43:0],s3,rs3b[43:0],s3}
 C {devices/lab_pin.sym} 580 100 0 0 {name=l307 lab=VSS}
 
-C {sky130_fd_pr/pfet_01v8.sym} 900 200 0 0 {name=MP4[3:0] L=10 W=40 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 900 200 0 0 {name=MP4[7:0] L=10 W=40 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -79,10 +79,10 @@ C {devices/lab_pin.sym} 920 170 0 0 {name=l401 lab=s4}
 C {devices/lab_pin.sym} 880 200 0 0 {name=l402 lab=PG}
 C {devices/lab_pin.sym} 920 230 0 0 {name=l403 lab=OUT}
 C {devices/lab_pin.sym} 920 200 0 0 {name=l404 lab=VDD}
-T {M4: 4u into OUT: VREF = 2 R4 I, so R4 is half of what M4 = 2u would need (review R6)} 940 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 900 100 0 0 {name=RS4[179:0] L=18 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 900 70 0 0 {name=l405 lab=VDD,rs4a[43:0],VDD,rs4b[43:0],VDD,rs4c[43:0],VDD,rs4d[43:0]}
-C {devices/lab_pin.sym} 900 130 0 0 {name=l406 lab=rs4a[43:0],s4,rs4b[43:0],s4,rs4c[43:0],s4,rs4d[43:0],s4}
+T {M4: 8u into OUT: VREF = 4 R4 I, so R4 is a quarter of what M4 = 2u would need and the output pole R4 (C1 + 10 pF) is half of that with 4u: 1.6..2.0 us, so 0.1% settles in about 12 us of the 50 us start-up row (review R6, L1); 4 uA more supply current} 940 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 900 100 0 0 {name=RS4[359:0] L=18 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 900 70 0 0 {name=l405 lab=VDD,rs4a[43:0],VDD,rs4b[43:0],VDD,rs4c[43:0],VDD,rs4d[43:0],VDD,rs4e[43:0],VDD,rs4f[43:0],VDD,rs4g[43:0],VDD,rs4h[43:0]}
+C {devices/lab_pin.sym} 900 130 0 0 {name=l406 lab=rs4a[43:0],s4,rs4b[43:0],s4,rs4c[43:0],s4,rs4d[43:0],s4,rs4e[43:0],s4,rs4f[43:0],s4,rs4g[43:0],s4,rs4h[43:0],s4}
 C {devices/lab_pin.sym} 880 100 0 0 {name=l407 lab=VSS}
 
 C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=MP5 L=10 W=40 nf=4 mult=1 model=pfet_01v8 spiceprefix=X

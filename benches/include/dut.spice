@@ -2,9 +2,9 @@
 * place the cell itself as Xdut between vdd, 0, vref and trim0..trim5).
 * The supply source is the deck's own (Vsup, from node vsrc); it reaches VDD through 1 Ohm. The trim pins
 * are static sources behind 1 kOhm, at code tcode (32 unless a deck changes it). VREF carries the rated
-* 10 pF load. idd_lo/idd_hi bound the supply current of the right branch: the nominal 16.4 uA of the
+* 10 pF load. idd_lo/idd_hi bound the supply current of the right branch: the nominal 19.8 uA of the
 * idd bench at tt, +-30% (a core in its zero state or false region draws far less).
-.param idd_nom=16.4u
+.param idd_nom=19.8u
 .csparam vhigh={vdd}
 .csparam idd_lo={0.7*idd_nom}
 .csparam idd_hi={1.3*idd_nom}
