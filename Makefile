@@ -14,7 +14,7 @@ BENCHES := tc mc spread psrr startup idd trim loop amp_op line
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: netlist kit sim test clean veb tc-codes core-sizing pytest signoff $(BENCHES)
+.PHONY: netlist kit sim test clean veb tc-codes core-sizing pytest signoff crossings $(BENCHES)
 
 netlist: $(NETLISTS)
 
@@ -28,10 +28,12 @@ build/netlist/%.spice: xschem/%.sch
 # Kit headers for block benches run outside signoff (plain ngspice), one per corner, written as signoff
 # writes its own: process, resistor and capacitor parameters, then the kit's model files.
 KITDIR := $(PDK_ROOT)/sky130A/libs.tech/combined
-kit: build/kit/tt.spice build/kit/slow_cold.spice build/kit/fast_hot.spice
+kit: build/kit/tt.spice build/kit/slow_cold.spice build/kit/fast_hot.spice build/kit/ss_lowrc.spice build/kit/ff_highrc.spice
 build/kit/tt.spice:        KP = tt nom nom typical typical
 build/kit/slow_cold.spice: KP = ss high high high high
 build/kit/fast_hot.spice:  KP = ff low low low low
+build/kit/ss_lowrc.spice:  KP = ss low low low low
+build/kit/ff_highrc.spice: KP = ff high high high high
 build/kit/%.spice:
 	@mkdir -p build/kit
 	@set -- $(KP); { echo "* kit header, corner $*: fet $$1, res $$2, cap $$3 (written by make kit)"; \
@@ -66,6 +68,23 @@ tc-codes: netlist kit
 core-sizing: kit
 	ngspice -b benches/blocks/core_sizing.sp > build/core_sizing.log 2>&1
 	grep -E '^(R3_kOhm|[0-9.]+k [0-9.]+k |floor for|IQ3)' build/core_sizing.log
+
+# The crossings of the specification's ranges, outside CI (plain ngspice, two runs at a time): each of the
+# start-up's and the amplifier's shortest benches (startup, loop, amp_op, psrr) at ss 1.98 V 125 C, ff 1.62 V
+# -40 C, ff 1.62 V 125 C, ss fets with low R and C and ff fets with high R and C (both supplies, at the slow
+# and fast corners' temperatures). Each deck is the sign-off deck with a kit header, the temperature, the
+# supply and the sign-off's solver options put in front; the figure lines are the decks' own.
+XPOINTS := ss_hot:slow_cold:125:1.98 ff_cold:fast_hot:-40:1.62 ff_hot:fast_hot:125:1.62 \
+  ss_lowrc:ss_lowrc:-40:1.62 ss_lowrc:ss_lowrc:-40:1.98 ff_highrc:ff_highrc:125:1.62 ff_highrc:ff_highrc:125:1.98
+XBENCHES := startup loop amp_op psrr
+crossings: netlist kit
+	@mkdir -p build/crossings
+	@for x in $(XPOINTS); do IFS=: read n k t v <<< "$$x"; for b in $(XBENCHES); do d=build/crossings/$${n}_$${v}_$$b; \
+	  { echo "* crossing $$n: kit $$k, $$t C, $$v V, bench $$b"; echo ".include $(CURDIR)/build/kit/$$k.spice"; \
+	    echo ".option seed=1 reltol=1e-5 vntol=1e-7 abstol=1e-13"; echo ".temp $$t"; echo ".param vdd=$$v"; \
+	    for c in $(CELLS); do echo ".include $(CURDIR)/build/netlist/$$c.spice"; done; \
+	    sed "s#\$$ROOT#$(CURDIR)#g" benches/$$b.sp; } > $$d.sp; echo $$d; done; done | \
+	  xargs -P 2 -I{} sh -c 'ngspice -b {}.sp > {}.log 2>&1; echo "{}: $$(grep -E "^[a-z_]+ = |no figure" {}.log | tr "\n" " ")"' | sort
 
 pytest:
 	$(PYTHON) -m pytest -q tests

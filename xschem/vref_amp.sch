@@ -126,12 +126,14 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 0 0 0 {name=CC model=cap_mim_m3_1 W=26 L=
 C {devices/lab_pin.sym} 4200 -30 0 0 {name=l44 lab=D2}
 C {devices/lab_pin.sym} 4200 30 0 0 {name=l45 lab=z}
 T {CC: Miller capacitor, 4 x 26 x 26 um (about 5.5 pF): UGB of the loop 58..63 kHz over the corners} 4240 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 4200 200 0 0 {name=RZ[35:0] L=18 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 4200 170 0 0 {name=l46 lab=z,rz[34:0]}
-C {devices/lab_pin.sym} 4200 230 0 0 {name=l47 lab=rz[34:0],PG}
+C {sky130_fd_pr/res_high_po_1p41.sym} 4200 200 0 0 {name=RZ[39:0] L=18 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 4200 170 0 0 {name=l46 lab=z,rz[38:0]}
+C {devices/lab_pin.sym} 4200 230 0 0 {name=l47 lab=rz[38:0],PG}
 C {devices/lab_pin.sym} 4180 200 0 0 {name=l48 lab=VSS}
-T {RZ: 36 units (0.16 MOhm) in series with CC: puts the left-half-plane zero near 200 kHz, on the SENSE
-pole of the core (190..240 kHz); more RZ raises the feed-forward floor of the loop gain (less gain margin)} 4240 190 0 0 0.2 0.2 {}
+T {RZ: 40 units (0.18 MOhm) in series with CC: puts the left-half-plane zero near 180 kHz, just under the SENSE
+pole of the core (190..240 kHz). 40, not 36: M4 = 8u adds about 3 pF to PG and took 2 deg of phase margin; 40 units
+give it back (PM 65..70 deg, GM 17.4..18.8 dB at the six corner points). More RZ raises the feed-forward floor of
+the loop gain (44 units: GM 16.3 dB at slow_cold 1.98 V)} 4240 190 0 0 0.2 0.2 {}
 C {devices/capa.sym} 4200 450 0 0 {name=Cw1 value=5f m=1}
 C {devices/lab_pin.sym} 4200 420 0 0 {name=l49 lab=z}
 C {devices/lab_pin.sym} 4200 480 0 0 {name=l50 lab=VSS}

@@ -1,43 +1,61 @@
-* startup_mc: no sample may stall. Start-up of the whole IP from a 10 us supply ramp at slow_cold (ss fets,
-* high res and cap), 1.62 V, -40 C, with the kit's mismatch on (MC_MM_SWITCH=1 after the kit header) and
-* fixed seeds 1..20 (setseed, then reset re-draws every device). Per sample: the .op's VREF, the kick's
-* first start (t_on) and release (t_rel, kick under 10 nA), the core current at release and the largest while
-* the kick was on (shares of the sample's own .op current), and VREF at the end. started = 1 where the core
-* passed 60% of its nominal current while the kick was on and the kick then released.
-* Run from the repository root: ngspice -b benches/blocks/startup_mc.sp
+* startup_mc: no sample may stall (review R7). Start-up of the whole IP from a 10 us supply ramp at slow_cold
+* (ss fets, high res and cap), -40 C, with the kit's mismatch on (MC_MM_SWITCH=1 after the kit header), fixed
+* seeds 1..nseed (setseed, then reset re-draws every device), at the supply mc_vdd (1.62 or 1.98 V, from the
+* environment). Per sample: VREF of the .op (the sample's own right-branch value), t_q (zero-state kick
+* released: QK under vdd/2), share_q (core current then, as a share of the .op's), t_x (injection into A
+* released), t_settle (last time VREF is outside 0.1% of the .op's value) and VREF at the end (mean over
+* 95..100 us). started = 1 where the .op lies on the right branch (VREF within 1.0 V +-6%) and the end of the
+* transient is within 0.1% of it. Run from the repository root, one supply a process, for example:
+*   mc_vdd=1.62 nseed=200 ngspice -b benches/blocks/startup_mc.sp
 .include build/kit/slow_cold.spice
 .param MC_MM_SWITCH=1
 .include benches/blocks/startup_dut.sp
 .control
 set num_threads=1
-alterparam vdd=1.62
+setcs vv = $mc_vdd
+setcs ns = $nseed
+alterparam vdd=$vv
 let vexp = 0
 let dnom = 0
 let nstart = 0
-echo "seed | vref_op | t_on_us t_rel_us share_rel share_pk | vref_end started"
-foreach sd 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
-  setseed $sd
+let nrun = 0
+let tmax = 0
+echo "seed | vref_op | t_q_us share_q t_x_us | t_settle_us vref_end started"
+let sd = 1
+while sd le $ns
+  setseed $&sd
   reset
-  save v(vref) v(vdd) v(xdut.xvref.xcore.s1) @m.xdut.xvref.xstart.xmnk.msky130_fd_pr__nfet_01v8[id] @m.xdut.xvref.xstart.xmnks.msky130_fd_pr__nfet_01v8[id]
+  save v(vref) v(vdd) v(xdut.xvref.xcore.s1) v(xdut.xvref.xstart.qk) v(xdut.xvref.xstart.x)
   option temp=-40
   op
   let vexp = v(vref)
   let dnom = v(vdd) - v(xdut.xvref.xcore.s1)
   tran 0.05u 100u 0 0.1u
-  let ik = @m.xdut.xvref.xstart.xmnk.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xvref.xstart.xmnks.msky130_fd_pr__nfet_01v8[id]
   let sh = (v(vdd) - v(xdut.xvref.xcore.s1))/dnom
-  let ton = vecmin(time + 1e3*(1 - (ik gt 1u)))
-  let relv = (time gt ton) & (ik lt 10n)
-  let trel = vecmin(time + 1e3*(1 - relv))
-  let srel = vecmax(sh*(time eq trel)) + vecmin(sh*(time eq trel))
-  let spk = vecmax(sh*(time le trel))
+  let qon = (v(xdut.xvref.xstart.qk) gt (v(vdd)/2)) & (v(vdd) gt 0.6)
+  let ton = vecmin(time + 1e3*(1 - qon))
+  let qoff = (time gt ton) & (v(xdut.xvref.xstart.qk) lt (v(vdd)/2)) & (v(vdd) gt 0.6)
+  let tq = vecmin(time + 1e3*(1 - qoff))
+  let sq = vecmax(sh*(time eq tq))
+  let xoff = (time gt tq) & (v(xdut.xvref.xstart.x) lt (v(vdd)/2)) & (v(vdd) gt 0.6)
+  let tx = vecmin(time + 1e3*(1 - xoff))
+  let err = abs(v(vref) - vexp)
+  let outside = err gt (1m*vexp)
+  let tl = vecmax(time*outside)*1e6
   meas tran vend avg v(vref) from=95u to=100u
-  let st = (spk gt 0.6) & (trel lt 100u)
+  let st = (vexp gt 0.94) & (vexp lt 1.06) & (abs(vend - vexp) lt 1m*vexp)
   let nstart = nstart + st
-  let tonu = ton*1e6
-  let trelu = trel*1e6
-  echo "$sd | $&vexp | $&tonu $&trelu $&srel $&spk | $&vend $&st"
+  let nrun = nrun + 1
+  if st
+    if tl gt tmax
+      let tmax = tl
+    end
+  end
+  let tqu = tq*1e6
+  let txu = tx*1e6
+  echo "$&sd | $&vexp | $&tqu $&sq $&txu | $&tl $&vend $&st"
+  let sd = sd + 1
 end
-echo started = $&nstart of 20
+echo "vdd $vv: started = $&nstart of $&nrun; longest t_settle of the started samples $&tmax us"
 .endc
 .end

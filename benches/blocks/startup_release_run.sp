@@ -2,48 +2,58 @@
 * forces PG with Vpg, so the loop is open and the core current is set by PG alone. At each supply and
 * temperature, PG is swept down from vdd to 0 (core current rising) and back up (falling):
 *  - nominal: the core current where SENSE - A crosses zero on the running side (the loop's own point);
-*  - share_rel: core current, as a share of nominal, where the kick current (MNK + MNKS, into Vpg) first
-*    falls under 10 nA on the way up: the DC release point;
-*  - share_rekick: where it rises over 10 nA again on the way down (the difference is the hysteresis);
-*  - kick_nom_nA: the kick current at the nominal point.
+*  - q_rel: core current, as a share of nominal, where QK (the zero-state kick: PG, D1, D2) falls under vdd/2
+*    on the way up; q_rekick: where it rises over vdd/2 again on the way down;
+*  - x_rel: where X (the injection into A) falls under vdd/2 on the way up, the core-tracking release;
+*    x_rekick: where it rises again on the way down;
+*  - kick_nom_nA: the current of MNK out of PG at the nominal point; inj_nom_nA: the current MPJ2 feeds into A there.
 .control
 set num_threads=1
 let c_dn = 0
-let c_srel = 0
-let c_knn = 0
-let c_vrr = 0
-let c_var = 0
-let c_srk = 0
-echo "vdd temp | share_rel share_rekick kick_nom_nA | vref_at_rel va_at_rel"
+let c_q = 0
+let c_x = 0
+let c_kn = 0
+let c_jn = 0
+let c_qk = 0
+let c_xk = 0
+echo "vdd temp | q_rel q_rekick x_rel x_rekick | kick_nom_nA inj_nom_nA"
 foreach vv 1.62 1.98
   alterparam vdd=$vv
   reset
-  save v(vref) v(vdd) v(xdut.xvref.xcore.s1) v(xdut.xvref.a) v(xdut.xvref.sense) @m.xdut.xvref.xstart.xmnk.msky130_fd_pr__nfet_01v8[id] @m.xdut.xvref.xstart.xmnks.msky130_fd_pr__nfet_01v8[id]
+  save v(vref) v(vdd) v(xdut.xvref.xcore.s1) v(xdut.xvref.a) v(xdut.xvref.sense) v(xdut.xvref.xstart.qk) v(xdut.xvref.xstart.x) @m.xdut.xvref.xstart.xmnk.msky130_fd_pr__nfet_01v8[id] @m.xdut.xvref.xstart.xmpj2.msky130_fd_pr__pfet_01v8[id]
   foreach tt -40 125
     option temp=$tt
     dc vpg $vv 0 -2m
     let d = v(vdd) - v(xdut.xvref.xcore.s1)
     let ds = v(xdut.xvref.sense) - v(xdut.xvref.a)
-    let ik = @m.xdut.xvref.xstart.xmnk.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xvref.xstart.xmnks.msky130_fd_pr__nfet_01v8[id]
+    let qk = v(xdut.xvref.xstart.qk) - $vv/2
+    let xx = v(xdut.xvref.xstart.x) - $vv/2
+    let ik = @m.xdut.xvref.xstart.xmnk.msky130_fd_pr__nfet_01v8[id]
+    let ij = @m.xdut.xvref.xstart.xmpj2.msky130_fd_pr__pfet_01v8[id]
     meas dc pnom when ds=0 cross=LAST
     meas dc dn find d at=$&pnom
     meas dc kn find ik at=$&pnom
-    meas dc prel when ik=10n fall=1
-    meas dc dr find d at=$&prel
-    meas dc vrr find v(vref) at=$&prel
-    meas dc var find v(xdut.xvref.a) at=$&prel
+    meas dc jn find ij at=$&pnom
+    meas dc pq when qk=0 fall=LAST
+    meas dc dq find d at=$&pq
+    meas dc px when xx=0 fall=LAST
+    meas dc dx find d at=$&px
     let c_dn = dn
-    let c_srel = dr/dn
-    let c_knn = kn*1e9
-    let c_vrr = vrr
-    let c_var = var
+    let c_q = dq/dn
+    let c_x = dx/dn
+    let c_kn = kn*1e9
+    let c_jn = abs(jn)*1e9
     dc vpg 0 $vv 2m
     let d2 = v(vdd) - v(xdut.xvref.xcore.s1)
-    let ik2 = @m.xdut.xvref.xstart.xmnk.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xvref.xstart.xmnks.msky130_fd_pr__nfet_01v8[id]
-    meas dc prk when ik2=10n rise=1
-    meas dc drk find d2 at=$&prk
-    let c_srk = drk/c_dn
-    echo "$vv $tt | $&c_srel $&c_srk $&c_knn | $&c_vrr $&c_var"
+    let qk2 = v(xdut.xvref.xstart.qk) - $vv/2
+    let xx2 = v(xdut.xvref.xstart.x) - $vv/2
+    meas dc pq2 when qk2=0 rise=1
+    meas dc dq2 find d2 at=$&pq2
+    meas dc px2 when xx2=0 rise=1
+    meas dc dx2 find d2 at=$&px2
+    let c_qk = dq2/c_dn
+    let c_xk = dx2/c_dn
+    echo "$vv $tt | $&c_q $&c_qk $&c_x $&c_xk | $&c_kn $&c_jn"
   end
 end
 .endc
