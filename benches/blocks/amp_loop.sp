@@ -10,7 +10,7 @@
 * Poles (review R9): a third run opens the loop at AC only (Lb, Cb) and drives PGB; the SENSE and A poles
 * are where v(sense)/v(pgb) and v(a)/v(pgb) fall 3 dB under their value at 10 Hz; the bank's capacitance
 * on PG is i(Vdrv)/(2 pi f v) at 10 kHz. The operating point is checked first (VREF within 1.0 V +-6%,
-* supply current 11..22 uA); otherwise no figure is printed.
+* supply current 14..27 uA, the nominal 19.8 uA at tt +-30%); otherwise no figure is printed.
 .include $AMP_KIT
 .include build/netlist/vref_core.spice
 .include build/netlist/vref_amp.spice
@@ -57,7 +57,7 @@ option temp=$amp_temp
 op
 let vop = v(vref)
 let iop = -i(vsup)
-let ok = (vop gt 0.94) & (vop lt 1.06) & (iop gt 11u) & (iop lt 22u)
+let ok = (vop gt 0.94) & (vop lt 1.06) & (iop gt 14u) & (iop lt 27u)
 echo operating point: VREF $&vop V, supply current $&iop A
 * run 1 (voltage injection) and run 2 (current injection), loop closed at DC through Lb's short
 ac dec 40 10 100meg

@@ -4,7 +4,7 @@
 * 1 V of AC on the supply source (through 1 Ohm), VREF loaded with 10 pF, trim pins at code 32 behind 1 kOhm
 * and tied to the supply as the top cell's bench ties them. psrr_1k_db = -20 log10 |v(vref)/v(vs)| at 1 kHz;
 * also at 10 Hz and 100 kHz. The .op must be on the right branch (VREF within 1.0 V +-6%, supply current
-* 11..22 uA), or no figure is printed.
+* 14..27 uA, the nominal 19.8 uA at tt +-30%), or no figure is printed.
 .include $AMP_KIT
 .include build/netlist/vref_core.spice
 .include build/netlist/vref_amp.spice
@@ -37,7 +37,7 @@ option temp=$amp_temp
 op
 let vop = v(vref)
 let iop = -i(vsup)
-let ok = (vop gt 0.94) & (vop lt 1.06) & (iop gt 11u) & (iop lt 22u)
+let ok = (vop gt 0.94) & (vop lt 1.06) & (iop gt 14u) & (iop lt 27u)
 echo operating point: VREF $&vop V, supply current $&iop A
 ac dec 20 1 10meg
 let pr = -db(v(vref)/v(vs))

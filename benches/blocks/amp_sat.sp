@@ -11,7 +11,7 @@
 * Printed: sat_margin_mv (least margin over the judged devices and the pair), the margins one by one,
 * amp_current_ua (IB + tail + MN5 + MNL), sys_offset_mv = v(SENSE) - v(A), and gm and capacitances for the
 * pole at PG. The operating point must be on the right branch (VREF within 1.0 V +-6%, supply current
-* 11..22 uA), or no figure is printed.
+* 14..27 uA, the nominal 19.8 uA at tt +-30%), or no figure is printed.
 .include $AMP_KIT
 .include build/netlist/vref_core.spice
 .include build/netlist/vref_amp.spice
@@ -49,7 +49,7 @@ option temp=$amp_temp
 op
 let vop = v(vref)
 let iop = -i(vsup)
-let ok = (vop gt 0.94) & (vop lt 1.06) & (iop gt 11u) & (iop lt 22u)
+let ok = (vop gt 0.94) & (vop lt 1.06) & (iop gt 14u) & (iop lt 27u)
 echo operating point: VREF $&vop V, supply current $&iop A
 let m_mn1 = 1e3*((v(xdut.xvref.d1) - v(xdut.xvref.tail)) - @m.xrep1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 let m_mn2 = 1e3*((v(xdut.xvref.d2) - v(xdut.xvref.tail)) - @m.xrep2.msky130_fd_pr__nfet_01v8_lvt[vdsat])

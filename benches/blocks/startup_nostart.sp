@@ -5,7 +5,7 @@
 .include build/kit/tt.spice
 .include build/netlist/vref_core.spice
 .include build/netlist/vref_amp.spice
-.subckt vref_startup VDD VSS PG A VREF
+.subckt vref_startup VDD VSS PG A VREF IB D1 D2
 .ends vref_startup
 .include build/netlist/vref_comp.spice
 .include build/netlist/vref_trim.spice

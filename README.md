@@ -11,7 +11,7 @@ rests on ratios.
 
 ```
  VDD ──┬───────────┬────────────┬────────────┬────────────┬────────────┐
-   startup    M1 2u │       M2 2u │      M3 2u │      M4 4u │      M5 1u │   (gates PG, degenerated)
+   startup    M1 2u │       M2 2u │      M3 2u │      M4 8u │      M5 1u │   (gates PG, degenerated)
        │PG          A             B            E3           OUT=VREF      IB ─> amplifier bias
        │       Q1 ‖ R2a   R1 ‖ Rd(taps) ‖ R2b    Q3          R4 ‖ Cmim
        │            │             E2 ── Q2 x8    A ─R3a─ E3 ─R3b─ B
@@ -28,25 +28,25 @@ corner at 1.62 and 1.98 V.
 
 | row | limit | figure | where (bench) | status |
 |---|---|---|---|---|
-| TC at typical, trimmed | <= 15 ppm/C | 9.67 ppm/C (code 35) | tt (tc) | met |
-| TC at every corner and supply, trimmed | <= 25 ppm/C | 9.44..15.58 ppm/C, worst fast_hot 1.62 V | all, both supplies (tc) | met |
+| TC at typical, trimmed | <= 15 ppm/C | 9.70 ppm/C (code 35) | tt (tc) | met |
+| TC at every corner and supply, trimmed | <= 25 ppm/C | 9.35..15.62 ppm/C, worst fast_hot 1.62 V | all, both supplies (tc) | met |
 | trimmed VREF at 27 C, typical | 0.999..1.001 V | 0.99964 V | tt (tc) | met |
-| trimmed VREF at 27 C, every corner and supply | 0.999..1.001 V | 0.99929..1.00060 V | all, both supplies (tc) | met |
+| trimmed VREF at 27 C, every corner and supply | 0.999..1.001 V | 0.99930..1.00060 V | all, both supplies (tc) | met |
 | every mismatch sample starts at -40 C | 1 | 1 in all 50 samples | slow_cold, 50 seeds (mc) | met |
 | share of samples with trimmed TC <= 35 ppm/C | >= 0.9 | **0.80** (40 of 50) | slow_cold, 50 seeds (mc) | missed, pending |
 | untrimmed VREF at 27 C, mean +-3 sigma | 0.96..1.04 V | 0.9749..1.0113 V | tt, 50 seeds (spread) | met |
 | PSRR at 1 kHz | >= 40 dB | 42.4..47.4 dB, worst slow_cold 1.62 V | all, both supplies (psrr) | met |
-| start-up to 0.1% from a 10 us ramp | <= 50 us | **60.7 us** at slow_cold 1.62 V; 54.9 at slow_cold 1.98 V; 52.1 at tt 1.62 V; 33.4..45.7 elsewhere | all, both supplies (startup) | missed, pending |
-| supply current | <= 40 uA | 15.9 uA | tt (idd) | met |
+| start-up to 0.1% from a 10 us ramp | <= 50 us | 22.8..33.4 us, worst slow_cold 1.98 V | all, both supplies (startup) | met |
+| supply current | <= 40 uA | 19.8 uA | tt (idd) | met |
 | trim span up (code 63 over 32) | >= 5% | 5.31..5.33% | all, at 27 C (trim) | met |
 | trim span down (code 0 under 32) | >= 5% | 5.48..5.49% | all, at 27 C (trim) | met |
 | largest trim step | <= 0.2% | 0.1751..0.1756% | all, at 27 C (trim) | met |
-| loop phase margin | >= 45 deg | 64.8..69.5 deg | all, both supplies (loop) | met |
+| loop phase margin | >= 45 deg | 65.0..69.7 deg | all, both supplies (loop) | met |
 | loop gain margin | >= 10 dB | 17.4..18.8 dB | all, both supplies (loop) | met |
 | amplifier saturation margin | >= 0 mV | 140.8 mV (MN5) | slow_cold (amp_op) | met |
 | model against transistors | <= 0.5 mV | not built (step 3) | | pending |
 | stretch: TC at typical | <= 8 ppm/C | 9.67 ppm/C | tt (tc) | missed (stretch) |
-| stretch: line regulation | <= 1 mV/V | 1.46..1.90 mV/V | all (line) | missed (stretch) |
+| stretch: line regulation | <= 1 mV/V | 1.47..1.90 mV/V | all (line) | missed (stretch) |
 
 **The principal risk, measured.** The trimmed TC over mismatch at slow_cold (mc, 50 fixed seeds,
 schematic): median 18.4 ppm/C, mean 23.8, standard deviation 12.4, 90th percentile 39.2, largest 62.3;
@@ -55,6 +55,11 @@ trims to code 35). The plan's budget expected a sigma of about 20 ppm/C; the yie
 `signoff/pending`.
 
 The sign-off's verdict for this state is SIGNOFF OPEN: every failing item stands in `signoff/pending`.
+
+The rows tc, startup, psrr, idd, trim, loop, amp_saturation and line above were run again one bench at a
+time (`signoff sim`, schematic) after the start-up was replaced and M4 went from 4u to 8u
+(`doc/plan-changes.md`); the mismatch rows (mc, spread) were not run again, and their figures are those
+of the earlier `make test`.
 
 ## Commands
 
@@ -87,15 +92,18 @@ The cells follow the plan's cut (the matched devices that will be drawn live in 
 |---|---|---|
 | `vref_core` | Q1, Q2 x 8 (pnp_05v5_W3p40L3p40), R1, R2a, R2b, the degenerated PMOS bank M1..M5, the amplifier's input pair MN1/MN2 (nfet_01v8_lvt) | VDD VSS PG A B E2 SENSE D1 D2 TAIL E3 OUT IB |
 | `vref_amp` | the rest of the two-stage Miller amplifier: tail, PMOS load mirror, current-limited PMOS second stage, NMOS sink, CC with RZ, a clamp that keeps MP5 off without bias | VDD VSS D1 D2 TAIL IB PG |
-| `vref_startup` | triode bias, a comparator that holds a kick on PG until VREF passes VA + about 5 kT/q, and a strong kick while A is near ground | VDD VSS PG A **VREF** |
+| `vref_startup` | triode bias; a zero-state kick released on a copy of the amplifier's bias IB, which pulls PG low, pulls the load mirror's gate line D1 down and ties D2 to D1; a comparator (VREF against VA + about 5 kT/q) that injects into A while the core is below it | VDD VSS PG A **VREF IB D1 D2** |
 | `vref_comp` | Q3, R3a (A to E3), R3b (B to E3) | VSS A B E3 |
 | `vref_trim` | Kelvin divider Rd across R1 (193 units below, 63 graded segments in five groups, 18 above; 229.4 units), a 6-level tree of nfet_01v8_lvt switches in an isolated p-well, six inverters | VDD VSS B E2 SENSE T0..T5 |
-| `vref_out` | R4 (58 units) and cap_mim_m3_1 (about 2.9 pF) | VSS OUT |
+| `vref_out` | R4 (29 units) and cap_mim_m3_1 (about 2.9 pF) | VSS OUT |
 
-Port change: `vref_startup` has a fifth port, VREF. Its release must track the core current; with PG and A
-alone that needs a copy of the bank current into a resistor matched to R2, about 1000..2400 unit resistors
-at the start-up's 0.5 uA budget (doc/notes/startup-copy-resistor-area.md). VREF is that signal already
-(2 R4 I, R4 of the same unit as R2), and the start-up puts only a gate on it.
+Port change: `vref_startup` has the ports VREF, IB, D1 and D2 beside those of the plan. Its core-tracking
+release must follow the core current; with PG and A alone that needs a copy of the bank current into a
+resistor matched to R2, about 1000..2400 unit resistors at the start-up's 0.5 uA budget
+(doc/notes/startup-copy-resistor-area.md). VREF is that signal already (4 R4 I, R4 of the same unit as R2),
+and the start-up puts only a gate on it. IB (a gate) gives the zero-state kick a release that does not
+wait for the output filter; D1 and D2 let the kick bias the amplifier's load mirror, so the amplifier is
+not wound up when the kick ends (doc/design/vref_startup.md, doc/plan-changes.md).
 
 Estimated parasitics in the schematics: every cell has wire-load estimates (ideal C) on its nets, and the
 top cell on the nets between cells. `vref_trim` also has one estimated diode, the junction of the switch

@@ -4,9 +4,9 @@ Schematic `xschem/vref_amp.sch`, netlisted by `make build/netlist/vref_amp.spice
 `VDD VSS D1 D2 TAIL IB PG`. The input pair (MN1: gate A, drain D1; MN2: gate SENSE, drain D2; sources
 TAIL; nfet_01v8_lvt W=50 L=20 nf=5) is in vref_core; this cell is the rest of a two-stage Miller op-amp.
 Every figure below is from the schematic (xschem netlists of all six cells, kit models) through the
-block benches named beside it. The trim cell in those runs is `build/netlist/vref_trim.spice` as it stood
-(a fixed tap at code 32, resistors only, no switch tree), and the start-up is the comparator version of
-`xschem/vref_startup.sch`.
+block benches named beside it, run with the cells as they stand now (the trim cell with its switch tree at
+code 32, the start-up of `doc/design/vref_startup.md`, M4 = 8u into R4 of 29 units), or from the sign-off
+benches (`signoff sim`).
 
 ## 1. Topology
 
@@ -28,8 +28,10 @@ block benches named beside it. The trim cell in those runs is `build/netlist/vre
 - **Compensation**: Miller CC in series with RZ, D2 to PG.
 - **Bias**: all from IB (1 uA from the bank's M5). MB is the diode; MT (1.5 uA) and MNL (0.25 uA) take
   their gates from it directly, MN5 (3.5 uA) through RF.
-- **Three large-signal parts** (sections 3.3, 3.4): MPL limits MP5's current to a multiple of IB; MNC clamps
+- **Three large-signal parts** (section 3.3): MPL limits MP5's current to a multiple of IB; MNC clamps
   D2 to D1 minus a threshold when the mirror has no bias; RF filters MN5's gate.
+- **The start-up acts on D1 and D2** (section 3.3): while its zero-state kick is on, it pulls the mirror's
+  gate line D1 down and ties D2 to D1, so the amplifier is biased and balanced when the kick ends.
 
 ## 2. Sizes and why
 
@@ -43,12 +45,13 @@ block benches named beside it. The trim cell in those runs is `build/netlist/vre
 | MP5 | pfet_01v8 W=85 L=1.25 nf=5 | weak inversion, gm 55..68 uS; short L keeps its gate at 0.4 pF. Its density matches the load's, so D2 = D1 at balance and there is no systematic offset; 85 um (not 8 x 160/10 x 1.25) is the width that centres it at every corner (section 3.2) |
 | MNC | nfet_01v8_lvt W=1 L=1 | clamp from D1 to D2, off in balance (VDS -2..-3 mV) |
 | CC | cap_mim_m3_1 4 x 26 x 26 um | 5.47 pF: UGB 58..63 kHz |
-| RZ | 36 units res_high_po_1p41 L=18 in series (0.16 MOhm) | left-half-plane zero 1/(2 pi CC (RZ - 1/gm5)), near 200 kHz, on the core's SENSE pole (190..240 kHz) |
+| RZ | 40 units res_high_po_1p41 L=18 in series (0.18 MOhm) | left-half-plane zero 1/(2 pi CC (RZ - 1/gm5)), near 180 kHz, just under the core's SENSE pole (189..238 kHz). 40, not 36: M4 = 8u adds about 3 pF to PG and took 2 deg of phase margin (`doc/notes/loop-m4-pg-load.md`) |
 | RF | 70 units in series (0.31 MOhm) | with MN5's gates (3.9 pF) a low-pass near 130 kHz on the path PG - M5 - IB - MN5 - PG |
 | Cw1..Cw4 | 5, 10, 10, 5 fF | wire-load estimates of z, ibf, s5, nbp (ideal C) |
 
 Current of the amplifier (IB + MT + MN5 + MNL, `amp_sat.sp`): 6.04 uA at tt, 1.8 V; 5.30..6.75 uA over the
-seven points. Supply current of the whole reference at tt: 15.9 uA.
+seven points. Supply current of the whole reference at tt: 19.8 uA (sign-off idd bench; 15.9 uA before
+M4 went from 4u to 8u).
 
 ## 3. Measured (schematic)
 
@@ -61,32 +64,37 @@ PG load: the capacitance that the bank and start-up present to the amplifier at 
 
 | corner | VDD | PM (deg) | GM (dB) | UGB (kHz) | gain at 10 Hz (dB) | SENSE pole (kHz) | A pole (kHz) | PG load (pF) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.80 | 68.2 | 18.1 | 62.1 | 65.2 | 224 | 1176 | 8.3 |
-| slow_cold | 1.62 | 64.9 | 18.6 | 57.9 | 60.5 | 189 | 970 | 8.1 |
-| slow_cold | 1.98 | 69.5 | 17.4 | 58.9 | 64.9 | 206 | 1017 | 8.0 |
-| fast_hot | 1.62 | 68.4 | 18.8 | 62.9 | 65.6 | 236 | 2207 | 8.6 |
-| fast_hot | 1.98 | 69.1 | 18.6 | 62.9 | 66.6 | 239 | 2213 | 8.5 |
-| tt | 1.62 | 67.3 | 18.4 | 61.9 | 63.8 | 221 | 1159 | 8.3 |
-| tt | 1.98 | 68.6 | 18.0 | 62.1 | 65.7 | 226 | 1188 | 8.3 |
+| tt | 1.80 | 68.4 | 18.1 | 62.3 | 65.2 | 223 | 1279 | 11.4 |
+| slow_cold | 1.62 | 65.1 | 18.8 | 58.3 | 60.5 | 189 | 1003 | 11.1 |
+| slow_cold | 1.98 | 69.7 | 17.4 | 59.5 | 64.9 | 205 | 1090 | 11.0 |
+| fast_hot | 1.62 | 68.3 | 18.6 | 62.8 | 65.6 | 235 | 2305 | 11.8 |
+| fast_hot | 1.98 | 69.0 | 18.3 | 62.9 | 66.6 | 238 | 2327 | 11.7 |
+| tt | 1.62 | 67.5 | 18.4 | 62.1 | 63.8 | 220 | 1235 | 11.4 |
+| tt | 1.98 | 68.8 | 17.9 | 62.3 | 65.7 | 225 | 1321 | 11.3 |
 
 The PG pole is not a single node's pole in a Miller stage. Computed from the simulated gm5 (59 uS at tt),
-the PG load (8.3 pF), CC and the D2 node (about 0.6 pF), the second pole gm5 CC / (2 pi (C1 CL + CC (C1 + CL)))
-is about 0.9 MHz. The SENSE pole is 3.0..3.8 x UGB with this trim stand-in, under the 5 x of review R9;
-the loop has the margins above with it. `doc/notes/trim-sense-pole.md` gives 259..433 kHz at slow_cold for the real tree.
-The project's own `benches/loop.sp` gives the same figures at tt, 1.98 V (PM 68.6, GM 18.0).
+the PG load (11.4 pF), CC and the D2 node (about 0.6 pF), the second pole gm5 CC / (2 pi (C1 CL + CC (C1 + CL)))
+is about 0.7 MHz. The SENSE pole, with the trim cell's tree at code 32, is 3.2..3.8 x UGB, under the 5 x of
+review R9; the loop has the margins above with it. The sign-off loop bench gives PM 65.0..69.7 deg and GM
+17.4..18.8 dB at the six corner points, and at the crossings (`make crossings`) PM 57.5 deg with ss fets
+and low R and C at 1.62 V, -40 C (57.9 before M4 = 8u and RZ = 40), 60.5 deg at ff 1.62 V -40 C, GM 17.2 dB
+or more.
 
 ### 3.2 Operating point (`benches/blocks/amp_sat.sp`)
 
 Margins |VDS| - |VDSAT| at slow_cold, 1.62 V, -40 C (mV): MN1 192, MN2 195 (from the ports D1, D2, TAIL
 and a replica of the pair in the bench, review R11), MB 523, MT 223, MN5 141, MNL 432, MP3 1080, MP4 1077,
-MP5 1388, MPD 1083; least 141 (MN5). MPL is in triode by design (VDS 10 mV) and MNC is off (VDS -2.4 mV):
-neither is a gain device, and the bench prints them apart. Least margin at the other points: tt 164,
-slow_cold 1.98 V 225, fast_hot 1.62 V 56 (MT), fast_hot 1.98 V 57 (MT).
+MP5 1388, MPD 1083; least 141 (MN5), the same as before the start-up and M4 changes. MPL is in triode by design (VDS 10 mV) and MNC is off (VDS -2.4 mV):
+neither is a gain device, and the bench prints them apart. Least margin at the other points: tt 165,
+slow_cold 1.98 V 225, fast_hot 1.62 V 56 (MT), fast_hot 1.98 V 57 (MT). Crossings (`make crossings`, amp_op
+deck): 42.6 mV at ss 1.98 V 125 C, 56.0 at ff 1.62 V 125 C, 124 and 214 with ss fets and low R and C,
+71 and 73 with ff fets and high R and C, 146 at ff 1.62 V -40 C.
 
 PG at slow_cold, 1.62 V is 0.176 V (review R10 asks the bank to keep it at 0.3 V or more; this is the bank's
 VSG plus its degeneration, not this cell). MN5 is still saturated there, by 141 mV.
 
-Systematic offset v(SENSE) - v(A): -0.047..+0.004 mV over the seven points.
+Systematic offset v(SENSE) - v(A): -0.047..+0.004 mV over the seven points (the start-up's released
+devices on D1 and D2 leave it where it was).
 
 Random offset, input-referred, from the kit's VT mismatch coefficients and the simulated gm at tt (an
 estimate, not a Monte Carlo run): input pair sqrt(2) x 5.456 mV um / sqrt(1000 um2) = 0.244 mV; load MP3/MP4
@@ -95,46 +103,58 @@ through the first stage's gain (about 200) and add under 0.01 mV. Amplifier tota
 
 ### 3.3 Start-up from a 10 us supply ramp (`benches/blocks/amp_startup.sp`)
 
+The amplifier's large-signal part of the start-up, as measured and repaired (`doc/notes/amp-mirror-gate-line.md`,
+`doc/notes/amp-fast-limit-bias.md`, `doc/notes/startup-sense-lag.md`). With no bias, D1 (the gates of MP3
+and MP4, about 25 pF) follows VDD through the ramp; the tail alone brings it down to VDD - VSG3 only after
+10..20 us, and until then MP4 cannot source, MN2 pulls D2 low and MP5 drives PG up whatever the input says.
+The start-up now pulls D1 down and ties D2 to D1 while its kick is on, so when the kick ends the mirror
+conducts and MP5 sits at its balanced bias, limited by MPL: the loop takes over with nothing wound up.
+MPL, MPD and MNL keep their sizes.
+
 Time after which VREF stays within 0.1% of its final value (final = mean over 140..150 us, equal to the
 .op within 1 mV); peak of VREF; peak-to-peak over the last 20 us.
 
 | corner | VDD | t_settle (us) | VREF peak (V) | p-p, last 20 us |
 |---|---|---|---|---|
-| tt | 1.80 | 47.5 | 1.45 | 0.09 uV |
-| slow_cold | 1.62 | 60.9 | 1.24 | 0.01 uV |
-| slow_cold | 1.98 | 55.2 | 1.61 | 0.15 uV |
-| fast_hot | 1.62 | 46.0 | 1.28 | 0.01 uV |
-| fast_hot | 1.98 | 33.6 | 1.46 | 0.004 uV |
-| tt | 1.62 | 52.3 | 1.29 | 0.10 uV |
-| tt | 1.98 | 43.2 | 1.56 | 0.10 uV |
+| tt | 1.80 | 24.5 | 1.52 | 0.002 uV |
+| slow_cold | 1.62 | 28.7 | 1.34 | 0.13 uV |
+| slow_cold | 1.98 | 32.9 | 1.73 | 0.003 uV |
+| fast_hot | 1.62 | 24.5 | 1.34 | 0.001 uV |
+| fast_hot | 1.98 | 22.9 | 1.59 | 0.001 uV |
+| tt | 1.62 | 26.3 | 1.35 | 0.02 uV |
+| tt | 1.98 | 23.0 | 1.67 | 0.002 uV |
 
-No relaxation and no ringing at the end. The settling is not "well under 50 us": the kick holds PG near ground
-until the filtered VREF passes the comparator (`doc/notes/startup-vref-lag.md`), the core reaches 1.2..1.6 V,
-and the loop, slewing down, overshoots PG into the false region once; the start-up kicks again, and the
-second approach ends the run (`doc/notes/amp-overshoot-false-region.md`). Open.
+No relaxation and no second kick. The sign-off start-up bench gives 22.8..33.4 us at the six corner
+points. VREF overshoots before it settles: the kick ends on the amplifier's bias IB, whose node must
+first charge (`doc/design/vref_startup.md`).
 
 ### 3.4 PSRR (`benches/blocks/amp_psrr.sp`)
 
 | corner | VDD | 10 Hz (dB) | 1 kHz (dB) | 100 kHz (dB) |
 |---|---|---|---|---|
-| tt | 1.80 | 56.2 | 45.7 | 16.7 |
-| slow_cold | 1.62 | 48.6 | 42.2 | 15.7 |
-| slow_cold | 1.98 | 57.0 | 44.9 | 17.0 |
-| fast_hot | 1.62 | 52.7 | 46.3 | 17.1 |
-| fast_hot | 1.98 | 59.0 | 47.2 | 17.4 |
-| tt | 1.62 | 51.9 | 44.9 | 16.5 |
-| tt | 1.98 | 57.6 | 45.9 | 16.9 |
+| tt | 1.80 | 56.2 | 45.7 | 12.5 |
+| slow_cold | 1.62 | 48.6 | 42.2 | 11.3 |
+| slow_cold | 1.98 | 57.0 | 44.9 | 12.4 |
+| fast_hot | 1.62 | 52.7 | 46.3 | 13.4 |
+| fast_hot | 1.98 | 59.0 | 47.2 | 13.7 |
+| tt | 1.62 | 51.9 | 44.9 | 12.5 |
+| tt | 1.98 | 57.6 | 45.9 | 12.7 |
 
-Over the 40 dB limit everywhere, under the 55 dB target at tt (`doc/notes/amp-psrr-1k.md`). Open.
+Over the 40 dB limit everywhere, under the 55 dB target at tt. At 10 Hz and 1 kHz the figures are within
+0.05 dB of those before the start-up and M4 changes; at 100 kHz the output filter passes more (R4 halved with M4 = 8u: 12.5 dB
+at tt against 16.7). The 1 kHz path, split by device group (`doc/notes/amp-psrr-trim-path.md`): the PMOS
+bank and this amplifier cancel to about 3.7 mV/V at slow_cold 1.62 V; the trim cell's estimated deep
+n-well junction and its inverters put 5.4 mV/V in at SENSE, where the loop gain does not act. Without that
+junction (a what-if copy) psrr is 46.1..54.0 dB over the six points.
 
 ## 4. Open
 
-- Start-up settling 34..61 us (target well under 50): needs a faster release in the start-up (its note
-  lists a phase-lead network on the VREF input) or a smaller kick overdrive; MPL would allow a weaker strong kick.
-- PSRR at 1 kHz 42..47 dB against 55.
+- PSRR at 1 kHz 42..47 dB against the plan's 55 dB and the 46 dB aimed at for the worst point: the largest
+  single path is in vref_trim (`doc/notes/amp-psrr-trim-path.md`).
 - Load offset 0.16 mV against about 0.1: 0.1 mV needs about 2.7 times the load's area, and the mirror pole
   drops to about 60 kHz, under the UGB.
-- The six points were run with the trim stand-in; rerun with the trim cell's tree when it is netlisted.
+- Phase margin at the crossing of ss fets with low R and C, 1.62 V, -40 C: 57.5 deg, under the plan's
+  60 deg target (row 45 deg).
 
 ## 5. How to run
 

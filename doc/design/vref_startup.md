@@ -1,112 +1,164 @@
 # vref_startup: start-up of the core
 
-Schematic `xschem/vref_startup.sch`. Ports, in order: `VDD VSS PG A VREF`. Every figure below comes from the
-schematic (xschem netlist, kit models), from the deck named beside it.
+Schematic `xschem/vref_startup.sch`. Ports, in order: `VDD VSS PG A VREF IB D1 D2`. Every figure below comes
+from the schematic (xschem netlists of the six cells, kit models), from the deck or bench named beside it.
+Block decks run in plain ngspice from the project root after `make netlist kit`.
 
-## Why a fifth port, VREF
+## What it has to do
 
-The release has to track the core current, so it needs a voltage proportional to that current. With PG and A
-alone, that means a copy of the bank current into a resistor matched to R2. At the 0.5 uA budget, the copy
-can carry only 0.1 to 0.25 uA, and it has to reach the 0.8 to 1 V that VA works at. That takes 4 to 10
-MOhm, or 1000 to 2400 unit resistors, plus a degeneration string for the copy itself
-(`doc/notes/startup-copy-resistor-area.md`). VREF is already that signal: VREF = 2 R4 I, where R4 is the
-same unit as R2 and the current comes from the bank's own M4. The start-up connects only a gate to VREF,
-so it draws no DC current from the pin. The top cell must pass VREF: `Xstart VDD VSS PGB A VREF vref_startup`.
+A Banba core with its own amplifier has a zero-current state and, with R2 at both inputs, a false region:
+below about 0.4 of the nominal current at slow_cold (pnps off), the core's error SENSE - A is zero whatever
+the current, so nothing but the amplifier's offset moves it (`doc/notes/startup-sense-lag.md`). The
+amplifier is biased by the core (IB is the bank's M5), so in the zero state it has no bias at all.
+
+The cell that this one replaces held PG down until VREF passed a threshold. VREF lags the core current by
+the output filter, the amplifier stayed unbiased and then wound up under the kick, and the loop collapsed
+once after the release: 60.7 us at slow_cold 1.62 V (review L1). Two findings shaped this cell
+(`doc/notes/amp-mirror-gate-line.md`): the load mirror's gate line D1 (the gates of MP3 and MP4, about
+25 pF) slews from VDD for 10..20 us on the tail current alone and holds MP5 on meanwhile; and D2, left to
+itself during a kick, winds up.
 
 ## Circuit
 
-- **Release comparator.** An NMOS pair compares VREF with VA, the emitter of Q1. MNA, on A, is 48 units
-  and MNB, on VREF, is 1 unit, with equal L. The tail current is It, and MNB's current is mirrored into a
-  sink on X against the pull-up Ipu = It/3. In weak inversion, X falls once
-  VREF > VA + n VT ln(48/(3-1)), which is about VA + 5 VT. VA is Q1's VEB and the offset is PTAT, so the
-  threshold follows the core over process and temperature. Because VA falls as the die heats, the
-  threshold share also falls with temperature: about 0.92 of nominal at -40 C and 0.65 at 125 C. Two
-  inverters turn X into the full-swing K.
-- **Kick while K is high (the core is below the threshold).** MNK, a weak kick of 2.6 to 8.8 uA, pulls
-  PG. MPJ injects the current Ib/4 into A: 40 to 120 nA while the bias is boosted. In the false region,
-  this raises A 20 to 70 mV above SENSE, far more than the amplifier's offset, so the amplifier itself
-  drives the core up instead of fighting the kick.
-- **Strong kick while A is still near ground.** MNV has its gate on A. Below 0.36 to 0.53 V of VA (core
-  at 25..35% of nominal), MNV lets W rise, and W turns on MNKS. MNKS carries 105 to 290 uA, which is more
-  than the amplifier's PMOS output stage MP5 can source at full drive (37 to 117 uA). This is what
-  restarts a dead core whose amplifier output holds PG high (`doc/notes/startup-kick-vs-amp.md`).
-- **Bias.** MPB, 12 pfet W=0.42 L=16 in series with their gates at VSS, is the triode device. It sets
-  Ib = 32 to 97 nA, and every other current in the cell is a ratio of Ib. This stack is an RC line of
-  several us. While the kick is on, MPBB (3 in series, gate XB) adds about 4 Ib, and the 50 fF MIM CPU
-  from X to VDD makes X ride up with the supply ramp. Together they start the kick and the bias during
-  the ramp (`doc/notes/startup-rc-line-bias.md`).
+Two parts, each acting through the amplifier rather than against it.
+
+**Zero-state kick, released on the core current.** Q compares MNQ, a copy of the amplifier's bias IB
+(IB/16 of the diode MB), with MPQ's pull-up Ib/4. While IB is under about 4 Ib, that is 0.15..0.43 of the
+nominal 1 uA at DC (table below), Q is high; a 50 fF MIM (CQ) from Q to VDD lifts Q with the ramp, so it
+acts before Ib exists. Two inverters make QK full swing. While QK is high:
+- MNK (W=1 L=2) pulls PG low: it holds PG through the ramp against the bank's gate capacitance to VDD;
+- MNDK (W=1 L=2) pulls D1 down to where the mirror conducts;
+- MNSW (nfet_01v8_lvt W=2 L=0.5) ties D2 to D1, so MP5 sits at its balanced VSG. MPL limits it to 24 IB,
+  nothing while IB is near zero, so it does not fight the kick.
+
+IB follows the bank current (M5) far sooner than VREF follows the core current, so the kick ends close
+to the core's start, and it leaves the amplifier biased and balanced: there is no wind-up to recover from.
+
+**Core-tracking release of the false region.** The comparator of the cell this one replaces is kept: an
+NMOS pair in weak inversion, MNA on A (48 units) against MNB on VREF (1 unit), with MNB's current mirrored
+onto X against the pull-up Ib/4. X falls once VREF = 4 R4 I passes VA + n VT ln(48/(3 - 1)), about
+VA + 5 VT: both sides follow the core (R4 is the unit of R2, VA is Q1's VEB), so this threshold tracks the
+core over process and temperature (review R7), at 0.63..0.91 of the nominal current. While X is high, MPJ
+feeds Ib/4 into A. In the false region A is held only by R2, so A rises about 4..14 mV over SENSE (Ib/4 times
+R2, an estimate; 15 to 50 times the amplifier's estimated 0.29 mV offset sigma) and the amplifier itself drives the core up; once Q1 conducts, the same
+current moves A by under 1 mV, so its end at the release is a small step.
+
+**Bias.** MPB, 12 pfet W=0.42 L=16 in series with their gates at VSS, is the triode device: Ib = 32..97 nA
+over corners, supplies and temperatures, and every current of the cell is a ratio of it.
 
 ## Sizes and why (the schematic carries the same reasons)
 
 | device | size | why |
 |---|---|---|
-| MPB[11:0] | pfet 0.42/16, 12 in series | Ib 32..97 nA. L=16, not 20: the ss card fails at W=0.42 L=20 (`startup-pfet-l20-ss.md`) |
-| MPBB[2:0] | pfet 0.42/16, 3 in series, gate XB | bias boost, only while kicking |
-| MND, MNT, MNP | nfet 1/8, 4 : 3 : 1 units | It = 3/4 Ib; Ib/4 to the PMOS mirror; L=8 for matching |
-| MPP, MPU, MPW, MPJ1 | pfet 2/8 | Ipu = Ib/4 (G = It/Ipu = 3), pull-up of W, injection |
-| MNA, MNB | nfet 1/4, 48 : 1 | PTAT offset n VT ln 24, weak inversion; MNB sigma Vt 1.7 mV (0.2% of the threshold) |
+| MPB[11:0] | pfet 0.42/16, 12 in series | Ib 32..97 nA. L=16, not 20: the ss card fails at W=0.42 L=20 (`doc/notes/startup-pfet-l20-ss.md`) |
+| MND, MNP | nfet 1/8, 4 : 1 units | Ib, and Ib/4 into the PMOS mirror; L=8 for matching |
+| MPP, MPQ, MPU, MPJ1 | pfet 2/8 | Ib/4 each: pull-ups of Q and X, injection |
+| MNQ | nfet 4/4, gate on IB | IB/16 of MB (2 x W=32 L=4): Q falls at IB = 4 Ib |
+| CQ | MIM 5 x 5 um (about 50 fF) | Q rides the supply ramp: the kick acts before Ib exists (`doc/notes/startup-ib-bias-injection.md`) |
+| MPI5/MNI5, MPI6/MNI6 | pfet 0.84/1, nfet 0.42/1 | QB and QK full swing: each kick device is on, or off at VGS = 0 |
+| MNK | nfet 1/2 | PG kick: holds PG through the ramp (the bank's gates need about 1.3 uA), above MP5 while MPL limits it |
+| MNDK | nfet 1/2 | pulls D1 from near VDD to where the mirror conducts in under 1 us |
+| MNSW | nfet_01v8_lvt 2/0.5 | D2 to D1 while kicking; off, VGS = -D1 |
+| MNT | nfet 1/8, 3 units | comparator tail It = 3/4 Ib |
+| MNA, MNB | nfet 1/4, 48 : 1 | threshold VA + n VT ln 24, weak inversion; MNB sigma Vt 1.7 mV (0.2% of the threshold) |
 | MPD, MPO / MNZ, MNO | pfet 2/8 / nfet 1/8 | MNB's current into a sink on X |
-| CPU | MIM 5 x 5 um (50 fF) | X follows the ramp; small enough that X falls in under 1 us at release |
-| inverters | pfet 0.84/1, nfet 0.42/1 | full-swing K and WK, so an off kick sits at VGS = 0 |
-| MNK | nfet 0.42/8 | weak kick, below what the amplifier can oppose |
-| MNV | nfet 4/1 | zero-state detector on A |
-| MNKS | nfet 2/1 | strong kick, above MP5 at full drive at every corner |
+| MPI1, MNI1 | pfet 0.84/1, nfet 0.42/1 | XB for the injection switch |
+| MPJ2 | pfet 0.42/1, gate XB | injection switch; off: 9 pA into A at 125 C |
 
-The cell has 41 MOS and one MIM, and no resistors.
+The cell has 36 MOS instances (41 before) and one MIM, and no resistors.
 
 ## Measured (schematic)
 
-**DC release point**, with PG forced and the loop open (`startup_release_{tt,ss,ff}.sp`, code 32). The
-figure is the core current, as a share of nominal, where the kick current falls under 10 nA on the way up
-(release) and rises over 10 nA on the way down (re-kick).
+**Sign-off start-up bench** (`signoff sim signoff/goolev.toml startup --corner C`, limit 50 us, goal 40 us):
 
-| corner | 1.62 V, -40 C | 1.62 V, 125 C | 1.98 V, -40 C | 1.98 V, 125 C |
-|---|---|---|---|---|
-| tt | 0.920 / 0.906 | 0.654 / 0.637 | 0.930 / 0.910 | 0.663 / 0.646 |
-| slow_cold kit (ss, high R, C) | 0.919 / 0.906 | 0.655 / 0.639 | 0.930 / 0.910 | 0.665 / 0.648 |
-| fast_hot kit (ff, low R, C) | 0.914 / 0.908 | 0.651 / 0.640 | 0.925 / 0.911 | 0.666 / 0.643 |
+| corner | 1.62 V | 1.98 V |
+|---|---|---|
+| tt | 26.2 us | 22.9 us |
+| slow_cold | 28.6 us | 33.4 us |
+| fast_hot | 24.5 us | 22.8 us |
 
-At the nominal point the kick current is 0.1 to 0.5 fA at -40 C and 10 to 24 pA at 125 C. The threshold is fixed in
-volts while the trim moves VREF by +-5.3%. By estimate, not by a run, the 125 C release therefore falls to
-about 0.62 at code 63, and the -40 C release rises to about 0.98 at code 0. Both remain inside (0.6, 1) but
-with little margin.
+**DC release points**, PG forced, loop open, code 32 (`benches/blocks/startup_release_{tt,ss,ff}.sp`): the
+core current, as a share of nominal, where QK falls (zero-state kick ends) and where X falls (injection
+into A ends), on the way up; on the way down they come back at the same points (the sweep shows no
+hysteresis).
 
-**Start-up from the 10 us ramp**, with the amplifier now in the tree (`startup_ramp_{tt,ss,ff}.sp`, 1.62 and
-1.98 V, -40 and 125 C):
+| kit corner | point | kick (QK) | injection (X) | kick current at nominal (nA) | injection at nominal (nA) |
+|---|---|---|---|---|---|
+| tt | 1.62 V, -40 C | 0.162 | 0.901 | 7e-8 | 9e-13 |
+| tt | 1.62 V, 125 C | 0.167 | 0.634 | 0.0068 | 1.0e-4 |
+| tt | 1.98 V, -40 C | 0.401 | 0.907 | 8e-8 | 9e-13 |
+| tt | 1.98 V, 125 C | 0.343 | 0.641 | 0.0072 | 1.1e-4 |
+| slow_cold kit | 1.62 V, -40 C | 0.169 | 0.901 | 4e-8 | 9e-13 |
+| slow_cold kit | 1.62 V, 125 C | 0.167 | 0.635 | 0.0045 | 8e-5 |
+| slow_cold kit | 1.98 V, -40 C | 0.428 | 0.907 | 4e-8 | 9e-13 |
+| slow_cold kit | 1.98 V, 125 C | 0.348 | 0.642 | 0.0048 | 8e-5 |
+| fast_hot kit | 1.62 V, -40 C | 0.146 | 0.901 | 1.3e-7 | 1.0e-12 |
+| fast_hot kit | 1.62 V, 125 C | 0.160 | 0.634 | 0.0102 | 1.4e-4 |
+| fast_hot kit | 1.98 V, -40 C | 0.367 | 0.907 | 1.5e-7 | 1.0e-12 |
+| fast_hot kit | 1.98 V, 125 C | 0.320 | 0.640 | 0.0108 | 1.4e-4 |
 
-- The kick starts at 4.9..6.6 us, during the ramp, and first lets go at 10.0..14.1 us.
-- The core current at that moment is 1.15..3.0 of nominal, and its peak while kicking is 1.37..3.69 of
-  nominal. The release is sensed on VREF, which lags the current by R4 (C1 + 10 pF), about 3.3 us
-  (`startup-vref-lag.md`).
-- The loop then relaxes at every point (the amplifier's loop is not compensated yet), and the start-up
-  re-kicks each time the core collapses. No point settles, so t_settle gives no figure.
+The kick's threshold is a bare bias ratio (4 Ib against IB) and spreads 3x; it only has to end the zero
+state and lie under the nominal current with margin (2.3 times or more). The release that R7 asks to track
+the core is the injection's, 0.63..0.91 (the false region ends near 0.45 at slow_cold). The threshold is
+fixed in volts while the trim moves VREF by +-5.3%: by estimate, not by a run, the 125 C release falls to
+about 0.60 at code 63 and the -40 C release rises to about 0.96 at code 0.
 
-**Static and off-state**, from the .op at the running point (observer copy Xsu in the same decks):
+**Start-up from the 10 us ramp at twelve points** (`benches/blocks/startup_ramp_{tt,ss,ff}.sp`): t_q, the
+kick's end (QK under vdd/2); share_q, the core current then, as a share of nominal, and pk_q the largest
+share until then; t_x and share_x, the injection's end; t_settle, the last time VREF is outside 0.1% of the
+.op value.
 
-- Static current of the cell: 0.100 to 0.307 uA (largest at ff, 1.98 V, -40 C).
-- Current drawn from PG: at most 0.057 nA, at fast_hot 1.98 V, 125 C.
-- Current fed into A: at most 9 pA, at 125 C.
+| kit | VDD, temp | t_q (us) | share_q | pk_q | t_x (us) | share_x | t_settle (us) |
+|---|---|---|---|---|---|---|---|
+| tt | 1.62, -40 | 10.93 | 1.54 | 1.63 | 11.00 | 1.41 | 29.6 |
+| tt | 1.62, 125 | 9.16 | 1.81 | 1.85 | 9.24 | 1.71 | 28.6 |
+| tt | 1.98, -40 | 9.22 | 2.17 | 2.27 | 9.29 | 1.99 | 29.5 |
+| tt | 1.98, 125 | 7.92 | 2.14 | 2.15 | 7.93 | 2.12 | 26.6 |
+| slow_cold | 1.62, -40 | 11.45 | 1.54 | 1.61 | 11.52 | 1.43 | 28.8 |
+| slow_cold | 1.62, 125 | 9.59 | 2.03 | 2.08 | 9.66 | 1.92 | 32.6 |
+| slow_cold | 1.98, -40 | 9.61 | 2.43 | 2.53 | 9.68 | 2.26 | 32.7 |
+| slow_cold | 1.98, 125 | 8.29 | 2.28 | 2.34 | 8.36 | 2.17 | 30.1 |
+| fast_hot | 1.62, -40 | 10.45 | 1.53 | 1.63 | 10.52 | 1.39 | 26.4 |
+| fast_hot | 1.62, 125 | 8.82 | 1.62 | 1.66 | 8.89 | 1.52 | 24.4 |
+| fast_hot | 1.98, -40 | 8.83 | 1.89 | 1.99 | 8.84 | 1.87 | 26.6 |
+| fast_hot | 1.98, 125 | 7.54 | 1.80 | 1.85 | 7.61 | 1.68 | 22.8 |
 
-**VREF with and without the start-up** (`startup_dctemp.sp`, tt, 1.8 V, -40..125 C, an .op each 5 C): the
-largest difference is 3.6 uV, at 125 C. It is under 1 uV below 100 C.
+The kick starts at 3.1..6.3 us, during the ramp. During the ramp the kick holds PG low and the core runs
+at what the rising supply allows; the kick ends with the core at 1.5..2.4 times nominal, because the IB
+node (the gates of MB, MT, MNL and MNQ, about 5 pF by estimate) has to charge before IB follows the bank
+current. The loop takes the core back without collapse: the
+amplifier is balanced at the release (`doc/notes/amp-mirror-gate-line.md`). VREF peaks at 1.34..1.73 V
+(`benches/blocks/amp_startup.sp`, seven points) before it settles.
 
-**Mismatch** (`startup_mc.sp`, slow_cold, 1.62 V, -40 C, seeds 1..20):
+**Static and off state**, from the .op at the running point (observer copy Xsu in the same decks): static
+current of the cell 0.10..0.31 uA (largest at ff, 1.98 V, -40 C; at most 0.5 uA budgeted). Currents the
+released cell draws from the IP's nodes: PG at most 0.025 nA (ff, 1.62 V, 125 C; at most 1 nA budgeted),
+D1 at most 0.051 nA, D2 at most 0.025 nA; into A at most 0.009 nA (fed, 125 C); IB none (a gate). The
+kick current after start, MNK's mean over 90..100 us of the ramp runs: at most 0.011 nA (ff, 1.98 V,
+125 C).
 
-- The kick started at 6.5..6.6 us and first released at 12.3 us in every sample.
-- The core current at release was 1.51 to 1.63 of the sample's nominal.
-- All 20 started: the core passed 60% while the kick was on, and the kick released.
-- The loop then relaxes as it does without mismatch.
+**Crossings** (`make crossings`, the sign-off start-up deck in plain ngspice): ss 1.98 V 125 C 30.0 us;
+ff 1.62 V -40 C 26.4 us; ff 1.62 V 125 C 24.5 us; ss fets with low R and C at -40 C 27.4 / 25.6 us (1.62 /
+1.98 V); ff fets with high R and C at 125 C 32.0 / 29.6 us.
 
-**With a well-behaved amplifier** (work-folder check only, not a repository bench): a behavioural
-stand-in for vref_amp replaced the real one. It used the real bias diode and tail, resistive loads, and a
-current-limited transconductor into PG (40 uA, clipped at the rails). At all 12 points VREF settled within
-0.1% at 18.8 to 37.8 us. The kick after start was at most 0.024 nA. With an adverse amplifier offset of 5 mV, 20 times the budgeted sigma, it still started at every
-point.
+**VREF with and without the start-up** (`benches/blocks/startup_dctemp.sp`, tt, 1.8 V, an .op each 5 C
+from -40 to 125 C, reltol 1e-6): the deck gives no figure, because its run without a start-up lands in the
+false region at -35..-20 C (that circuit has no start-up and is steered only by .nodeset). At the 30
+temperatures where both runs lie on the right branch, the released start-up moves VREF by 1.0..1.7 uV up to
+65 C and by 38 uV at 125 C: MNDK's off-state leakage into D1 (0.046 nA at tt, 125 C) is about 2.5 uV of
+input offset, which the offset gain of about 15 takes to VREF.
+
+**Mismatch** (`benches/blocks/startup_mc.sp`, slow_cold, -40 C, 200 fixed seeds at each supply): see
+the section below, filled in by the run.
+
+**A planted fault** (`tests/faults/startup_kick_phase.patch`, not in signoff/goolev.toml): MNK driven from
+QB instead of QK. In a copy with the patch applied, the start-up bench gives no figure at tt and
+slow_cold, both supplies: the core stays in its zero state (VREF near 0 V at the end of the transient)
+and the .op lies off the right branch.
 
 ## Open
 
-- The overshoot that follows from the VREF lag. The loop must recover from 1.4 to 3.7 times the nominal
-  current without dropping back under the release threshold, which is 0.92 at -40 C.
-- The top-cell change that passes VREF to Xstart.
-- The amplifier's output stage sets how strong MNKS must be. A current-limited second stage would let the
-  kick shrink.
+- The core overshoots to 1.5..2.4 times nominal and VREF to 1.34..1.73 V before the loop takes it back:
+  the kick ends on IB, whose node must first charge.
+- The kick's threshold is a bias ratio (0.15..0.43 of nominal at DC); the release that tracks the core is
+  the injection's.

@@ -21,3 +21,6 @@ seven points, no relaxation, 0.15 uV or less peak-to-peak at the end (`benches/b
 runs has a second kick. The remedy is in the start-up: a release without the lag, or a smaller overdrive.
 The project's `benches/loop.sp` reads its operating point at 50..60 us and, at tt, 1.62 V, finds VREF
 still moving by 0.9 mV there.
+
+**Later.** The second kick came from the amplifier's wind-up at the release (D1 slewing, D2 low), not from
+a missing limit; see `amp-mirror-gate-line.md`. MPL stays as it is.

@@ -11,3 +11,7 @@ real amplifier's capacitive tracking of VDD on PG already helps.
 
 **Status.** Open. The UGB cannot rise much (gain margin, and the 100 kHz limit); the remaining lever is
 an output stage whose PG follows VDD more closely at 1 kHz. Not tried yet.
+
+**Later.** A split of the 1 kHz supply path by device group (`amp-psrr-trim-path.md`) shows the bank and
+this amplifier cancelling to about 3.7 mV/V at slow_cold 1.62 V, and the trim cell's deep n-well junction
+and inverters adding 5.4 mV/V at SENSE, where the loop gain does not act.

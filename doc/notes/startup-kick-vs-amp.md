@@ -20,3 +20,7 @@ drive, but a kick that strong keeps PG at ground until the lagging release (see 
 With a behavioural amplifier that has a current-limited output, the start-up succeeds at all 12 points, and
 also with a 5 mV adverse offset. The 20 mismatch samples at slow_cold all start (`benches/blocks/startup_mc.sp`).
 A current-limited second stage in vref_amp would allow a smaller MNKS.
+
+**Later.** With MPL in the amplifier, MP5 cannot source while IB is near zero (nbp at VDD), so the zero
+state no longer needs a kick stronger than MP5 at full drive; MNKS and its detector MNV are gone. The
+present kick MNK (W=1 L=2) acts only while IB is under its threshold, with D2 tied to D1.

@@ -72,3 +72,10 @@ past its running point. Speeding nbp up (MNL and MPD 4 or 8 times wider) makes i
 slow_cold 1.62 V 74..79 us), with or without the derivative release. The collapse is the amplifier's
 wind-up and recovery, not the start-up's release; the next attempt belongs in vref_amp (an anti-wind-up
 clamp on D2 and a second stage whose bias is up before the kick ends).
+
+**Later (the start-up that replaced this cell).** The collapse had two causes that these rounds did not
+reach: the load mirror's gate line D1 slews from VDD for 10..20 us and holds MP5 on
+(`amp-mirror-gate-line.md`), and SENSE lags A during fast moves (`startup-sense-lag.md`). The start-up now
+releases its kick on a copy of the amplifier's bias and biases the mirror (D1 pulled down, D2 tied to D1)
+while it kicks; with M4 = 8u the sign-off start-up bench gives 22.4..33.4 us at the six points
+(schematic). Closed.

@@ -19,3 +19,8 @@ times at 1.98 V. On the A side, the false-region node A is itself slow, R2 times
 - A current-limited amplifier output stage would allow a weaker strong kick, and so a smaller overshoot.
 - A phase-lead network on the VREF input, a capacitor from VREF into the comparator's mirror of about gm_B R4 (C1 + 10 pF),
   would cancel the lag to first order. Its size depends on the bias, so it was not tried.
+
+**Later.** The kick no longer waits for VREF: it ends on a copy of the amplifier's bias IB, which follows
+the core current within about 1 us, and the output pole is halved (M4 = 8u into R4 of 29 units). The VREF
+comparator now only ends the injection into A, whose step at release is under 1 mV at A. Closed
+(`doc/design/vref_startup.md`).

@@ -1,0 +1,77 @@
+# Goolev architecture: changes of plan for the start-up, the amplifier's large-signal path and the output scale
+
+This text lists only what changes against `architecture.md`, under its headings, for review before it
+lands. It answers review findings L1 (start-up 60.7 us at slow_cold 1.62 V) and L3 (PSRR margin), and
+carries R7's owed runs. Figures are from the schematic, through the benches and decks named; the design
+notes are `doc/design/vref_startup.md` and `doc/design/vref_amp.md`, the failures met on the way are in
+`doc/notes/`.
+
+## 1. Principle
+
+Unchanged, except the output scale: M4 = 8u (four times M1 = 2u) drives R4 of half the resistance, so
+equation (2) reads VREF = 4 R4 I with the same product (M4/M1) R4. R4/R2 becomes 29/126 (was 58/126 with
+M4 = 4u); the bracket, the ratios and the trim are untouched.
+
+## 2. Blocks, cells and ports
+
+| cell | change | ports |
+|---|---|---|
+| vref_core | M4 8u (eight units, each with its own 45-unit degeneration string) instead of 4u | unchanged |
+| vref_amp | RZ 40 units instead of 36; nothing else (MP3/MP4, MPL, MPD, MNL, MP5 and MN5 keep their sizes) | unchanged |
+| vref_startup | new circuit (below); 36 MOS instances and one MIM, instead of 41 and one | VDD VSS PG A VREF **IB D1 D2** (was VDD VSS PG A VREF) |
+| vref_out | R4 29 units instead of 58; C1 unchanged | unchanged |
+| goolev_vref (top) | `Xstart VDD VSS PGB A VREF IB D1 D2 vref_startup`; wire-load estimates of the start-up's branches of IB, D1 and D2 (10 fF each) | unchanged |
+
+**vref_startup.** The plan's "long-L PMOS kick on PG released by a sense of the core" becomes a start-up
+that acts through the amplifier:
+- *Zero-state kick, released on the core current:* a copy of the amplifier's bias IB (IB/16) against Ib/4
+  of the triode bias. While IB is under 4 Ib (0.15..0.43 of nominal at DC), three devices act: MNK pulls
+  PG low (as before), MNDK pulls the load mirror's gate line D1 down to where the mirror conducts, and
+  MNSW ties D2 to D1 so that MP5 sits at its balanced bias (limited by MPL to 24 IB). A 50 fF MIM lifts the
+  detector with the ramp, so the kick acts before the bias exists.
+- *Core-tracking release of the false region:* the VREF against VA + n VT ln 24 comparator is kept; while
+  the core is below it (0.63..0.91 of nominal), Ib/4 is injected into A, which lifts A about 4..14 mV over
+  SENSE in the false region (by estimate) and under 1 mV once Q1 runs.
+- Removed: the strong kick MNKS and its detector on A (MPL already keeps MP5 off while IB is zero), the
+  bias boost MPBB, the 50 fF MIM on the comparator node.
+
+Reasons, in the review's terms: the kick no longer waits for the output filter (IB follows the bank
+current; VREF lags it by R4 (C1 + 10 pF)); the amplifier's large-signal state is set while the kick is on
+(D1 slews 10..20 us on the tail current alone, and D2 would wind up), so there is nothing to recover at
+the release; the core-tracking threshold still guards the false region (R7).
+
+## 3. Budgets (design targets at tt, 27 C unless named)
+
+| quantity | plan | now | reason |
+|---|---|---|---|
+| supply current | about 22 uA typ | 19.8 uA at tt (idd bench), 15.9 uA before | M4 = 8u adds four bank units of about 1 uA each |
+| start-up circuit | kick until the core passes 60% of nominal, release tracking the core; off <= 1 nA into PG; <= 0.5 uA static | zero-state kick ends on IB at 0.15..0.43 of nominal (a bias ratio, spread 3x); the injection into A ends on the core-tracking threshold at 0.63..0.91; off state into PG 0.025 nA, D1 0.051 nA, D2 0.025 nA, A 0.009 nA at most; static 0.10..0.31 uA | the kick's threshold only ends the zero state; the false region is left by the amplifier with the injection |
+| output and start-up time | M4 = 4u, R4 about 0.23 MOhm, Cmim about 3 pF, tau <= 3.5 us at slow_cold, 0.1% in 25 us | M4 = 8u, R4 0.128 MOhm at tt (29 units), C1 unchanged: tau about 1.7 us at tt (R4 (C1 + 10 pF) = 0.128 MOhm x 12.9 pF), about 2 us at slow_cold by estimate; 0.1% in 7 tau = 14 us | start-up 22.8..33.4 us at the six points (limit 50, goal 40); integrated noise at VREF unchanged by hand: R4's is kT/(C1 + 10 pF), and M4's, i_n^2 R4 / (4 (C1 + 10 pF)), keeps its value with twice the units into half the resistance; the pin's output resistance halves; at 100 kHz the filter passes more (psrr 12.5 dB at tt against 16.7) |
+| loop | PM >= 60 deg, GM >= 15 dB | PM 65.0..69.7 deg, GM 17.4..18.8 dB at the six points; crossings PM 57.5 deg (ss fets, low R and C, 1.62 V, -40 C) | M4 = 8u puts about 3 pF more on PG (2 deg of PM); RZ 40 gives it back |
+| PSRR at 1 kHz | >= 55 dB | 42.4..47.4 dB (unchanged); the largest path found is in vref_trim | see below |
+
+**PSRR.** A split of the 1 kHz path by device group (`doc/notes/amp-psrr-trim-path.md`, slow_cold 1.62 V):
+the bank and the amplifier cancel to 3.5 - 1.3j mV/V; vref_trim adds -5.4j mV/V at SENSE (its estimated
+deep n-well junction DPW 3.4, its inverters MIP 2.0), where the loop gain does not act. With DPW removed
+(a what-if copy), psrr is 46.1..54.0 dB over the six points. The about 46 dB aimed at for the worst point
+therefore needs the trim cell changed (review L4 asks its switch bodies on VSS, which removes DPW); no
+variant of the amplifier, the start-up or the output scale moved it by more than 0.5 dB with the trim cell
+as it is.
+
+## 4. Benches, corners and CI
+
+- `benches/include/dut.spice`: `idd_nom` 19.8 uA (was 16.4): the right-branch window of every bench
+  (+-30%) follows the new supply current; the amplifier's block decks use 14..27 uA.
+- Block decks of the start-up rewritten for the new cell: `benches/blocks/startup_dut.sp` (observer copy
+  with the new ports), `startup_ramp_*.sp` (twelve points), `startup_release_*.sp` (DC release points),
+  `startup_mc.sp` (fixed seeds, both supplies).
+- `make crossings` runs the start-up's and the amplifier's shortest benches at the specification's
+  crossings (plain ngspice, outside CI).
+- A planted fault is prepared for review, not entered in `signoff/goolev.toml`:
+  `tests/faults/startup_kick_phase.patch` (MNK driven from QB instead of QK); in a copy, the start-up
+  bench gives no figure at tt and slow_cold (the core stays in its zero state).
+
+## 5. Steps
+
+No change of steps. The layout of vref_core (step 2) must carry M4 = 8u (eight units, 360 degeneration
+units instead of 180).
