@@ -42,7 +42,7 @@ C {devices/lab_pin.sym} 20 130 0 0 {name=l6 lab=VSS}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l7 lab=NB}
 C {devices/lab_pin.sym} 20 100 0 0 {name=l8 lab=VSS}
 T {MND: 4 units W=1 L=8, the diode of Ib; L=8 for matching (sigma Vt 1.2 mV a unit)} 40 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MNP L=8 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MNP L=8 W=1 nf=1 mult=4 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -50,8 +50,8 @@ C {devices/lab_pin.sym} 20 170 0 0 {name=l9 lab=PP}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l10 lab=VSS}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l11 lab=NB}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l12 lab=VSS}
-T {MNP: 1 unit, Ib/4 into MPP} 40 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MPP L=8 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {MNP: 4 units, Ib into MPP: the mirror line PP settles from VDD within about 2 us of Ib (with Ib/4 into four W=2 L=8 gates it took 10 us, and the pull-ups of Q and X came late: doc/notes/startup-pp-slew.md)} 40 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MPP L=4 W=1 nf=1 mult=4 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -59,9 +59,9 @@ C {devices/lab_pin.sym} 20 270 0 0 {name=l13 lab=VDD}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l14 lab=PP}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l15 lab=PP}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l16 lab=VDD}
-T {MPP: diode of the PMOS mirror, W=2 L=8 (sigma Vt 1.5 mV); every PMOS unit below carries Ib/4} 40 290 0 0 0.2 0.2 {}
+T {MPP: diode of the PMOS mirror, 4 units W=1 L=4 (Ib); every PMOS unit below, W=1 L=4 (sigma Vt 2.9 mV), carries Ib/4: small gates on PP} 40 290 0 0 0.2 0.2 {}
 T {Zero-state kick (1): Q high while IB < 4 Ib} -420 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 500 0 0 {name=MPQ L=8 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 500 0 0 {name=MPQ L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -69,7 +69,7 @@ C {devices/lab_pin.sym} 20 470 0 0 {name=l17 lab=VDD}
 C {devices/lab_pin.sym} 20 530 0 0 {name=l18 lab=Q}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l19 lab=PP}
 C {devices/lab_pin.sym} 20 500 0 0 {name=l20 lab=VDD}
-T {MPQ: pull-up of Q, Ib/4 (8..25 nA)} 40 490 0 0 0.2 0.2 {}
+T {MPQ: W=1 L=4, pull-up of Q, Ib/4 (8..25 nA)} 40 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MNQ L=4 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -117,7 +117,7 @@ C {devices/lab_pin.sym} 20 1070 0 0 {name=l39 lab=QK}
 C {devices/lab_pin.sym} 20 1130 0 0 {name=l40 lab=VSS}
 C {devices/lab_pin.sym} -20 1100 0 0 {name=l41 lab=QB}
 C {devices/lab_pin.sym} 20 1100 0 0 {name=l42 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MNK L=2 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MNK L=8 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -125,7 +125,7 @@ C {devices/lab_pin.sym} 20 1170 0 0 {name=l43 lab=PG}
 C {devices/lab_pin.sym} 20 1230 0 0 {name=l44 lab=VSS}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l45 lab=QK}
 C {devices/lab_pin.sym} 20 1200 0 0 {name=l46 lab=VSS}
-T {MNK: W=1 L=2, PG kick: holds PG low through the ramp against the bank's gate coupling to VDD (about 1.3 uA) and beats MP5 while MPL limits it to 24 IB with IB under the threshold} 40 1190 0 0 0.2 0.2 {}
+T {MNK: W=0.42 L=8, PG kick of 2.6..8.8 uA: holds PG low through the ramp against the bank's gate coupling to VDD (about 1.3 uA by estimate) and beats MP5 while MPL limits it to 24 IB with IB under the threshold; weak, so that PG falls slowly and the core overshoots less before IB ends the kick (W=1 L=2: 44 us at trim code 0, slow_cold 1.98 V)} 40 1190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1300 0 0 {name=MNDK L=2 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -208,7 +208,7 @@ C {devices/lab_pin.sym} 1420 590 0 0 {name=l80 lab=VSS}
 C {devices/lab_pin.sym} 1380 560 0 0 {name=l81 lab=Z}
 C {devices/lab_pin.sym} 1420 560 0 0 {name=l82 lab=VSS}
 T {MNO: sinks MNB's current from X: X falls once VREF > VA + n VT ln 24} 1440 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 660 0 0 {name=MPU L=8 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1400 660 0 0 {name=MPU L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -216,7 +216,7 @@ C {devices/lab_pin.sym} 1420 630 0 0 {name=l83 lab=VDD}
 C {devices/lab_pin.sym} 1420 690 0 0 {name=l84 lab=X}
 C {devices/lab_pin.sym} 1380 660 0 0 {name=l85 lab=PP}
 C {devices/lab_pin.sym} 1420 660 0 0 {name=l86 lab=VDD}
-T {MPU: pull-up of X, Ib/4 = It/3; the ratio G = It/Ipu = 3 enters the threshold as ln(48/(G-1))} 1440 650 0 0 0.2 0.2 {}
+T {MPU: W=1 L=4, pull-up of X, Ib/4 = It/3; the ratio G = It/Ipu = 3 enters the threshold as ln(48/(G-1)); 8% sigma of G moves the threshold by about 0.5%} 1440 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 760 0 0 {name=MPI1 L=1 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -234,7 +234,7 @@ C {devices/lab_pin.sym} 1420 830 0 0 {name=l91 lab=XB}
 C {devices/lab_pin.sym} 1420 890 0 0 {name=l92 lab=VSS}
 C {devices/lab_pin.sym} 1380 860 0 0 {name=l93 lab=X}
 C {devices/lab_pin.sym} 1420 860 0 0 {name=l94 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 960 0 0 {name=MPJ1 L=8 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1400 960 0 0 {name=MPJ1 L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -242,7 +242,7 @@ C {devices/lab_pin.sym} 1420 930 0 0 {name=l95 lab=VDD}
 C {devices/lab_pin.sym} 1420 990 0 0 {name=l96 lab=jn}
 C {devices/lab_pin.sym} 1380 960 0 0 {name=l97 lab=PP}
 C {devices/lab_pin.sym} 1420 960 0 0 {name=l98 lab=VDD}
-T {MPJ1: injection current Ib/4, 8..25 nA} 1440 950 0 0 0.2 0.2 {}
+T {MPJ1: W=1 L=4, injection current Ib/4, 8..25 nA} 1440 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 1060 0 0 {name=MPJ2 L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -36,7 +36,7 @@ corner at 1.62 and 1.98 V.
 | share of samples with trimmed TC <= 35 ppm/C | >= 0.9 | **0.80** (40 of 50) | slow_cold, 50 seeds (mc) | missed, pending |
 | untrimmed VREF at 27 C, mean +-3 sigma | 0.96..1.04 V | 0.9749..1.0113 V | tt, 50 seeds (spread) | met |
 | PSRR at 1 kHz | >= 40 dB | 42.4..47.4 dB, worst slow_cold 1.62 V | all, both supplies (psrr) | met |
-| start-up to 0.1% from a 10 us ramp | <= 50 us | 22.8..33.4 us, worst slow_cold 1.98 V | all, both supplies (startup) | met |
+| start-up to 0.1% from a 10 us ramp | <= 50 us | 26.2..32.5 us, worst slow_cold 1.62 V | all, both supplies (startup) | met |
 | supply current | <= 40 uA | 19.8 uA | tt (idd) | met |
 | trim span up (code 63 over 32) | >= 5% | 5.31..5.33% | all, at 27 C (trim) | met |
 | trim span down (code 0 under 32) | >= 5% | 5.48..5.49% | all, at 27 C (trim) | met |
@@ -69,7 +69,9 @@ of the earlier `make test`.
 `make test` is what `.ci/run` calls. One target per bench runs it at one corner through the sign-off
 command: `make psrr CORNER=slow_cold` (benches tc mc spread psrr startup idd trim loop amp_op line).
 Design runs outside CI: `make veb` (VEB(T) of the pnp candidates and the fitted XTI), `make core-sizing`
-(the ratios with an ideal amplifier and mirror), `make tc-codes` (TC and VREF of chosen codes at tt).
+(the ratios with an ideal amplifier and mirror), `make tc-codes` (TC and VREF of chosen codes at tt),
+`make crossings` (the start-up's and the amplifier's shortest benches at the crossings of the
+specification's ranges).
 
 ## Tools this project needs
 

@@ -116,15 +116,15 @@ Time after which VREF stays within 0.1% of its final value (final = mean over 14
 
 | corner | VDD | t_settle (us) | VREF peak (V) | p-p, last 20 us |
 |---|---|---|---|---|
-| tt | 1.80 | 24.5 | 1.52 | 0.002 uV |
-| slow_cold | 1.62 | 28.7 | 1.34 | 0.13 uV |
-| slow_cold | 1.98 | 32.9 | 1.73 | 0.003 uV |
-| fast_hot | 1.62 | 24.5 | 1.34 | 0.001 uV |
-| fast_hot | 1.98 | 22.9 | 1.59 | 0.001 uV |
-| tt | 1.62 | 26.3 | 1.35 | 0.02 uV |
-| tt | 1.98 | 23.0 | 1.67 | 0.002 uV |
+| tt | 1.80 | 28.4 | 1.49 | 0.03 uV |
+| slow_cold | 1.62 | 32.6 | 1.33 | 0.14 uV |
+| slow_cold | 1.98 | 29.6 | 1.69 | 0.03 uV |
+| fast_hot | 1.62 | 28.7 | 1.35 | 0.03 uV |
+| fast_hot | 1.98 | 26.3 | 1.63 | 0.02 uV |
+| tt | 1.62 | 30.5 | 1.34 | 0.03 uV |
+| tt | 1.98 | 27.1 | 1.64 | 0.01 uV |
 
-No relaxation and no second kick. The sign-off start-up bench gives 22.8..33.4 us at the six corner
+No relaxation and no second kick. The sign-off start-up bench gives 26.2..32.5 us at the six corner
 points. VREF overshoots before it settles: the kick ends on the amplifier's bias IB, whose node must
 first charge (`doc/design/vref_startup.md`).
 

@@ -26,13 +26,14 @@ Two parts, each acting through the amplifier rather than against it.
 (IB/16 of the diode MB), with MPQ's pull-up Ib/4. While IB is under about 4 Ib, that is 0.15..0.43 of the
 nominal 1 uA at DC (table below), Q is high; a 50 fF MIM (CQ) from Q to VDD lifts Q with the ramp, so it
 acts before Ib exists. Two inverters make QK full swing. While QK is high:
-- MNK (W=1 L=2) pulls PG low: it holds PG through the ramp against the bank's gate capacitance to VDD;
+- MNK (W=0.42 L=8, 2.6..8.8 uA) pulls PG low: it holds PG through the ramp against the bank's gate
+  capacitance to VDD, and it is weak so that PG falls slowly and the core overshoots less;
 - MNDK (W=1 L=2) pulls D1 down to where the mirror conducts;
 - MNSW (nfet_01v8_lvt W=2 L=0.5) ties D2 to D1, so MP5 sits at its balanced VSG. MPL limits it to 24 IB,
   nothing while IB is near zero, so it does not fight the kick.
 
-IB follows the bank current (M5) far sooner than VREF follows the core current, so the kick ends close
-to the core's start, and it leaves the amplifier biased and balanced: there is no wind-up to recover from.
+IB is the bank's M5 current, with none of the output filter's lag that VREF has, and when the kick ends it
+leaves the amplifier biased and balanced: there is no wind-up to recover from.
 
 **Core-tracking release of the false region.** The comparator of the cell this one replaces is kept: an
 NMOS pair in weak inversion, MNA on A (48 units) against MNB on VREF (1 unit), with MNB's current mirrored
@@ -43,21 +44,23 @@ feeds Ib/4 into A. In the false region A is held only by R2, so A rises about 4.
 R2, an estimate; 15 to 50 times the amplifier's estimated 0.29 mV offset sigma) and the amplifier itself drives the core up; once Q1 conducts, the same
 current moves A by under 1 mV, so its end at the release is a small step.
 
-**Bias.** MPB, 12 pfet W=0.42 L=16 in series with their gates at VSS, is the triode device: Ib = 32..97 nA
-over corners, supplies and temperatures, and every current of the cell is a ratio of it.
+**Bias.** MPB, 12 pfet W=0.42 L=16 in series with their gates at VSS, is the triode device, with its diode
+MND unchanged from the cell this one replaces, whose runs gave Ib = 32..97 nA over corners, supplies and
+temperatures; every current of the cell is a ratio of it.
 
 ## Sizes and why (the schematic carries the same reasons)
 
 | device | size | why |
 |---|---|---|
 | MPB[11:0] | pfet 0.42/16, 12 in series | Ib 32..97 nA. L=16, not 20: the ss card fails at W=0.42 L=20 (`doc/notes/startup-pfet-l20-ss.md`) |
-| MND, MNP | nfet 1/8, 4 : 1 units | Ib, and Ib/4 into the PMOS mirror; L=8 for matching |
-| MPP, MPQ, MPU, MPJ1 | pfet 2/8 | Ib/4 each: pull-ups of Q and X, injection |
+| MND, MNP | nfet 1/8, 4 : 4 units | Ib, and Ib into the PMOS mirror, so its line PP settles within about 2 us of Ib (`doc/notes/startup-pp-slew.md`); L=8 for matching |
+| MPP | pfet 1/4, 4 units | diode of the PMOS mirror (Ib) |
+| MPQ, MPU, MPJ1 | pfet 1/4 | Ib/4 each: pull-ups of Q and X, injection; sigma Vt 2.9 mV, so G = It/Ipu has about 8% sigma and the threshold about 0.5% |
 | MNQ | nfet 4/4, gate on IB | IB/16 of MB (2 x W=32 L=4): Q falls at IB = 4 Ib |
 | CQ | MIM 5 x 5 um (about 50 fF) | Q rides the supply ramp: the kick acts before Ib exists (`doc/notes/startup-ib-bias-injection.md`) |
 | MPI5/MNI5, MPI6/MNI6 | pfet 0.84/1, nfet 0.42/1 | QB and QK full swing: each kick device is on, or off at VGS = 0 |
-| MNK | nfet 1/2 | PG kick: holds PG through the ramp (the bank's gates need about 1.3 uA), above MP5 while MPL limits it |
-| MNDK | nfet 1/2 | pulls D1 from near VDD to where the mirror conducts in under 1 us |
+| MNK | nfet 0.42/8 | PG kick, 2.6..8.8 uA: holds PG through the ramp (the bank's gates need about 1.3 uA by estimate, 8 pF at 0.16 V/us), above MP5 while MPL limits it; W=1 L=2 overshot more and gave 44 us at code 0, slow_cold 1.98 V |
+| MNDK | nfet 1/2 | pulls D1 from near VDD to where the mirror conducts within about 1 us (waveforms at slow_cold 1.62 V) |
 | MNSW | nfet_01v8_lvt 2/0.5 | D2 to D1 while kicking; off, VGS = -D1 |
 | MNT | nfet 1/8, 3 units | comparator tail It = 3/4 Ib |
 | MNA, MNB | nfet 1/4, 48 : 1 | threshold VA + n VT ln 24, weak inversion; MNB sigma Vt 1.7 mV (0.2% of the threshold) |
@@ -65,7 +68,10 @@ over corners, supplies and temperatures, and every current of the cell is a rati
 | MPI1, MNI1 | pfet 0.84/1, nfet 0.42/1 | XB for the injection switch |
 | MPJ2 | pfet 0.42/1, gate XB | injection switch; off: 9 pA into A at 125 C |
 
-The cell has 36 MOS instances (41 before) and one MIM, and no resistors.
+The cell has 36 MOS instances (41 before) and one MIM, and no resistors. Its kick was first drawn
+stronger (MNK W=1 L=2) with the previous cell's mirror (MNP Ib/4, copies W=2 L=8): 22.8..33.4 us at code 32,
+but 44.4 us at code 0, slow_cold 1.98 V, where the loop collapsed once and the start-up's own mirror was
+too slow to catch it (`doc/notes/startup-pp-slew.md`).
 
 ## Measured (schematic)
 
@@ -73,9 +79,18 @@ The cell has 36 MOS instances (41 before) and one MIM, and no resistors.
 
 | corner | 1.62 V | 1.98 V |
 |---|---|---|
-| tt | 26.2 us | 22.9 us |
-| slow_cold | 28.6 us | 33.4 us |
-| fast_hot | 24.5 us | 22.8 us |
+| tt | 30.3 us | 26.9 us |
+| slow_cold | 32.5 us | 30.1 us |
+| fast_hot | 28.6 us | 26.2 us |
+
+At the trim codes 0 and 63 (work-folder copies of the same deck with the code changed; at code 0 the
+deck's right-branch window was widened to 0.90 V, since VREF there is 0.92..0.95 V):
+
+| corner | code 0, 1.62 V | code 0, 1.98 V | code 63, 1.62 V | code 63, 1.98 V |
+|---|---|---|---|---|
+| tt | 31.1 us | 26.8 us | 34.0 us | 26.2 us |
+| slow_cold | 33.2 us | 37.9 us | 37.0 us | 22.8 us |
+| fast_hot | 29.5 us | 27.1 us | 32.4 us | 29.1 us |
 
 **DC release points**, PG forced, loop open, code 32 (`benches/blocks/startup_release_{tt,ss,ff}.sp`): the
 core current, as a share of nominal, where QK falls (zero-state kick ends) and where X falls (injection
@@ -84,18 +99,18 @@ hysteresis).
 
 | kit corner | point | kick (QK) | injection (X) | kick current at nominal (nA) | injection at nominal (nA) |
 |---|---|---|---|---|---|
-| tt | 1.62 V, -40 C | 0.162 | 0.901 | 7e-8 | 9e-13 |
-| tt | 1.62 V, 125 C | 0.167 | 0.634 | 0.0068 | 1.0e-4 |
+| tt | 1.62 V, -40 C | 0.162 | 0.901 | 8e-8 | 9e-13 |
+| tt | 1.62 V, 125 C | 0.170 | 0.635 | 0.0020 | 1.0e-4 |
 | tt | 1.98 V, -40 C | 0.401 | 0.907 | 8e-8 | 9e-13 |
-| tt | 1.98 V, 125 C | 0.343 | 0.641 | 0.0072 | 1.1e-4 |
-| slow_cold kit | 1.62 V, -40 C | 0.169 | 0.901 | 4e-8 | 9e-13 |
-| slow_cold kit | 1.62 V, 125 C | 0.167 | 0.635 | 0.0045 | 8e-5 |
-| slow_cold kit | 1.98 V, -40 C | 0.428 | 0.907 | 4e-8 | 9e-13 |
-| slow_cold kit | 1.98 V, 125 C | 0.348 | 0.642 | 0.0048 | 8e-5 |
-| fast_hot kit | 1.62 V, -40 C | 0.146 | 0.901 | 1.3e-7 | 1.0e-12 |
-| fast_hot kit | 1.62 V, 125 C | 0.160 | 0.634 | 0.0102 | 1.4e-4 |
-| fast_hot kit | 1.98 V, -40 C | 0.367 | 0.907 | 1.5e-7 | 1.0e-12 |
-| fast_hot kit | 1.98 V, 125 C | 0.320 | 0.640 | 0.0108 | 1.4e-4 |
+| tt | 1.98 V, 125 C | 0.343 | 0.642 | 0.0021 | 1.1e-4 |
+| slow_cold kit | 1.62 V, -40 C | 0.173 | 0.901 | 4e-8 | 9e-13 |
+| slow_cold kit | 1.62 V, 125 C | 0.170 | 0.635 | 0.0013 | 8e-5 |
+| slow_cold kit | 1.98 V, -40 C | 0.428 | 0.908 | 4e-8 | 9e-13 |
+| slow_cold kit | 1.98 V, 125 C | 0.353 | 0.643 | 0.0014 | 8e-5 |
+| fast_hot kit | 1.62 V, -40 C | 0.146 | 0.901 | 1.6e-7 | 1.0e-12 |
+| fast_hot kit | 1.62 V, 125 C | 0.163 | 0.635 | 0.0031 | 1.4e-4 |
+| fast_hot kit | 1.98 V, -40 C | 0.372 | 0.907 | 1.7e-7 | 1.0e-12 |
+| fast_hot kit | 1.98 V, 125 C | 0.325 | 0.641 | 0.0032 | 1.4e-4 |
 
 The kick's threshold is a bare bias ratio (4 Ib against IB) and spreads 3x; it only has to end the zero
 state and lie under the nominal current with margin (2.3 times or more). The release that R7 asks to track
@@ -110,41 +125,41 @@ share until then; t_x and share_x, the injection's end; t_settle, the last time 
 
 | kit | VDD, temp | t_q (us) | share_q | pk_q | t_x (us) | share_x | t_settle (us) |
 |---|---|---|---|---|---|---|---|
-| tt | 1.62, -40 | 10.93 | 1.54 | 1.63 | 11.00 | 1.41 | 29.6 |
-| tt | 1.62, 125 | 9.16 | 1.81 | 1.85 | 9.24 | 1.71 | 28.6 |
-| tt | 1.98, -40 | 9.22 | 2.17 | 2.27 | 9.29 | 1.99 | 29.5 |
-| tt | 1.98, 125 | 7.92 | 2.14 | 2.15 | 7.93 | 2.12 | 26.6 |
-| slow_cold | 1.62, -40 | 11.45 | 1.54 | 1.61 | 11.52 | 1.43 | 28.8 |
-| slow_cold | 1.62, 125 | 9.59 | 2.03 | 2.08 | 9.66 | 1.92 | 32.6 |
-| slow_cold | 1.98, -40 | 9.61 | 2.43 | 2.53 | 9.68 | 2.26 | 32.7 |
-| slow_cold | 1.98, 125 | 8.29 | 2.28 | 2.34 | 8.36 | 2.17 | 30.1 |
-| fast_hot | 1.62, -40 | 10.45 | 1.53 | 1.63 | 10.52 | 1.39 | 26.4 |
-| fast_hot | 1.62, 125 | 8.82 | 1.62 | 1.66 | 8.89 | 1.52 | 24.4 |
-| fast_hot | 1.98, -40 | 8.83 | 1.89 | 1.99 | 8.84 | 1.87 | 26.6 |
-| fast_hot | 1.98, 125 | 7.54 | 1.80 | 1.85 | 7.61 | 1.68 | 22.8 |
+| tt | 1.62, -40 | 13.77 | 1.40 | 1.48 | 13.84 | 1.27 | 32.6 |
+| tt | 1.62, 125 | 13.15 | 1.58 | 1.64 | 13.22 | 1.48 | 33.2 |
+| tt | 1.98, -40 | 11.06 | 2.35 | 2.50 | 11.13 | 2.13 | 23.6 |
+| tt | 1.98, 125 | 11.15 | 2.29 | 2.36 | 11.22 | 2.14 | 30.4 |
+| slow_cold | 1.62, -40 | 14.93 | 1.41 | 1.47 | 15.00 | 1.29 | 32.6 |
+| slow_cold | 1.62, 125 | 14.15 | 1.63 | 1.67 | 14.22 | 1.53 | 37.7 |
+| slow_cold | 1.98, -40 | 11.75 | 2.35 | 2.49 | 11.82 | 2.15 | 26.2 |
+| slow_cold | 1.98, 125 | 11.85 | 2.38 | 2.44 | 11.92 | 2.24 | 34.3 |
+| fast_hot | 1.62, -40 | 12.78 | 1.37 | 1.47 | 12.85 | 1.22 | 29.8 |
+| fast_hot | 1.62, 125 | 12.25 | 1.47 | 1.54 | 12.32 | 1.35 | 28.6 |
+| fast_hot | 1.98, -40 | 10.55 | 2.32 | 2.48 | 10.62 | 2.08 | 23.9 |
+| fast_hot | 1.98, 125 | 10.55 | 2.14 | 2.21 | 10.62 | 1.97 | 26.2 |
 
-The kick starts at 3.1..6.3 us, during the ramp. During the ramp the kick holds PG low and the core runs
-at what the rising supply allows; the kick ends with the core at 1.5..2.4 times nominal, because the IB
+The kick starts at 3.2..6.4 us, during the ramp. During the ramp the kick holds PG low and the core runs
+at what the rising supply allows; the kick ends with the core at 1.4..2.4 times nominal, because the IB
 node (the gates of MB, MT, MNL and MNQ, about 5 pF by estimate) has to charge before IB follows the bank
 current. The loop takes the core back without collapse: the
-amplifier is balanced at the release (`doc/notes/amp-mirror-gate-line.md`). VREF peaks at 1.34..1.73 V
+amplifier is balanced at the release (`doc/notes/amp-mirror-gate-line.md`). VREF peaks at 1.33..1.69 V
 (`benches/blocks/amp_startup.sp`, seven points) before it settles.
 
 **Static and off state**, from the .op at the running point (observer copy Xsu in the same decks): static
-current of the cell 0.10..0.31 uA (largest at ff, 1.98 V, -40 C; at most 0.5 uA budgeted). Currents the
-released cell draws from the IP's nodes: PG at most 0.025 nA (ff, 1.62 V, 125 C; at most 1 nA budgeted),
+current of the cell 0.13..0.38 uA (largest at ff, 1.98 V, -40 C; at most 0.5 uA budgeted). Currents the
+released cell draws from the IP's nodes: PG at most 0.011 nA (ff, 1.98 V, 125 C; at most 1 nA budgeted),
 D1 at most 0.051 nA, D2 at most 0.025 nA; into A at most 0.009 nA (fed, 125 C); IB none (a gate). The
-kick current after start, MNK's mean over 90..100 us of the ramp runs: at most 0.011 nA (ff, 1.98 V,
+kick current after start, MNK's mean over 90..100 us of the ramp runs: at most 0.0032 nA (ff, 1.98 V,
 125 C).
 
-**Crossings** (`make crossings`, the sign-off start-up deck in plain ngspice): ss 1.98 V 125 C 30.0 us;
-ff 1.62 V -40 C 26.4 us; ff 1.62 V 125 C 24.5 us; ss fets with low R and C at -40 C 27.4 / 25.6 us (1.62 /
-1.98 V); ff fets with high R and C at 125 C 32.0 / 29.6 us.
+**Crossings** (`make crossings`, the sign-off start-up deck in plain ngspice): ss 1.98 V 125 C 34.3 us;
+ff 1.62 V -40 C 29.7 us; ff 1.62 V 125 C 28.6 us; ss fets with low R and C at -40 C 31.6 / 25.1 us (1.62 /
+1.98 V); ff fets with high R and C at 125 C 36.0 / 33.0 us.
 
 **VREF with and without the start-up** (`benches/blocks/startup_dctemp.sp`, tt, 1.8 V, an .op each 5 C
 from -40 to 125 C, reltol 1e-6): the deck gives no figure, because its run without a start-up lands in the
 false region at -35..-20 C (that circuit has no start-up and is steered only by .nodeset). At the 30
-temperatures where both runs lie on the right branch, the released start-up moves VREF by 1.0..1.7 uV up to
+temperatures where both runs lie on the right branch, the released start-up moves VREF by 1.0..2.1 uV up to
 65 C and by 38 uV at 125 C: MNDK's off-state leakage into D1 (0.046 nA at tt, 125 C) is about 2.5 uV of
 input offset, which the offset gain of about 15 takes to VREF.
 
@@ -158,7 +173,7 @@ and the .op lies off the right branch.
 
 ## Open
 
-- The core overshoots to 1.5..2.4 times nominal and VREF to 1.34..1.73 V before the loop takes it back:
+- The core overshoots to 1.4..2.5 times nominal and VREF to 1.33..1.69 V before the loop takes it back:
   the kick ends on IB, whose node must first charge.
 - The kick's threshold is a bias ratio (0.15..0.43 of nominal at DC); the release that tracks the core is
   the injection's.

@@ -18,4 +18,4 @@ within about 1 us of the bias appearing. Pulling D1 alone sent D2 to D1 + Vt of 
 1.34 V, 40.2..41.1 us at slow_cold 1.62 V); an lvt diode clamp from D2 to D1 (W=1 L=1 or W=8 L=0.5) changed that
 by under 1 us. MNSW (nfet_01v8_lvt W=2 L=0.5) now ties D2 to D1 while the kick is on: at the release MP5
 sits at its balanced VSG and the amplifier takes the loop without wind-up. Sign-off start-up deck,
-schematic: 22.4..33.4 us at the six corner points (`doc/design/vref_startup.md`).
+schematic: 26.2..32.5 us at the six corner points with the final sizes (`doc/design/vref_startup.md`).

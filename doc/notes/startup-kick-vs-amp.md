@@ -23,4 +23,4 @@ A current-limited second stage in vref_amp would allow a smaller MNKS.
 
 **Later.** With MPL in the amplifier, MP5 cannot source while IB is near zero (nbp at VDD), so the zero
 state no longer needs a kick stronger than MP5 at full drive; MNKS and its detector MNV are gone. The
-present kick MNK (W=1 L=2) acts only while IB is under its threshold, with D2 tied to D1.
+present kick MNK (W=0.42 L=8) acts only while IB is under its threshold, with D2 tied to D1.

@@ -77,5 +77,5 @@ clamp on D2 and a second stage whose bias is up before the kick ends).
 reach: the load mirror's gate line D1 slews from VDD for 10..20 us and holds MP5 on
 (`amp-mirror-gate-line.md`), and SENSE lags A during fast moves (`startup-sense-lag.md`). The start-up now
 releases its kick on a copy of the amplifier's bias and biases the mirror (D1 pulled down, D2 tied to D1)
-while it kicks; with M4 = 8u the sign-off start-up bench gives 22.4..33.4 us at the six points
+while it kicks; with M4 = 8u the sign-off start-up bench gives 26.2..32.5 us at the six points
 (schematic). Closed.
