@@ -37,6 +37,10 @@ that acts through the amplifier:
 - Removed: the strong kick MNKS and its detector on A (MPL already keeps MP5 off while IB is zero), the
   bias boost MPBB, the 50 fF MIM on the comparator node.
 
+R7's runs for this cell (`doc/design/vref_startup.md`): DC release points over {ss, tt, ff} x {1.62,
+1.98 V} x {-40, 125 C}; kick current after start at most 0.0032 nA; and 200 fixed seeds at slow_cold,
+-40 C, at each supply: 200 of 200 started at 1.62 V and 200 of 200 at 1.98 V, t_settle at most 36.9 us.
+
 Reasons, in the review's terms: the kick no longer waits for the output filter (IB follows the bank
 current; VREF lags it by R4 (C1 + 10 pF)); the amplifier's large-signal state is set while the kick is on
 (D1 slews 10..20 us on the tail current alone, and D2 would wind up), so there is nothing to recover at

@@ -163,8 +163,13 @@ temperatures where both runs lie on the right branch, the released start-up move
 65 C and by 38 uV at 125 C: MNDK's off-state leakage into D1 (0.046 nA at tt, 125 C) is about 2.5 uV of
 input offset, which the offset gain of about 15 takes to VREF.
 
-**Mismatch** (`benches/blocks/startup_mc.sp`, slow_cold, -40 C, 200 fixed seeds at each supply): see
-the section below, filled in by the run.
+**Mismatch** (`benches/blocks/startup_mc.sp`, slow_cold kit with the kit's mismatch on, -40 C, fixed
+seeds 1..200, one run at each supply, run once outside CI): every sample started, 200 of 200 at 1.62 V and
+200 of 200 at 1.98 V (the .op on the right branch and the end of the transient within 0.1% of it). VREF of
+the .op 0.9725..1.0144 V (sigma 7.0 mV, untrimmed) at 1.62 V, 0.9731..1.0152 V at 1.98 V. The kick ended
+at 14.8..15.1 us with the core at 1.30..1.45 of the sample's nominal current (1.62 V), at 11.7..11.8 us and
+2.16..2.40 (1.98 V); the injection into A ended 0.07 us later. t_settle 32.2..36.9 us, median 32.6
+(1.62 V); 24.8..31.9 us, median 26.5 (1.98 V).
 
 **A planted fault** (`tests/faults/startup_kick_phase.patch`, not in signoff/goolev.toml): MNK driven from
 QB instead of QK. In a copy with the patch applied, the start-up bench gives no figure at tt and
