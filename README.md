@@ -56,10 +56,11 @@ trims to code 35). The plan's budget expected a sigma of about 20 ppm/C; the yie
 
 The sign-off's verdict for this state is SIGNOFF OPEN: every failing item stands in `signoff/pending`.
 
-The rows tc, startup, psrr, idd, trim, loop, amp_saturation and line above were run again one bench at a
-time (`signoff sim`, schematic) after the start-up was replaced and M4 went from 4u to 8u
-(`doc/plan-changes.md`); the mismatch rows (mc, spread) were not run again, and their figures are those
-of the earlier `make test`.
+The rows startup, psrr, idd, trim, loop, amp_saturation and line above were run again one bench at a
+time (`signoff sim`, schematic) after the start-up was replaced, M4 went from 4u to 8u and RZ from 36 to 40
+units (`doc/plan-changes.md`); the tc rows were run with the first version of the new start-up and RZ of
+36 units (neither the start-up's sizes changed since nor RZ act at DC); the mismatch rows (mc, spread)
+were not run again, and their figures are those of the earlier `make test`.
 
 ## Commands
 
