@@ -59,7 +59,8 @@ The sign-off's verdict for this state is SIGNOFF OPEN: every failing item stands
 The rows startup, psrr, idd, trim, loop, amp_saturation and line above were run again one bench at a
 time (`signoff sim`, schematic) after the start-up was replaced, M4 went from 4u to 8u and RZ from 36 to 40
 units (`doc/plan-changes.md`); the tc rows were run with the first version of the new start-up and RZ of
-36 units (neither the start-up's sizes changed since nor RZ act at DC); the mismatch rows (mc, spread)
+36 units (RZ does not act at DC, and the two start-up versions differ in VREF by under 1 uV from -40 to
+125 C at tt, `benches/blocks/startup_dctemp.sp`); the mismatch rows (mc, spread)
 were not run again, and their figures are those of the earlier `make test`.
 
 ## Commands
