@@ -47,10 +47,12 @@ layout-png: $(LAYOUT)
 # Kit headers for block benches run outside signoff (plain ngspice), one per corner, written as signoff
 # writes its own: process, resistor and capacitor parameters, then the kit's model files.
 KITDIR := $(PDK_ROOT)/sky130A/libs.tech/combined
-kit: build/kit/tt.spice build/kit/slow_cold.spice build/kit/fast_hot.spice
+kit: build/kit/tt.spice build/kit/slow_cold.spice build/kit/fast_hot.spice build/kit/ss_lowrc.spice build/kit/ff_highrc.spice
 build/kit/tt.spice:        KP = tt nom nom typical typical
 build/kit/slow_cold.spice: KP = ss high high high high
 build/kit/fast_hot.spice:  KP = ff low low low low
+build/kit/ss_lowrc.spice:  KP = ss low low low low
+build/kit/ff_highrc.spice: KP = ff high high high high
 build/kit/%.spice:
 	@mkdir -p build/kit
 	@set -- $(KP); { echo "* kit header, corner $*: fet $$1, res $$2, cap $$3 (written by make kit)"; \

@@ -18,7 +18,7 @@
 # ---------------------------------------------------------------------------------------------------
 # Sizes. Keep these equal to xschem/vref_core.sch: a change of the schematic is a change here.
 # ---------------------------------------------------------------------------------------------------
-set N_M4        4      ;# M4 units (the output copy, into OUT)
+set N_M4        8      ;# M4 units (the output copy, into OUT)
 set PB_W        40     ;# PMOS bank unit: pfet_01v8 total width (um) ...
 set PB_L        10     ;# ... length (um)
 set PB_FINGERS  1      ;# fingers drawn a unit (each PB_W/PB_FINGERS wide); the schematic's nf is not drawn:
