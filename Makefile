@@ -96,14 +96,21 @@ core-sizing: kit
 # vref_corners) and do not fail the target. The results are written up in doc/crossings.md.
 CROSS_CORNERS := ss_hot ff_cold ff_hot_low ss_low_rc ff_high_rc
 CROSS_BENCHES := startup loop amp_op psrr trim tc
-crossings: netlist layout
-	@mkdir -p build/crossings; rc=0; for b in $(CROSS_BENCHES); do for c in $(CROSS_CORNERS); do \
+# One bench's runs at every crossing (its corners one after another; `make -j3 crossings` runs three
+# benches side by side, one ngspice thread each). A bench's runs all go ahead; its status file says
+# whether any missed a row or gave no figure, and `crossings` fails at the end if one did.
+crossings-%: netlist layout
+	@mkdir -p build/crossings; rc=0; b=$*; rm -f build/crossings/$$b.status; for c in $(CROSS_CORNERS); do \
 	  echo "== $$b at $$c"; signoff sim crossings/goolev.toml $$b --corner $$c > build/crossings/$$b.$$c.log 2>&1 || rc=1; \
 	  grep -E '^row ' build/crossings/$$b.$$c.log || { echo "   no row printed"; rc=1; }; \
 	  cp build/signoff/goolev-crossings.sim.$$b/spec/table.md build/crossings/$$b.$$c.md 2>/dev/null; \
 	  cp build/signoff/goolev-crossings.sim.$$b/spec/values.csv build/crossings/$$b.$$c.csv 2>/dev/null; \
 	  grep -E '^row ' build/crossings/$$b.$$c.log | grep -vE '^row (tc_typ|tc_typ_stretch|vref_typ),' \
-	    | grep -q 'missed\|no figure\|failed' && rc=1; done; done; exit $$rc
+	    | grep -q 'missed\|no figure\|failed' && rc=1; done; echo $$rc > build/crossings/$$b.status
+
+crossings: $(addprefix crossings-,$(CROSS_BENCHES))
+	@rc=0; for b in $(CROSS_BENCHES); do s=$$(cat build/crossings/$$b.status 2>/dev/null); \
+	  [ "$$s" = 0 ] || { echo "crossings: $$b missed a row, gave no figure or did not run"; rc=1; }; done; exit $$rc
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -69,14 +69,19 @@ Held on the first version of the plan, before any circuit existed, by reading an
      - high
      - M4 = 4u, R4 about 0.23 MOhm, C1 about 3 pF
      - startup at slow_cold and fast_hot, both supplies, 10 pF (sign-off)
-     - see L1
+     - closed with L1: M4 = 8u into R4 of 29 units, tau about 1.7 us at tt; start-up 26.2..32.5 us at the
+       six points (schematic); extracted figures in the README
    * - R7
      - a bare triode release spreads 5x over corners and releases inside the false region, or never
      - high
      - the release tracks the core; >= 60% of nominal at every corner; off state <= 1 nA into PG
      - release share and kick current over {ss, tt, ff} x {1.62, 1.98 V} x {-40, 125 C}; 200 seeds at
        slow_cold, both supplies, outside CI
-     - see L1 (the start-up of this step)
+     - closed with the start-up of L1 (schematic): the kick ends on the amplifier's bias at 0.146..0.428 of
+       nominal and the injection into A on the core-tracking threshold at 0.635..0.908 of the nominal core,
+       over the twelve points; off state into PG at most 0.011 nA; 200 fixed seeds at slow_cold, -40 C
+       (``benches/blocks/startup_mc.sp``, outside CI): 200 of 200 started at 1.62 V and 200 of 200 at
+       1.98 V
    * - R8
      - benches can pass on a wrong branch (zero state, false region)
      - high
@@ -173,9 +178,21 @@ slow_cold 1.62 V with its nodes written out.
        current by R4 (C1 + 10 pF); the second stage's current-limit bias slews from VDD until 18 us; the
        core overshoots, collapses into the false region and a second kick follows
      - high
-     - in work
-     - startup at six points; the release table and the 200-seed start-up run of R7
-     - in work
+     - a start-up that acts through the amplifier (``doc/plan-changes.md``, ``doc/design/vref_startup.md``):
+       a zero-state kick released on a copy of the amplifier's bias IB (not on VREF), which also pulls the
+       load mirror's gate line D1 down and ties D2 to D1, so the second stage is biased and D2 does not
+       wind up when the kick ends; the core-tracking comparator keeps injecting Ib/4 into A in the false
+       region; M4 = 8u into R4 of 29 units (half the output time constant); RZ 40 units gives back the
+       phase margin that M4 = 8u took. 36 MOS instead of 41. Planted fault: MNK driven from the wrong phase
+       (``tests/faults/startup_kick_phase.patch``, a ``[[fault]]`` of ``signoff/goolev.toml`` that must
+       fail spec:startup)
+     - startup at six points (sign-off); ramps at trim codes 0 and 63, DC release points over
+       {ss, tt, ff} x {1.62, 1.98 V} x {-40, 125 C} and 200 fixed seeds at slow_cold (block decks
+       ``benches/blocks/startup_*.sp``, outside CI); the crossings (``make crossings``)
+     - closed. Schematic, signoff sim at the six points: 26.2..32.5 us; codes 0 and 63 22.8..37.9 us;
+       kick released at 0.146..0.428 of nominal IB, injection at 0.635..0.908 of the nominal core; kick
+       after start at most 0.0032 nA; 200 of 200 seeds started at 1.62 V (at most 36.9 us) and 200 of 200
+       at 1.98 V (at most 31.9 us). Extracted core and crossings: see ``doc/crossings.md`` and the README
    * - L2
      - trimmed-TC yield 0.80 at slow_cold (row 0.9): a large term does not move the code (the XTI draws of
        Q1 and Q3, by estimate, beside the offset of 0.29 mV)
@@ -186,9 +203,17 @@ slow_cold 1.62 V with its nodes written out.
    * - L3
      - PSRR 42.4 dB at slow_cold 1.62 V (row 40 dB), line regulation 1.9 mV/V: little margin
      - medium
-     - in work
-     - psrr at six points; line
-     - in work
+     - path found, margin not gained: one .ac contribution a VDD connection at a time
+       (``doc/notes/amp-psrr-trim-path.md``, slow_cold 1.62 V) shows the bank and the amplifier cancelling
+       to 3.5 - 1.3j mV/V, and the trim cell adding -5.4j mV/V at SENSE, outside the loop gain (its deep
+       n-well junction 3.4, its complement inverters 2.0). Attempts recorded there: the second stage
+       (MP5 W=165 L=2, W=170 L=2.5, MN5 W=64 L=8), the Miller capacitor (3 units) and 2 pF from PG to
+       either rail, none more than 0.5 dB; the trim cell's bodies on VSS, which remove the deep n-well
+       path, measured worse in TC by five times (L4). The row keeps its margin; the 55 dB of the plan stays
+       open in ``signoff/pending`` (psrr-target)
+     - psrr and line at the six points (sign-off); the crossings (``make crossings``)
+     - row met, margin open: schematic 42.4..47.4 dB; extracted core and crossings in the README and
+       ``doc/crossings.md``
    * - L4
      - the trim tree's isolated p-well, tied to tap 32, leaks into the divider at hot: 0.42 of a step
        at fast_hot

@@ -59,10 +59,22 @@ the release; the core-tracking threshold still guards the false region (R7).
 **PSRR.** A split of the 1 kHz path by device group (`doc/notes/amp-psrr-trim-path.md`, slow_cold 1.62 V):
 the bank and the amplifier cancel to 3.5 - 1.3j mV/V; vref_trim adds -5.4j mV/V at SENSE (its estimated
 deep n-well junction DPW 3.4, its inverters MIP 2.0), where the loop gain does not act. With DPW removed
-(a what-if copy), psrr is 46.1..54.0 dB over the six points. The about 46 dB aimed at for the worst point
-therefore needs the trim cell changed (review L4 asks its switch bodies on VSS, which removes DPW); no
-variant of the amplifier, the start-up or the output scale moved it by more than 0.5 dB with the trim cell
-as it is.
+(a what-if copy), psrr is 46.1..54.0 dB over the six points. Removing DPW by putting the switch bodies on
+VSS was measured and refused: the switches' own source and drain junctions then leak into the divider and
+the trimmed TC at fast_hot goes from 14.4 / 15.6 to 73.0 / 79.2 ppm/C
+(`doc/notes/trim-tree-junction-leakage.md`). The trim cell therefore keeps its isolated p-well, and the
+row keeps its 2.4 dB margin at the worst point; the 55 dB of the plan stays a target, listed as open.
+
+**Amplifier offset and the PMOS bank (in work, answering L2 and L5).** A split of the trimmed TC's spread
+by source (50 seeds at slow_cold, one group's mismatch on at a time) puts the amplifier's input pair and
+its load first (14.7 and 12.2 ppm/C sigma of the signed slope), Q1's IS/XTI draw second (11.9), the
+bank 6.2, everything else under 4. The amplifier's offset is a constant voltage between A and SENSE that
+the one-point PTAT trim turns into a slope error. The changes being made: a larger input pair (W=300 L=5,
+weak inversion, 1500 um2 each, against W=50 L=20) within what the SENSE pole allows; a load whose
+input-referred VT mismatch is smaller than the present weak-inversion mirror's near one-to-one; a smaller
+bank (fewer degeneration units), which lightens PG and shrinks the drawn core. Budgets: amplifier offset
+with its load 0.25 mV sigma in the plan, to be brought down to what the split needs for 0.9 of samples
+within 35 ppm/C.
 
 ## 4. Benches, corners and CI
 
