@@ -242,3 +242,116 @@ slow_cold 1.62 V with its nodes written out.
      - one table here (case, severity, fix or reason, test or run, result); one document tree, ``doc/``
      - this file; ``git ls-files docs`` is empty
      - closed
+
+Review of the changed plan (P1..P10)
+------------------------------------
+
+Held on ``doc/plan-changes.md`` (the start-up that acts through the amplifier, M4 = 8u into R4 of 29
+units, RZ 40, the offset plan) and the specification, with nothing else read; nothing was simulated in the
+review. The runs below were made afterwards.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 22 22 23
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+     - result
+   * - P1
+     - the injection of Ib/4 into A has no proven release: a part that keeps injecting after start carries
+       an offset of Iinj R2/5
+     - high
+     - P1_FIX
+     - P1_TEST
+     - P1_RESULT
+   * - P2
+     - the false region's lift is Iinj x R2/5, about 0.9..3.2 mV, not the plan's 4..14 mV, against an
+       amplifier offset of 1.16 mV at 3 sigma: a slow ramp with a bad-sign offset may stay in the false
+       region
+     - high
+     - P2_FIX
+     - P2_TEST
+     - P2_RESULT
+   * - P3
+     - the offset plan: a pair of 1500 um2 alone gives 0.82 of the pair term; pair and load together must
+       reach about 9..13 ppm/C sigma; the pair's VDS at slow_cold with W/L 60 and a strong-inversion load
+       has little room
+     - high
+     - P3_FIX
+     - P3_TEST
+     - P3_RESULT
+   * - P4
+     - PSRR margin: the deep n-well estimate may be low by 1.78 x (about 40 dB); the bench held the trim
+       pins quiet; the plan said the loop gain does not act at SENSE (it is the amplifier's input, so the
+       error reaches VREF with the offset gain of about 15); remedies not tried: a deep n-well on a quiet
+       node, an RC-filtered trim rail; codes other than 32 not run
+     - high
+     - the psrr bench drives every high trim pin with the supply's ripple (``trim_ac`` in
+       ``benches/include/dut.spice``), as a CMOS output on VDD does; the wording of ``doc/plan-changes.md``
+       corrected; the remedies are not taken in this step (the row holds with its margin), listed as
+       psrr-target
+     - psrr with the pins driven at the six points (sign-off, extracted core); codes 0, 32, 35 and 63 at
+       slow_cold and fast_hot, both supplies (``benches/blocks/codes_psrr_loop.sp``, schematic, outside CI)
+     - row met, margin small. Codes (schematic): slow_cold 1.62 V 44.5 / 42.2 / 42.0 / 41.3 dB at codes
+       0 / 32 / 35 / 63, 1.98 V 47.3 / 44.9 / 44.7 / 44.4; fast_hot 1.62 V 49.0 / 46.3 / 46.0 / 44.5, 1.98 V
+       49.8 / 47.2 / 47.1 / 46.7. Extracted core: see the README
+   * - P5
+     - the loop's phase margin at the crossings (57.5 deg) and over the trim codes is not known; the figures
+       for the capacitance on PG disagree (3 pF added against 20..30 pF planned)
+     - medium
+     - the PG load measured; the margin over codes measured (below); no change needed against the 45 deg
+       row
+     - loop at codes 0, 32, 35, 63, slow_cold and fast_hot, both supplies
+       (``benches/blocks/codes_psrr_loop.sp``); PG load at 10 kHz (``benches/blocks/amp_loop.sp``,
+       slow_cold 1.62 V); the crossings (``make crossings``)
+     - row met. PM falls with the code (the SENSE tap's source resistance rises): slow_cold 1.62 V 72.2 /
+       65.2 / 63.3 / 60.5 deg at codes 0 / 32 / 35 / 63; 1.98 V 76.7 / 69.8 / 67.9 / 65.4; fast_hot
+       1.62 V 73.8 / 68.5 / 66.8 / 64.4; 1.98 V 74.4 / 69.2 / 67.6 / 65.2 (schematic). PG carries 11.1 pF at
+       10 kHz (the plan's 20..30 pF was the bare gate capacitance; the degeneration cuts the Miller share).
+       Crossings: ``doc/crossings.md``
+   * - P6
+     - the bank change: halving the degeneration raises the bank's mismatch by 1.75 x, PG may not get
+       lighter, no area estimate
+     - medium
+     - not changed (L5): the split puts the bank at 6.2 ppm/C of slope sigma; half the degeneration
+       (gm Rs 5.6 to 2.8) gives 6.6 / 3.8 = 1.74 x, about 10.8 ppm/C, and half the gate area 1.41 x, in
+       the term that keeps the yield row open; PG's load (11.1 pF) and start-up (row met) need no relief
+     - the split of L2 (``doc/design/mismatch-split.md``)
+     - closed with the bank kept: 11 units W=40 L=10, 45-unit strings
+   * - P7
+     - ramps from 1 us to 1 ms, a brown-out, a restart and the overshoot of VREF are untested
+     - medium
+     - P7_FIX
+     - P7_TEST
+     - P7_RESULT
+   * - P8
+     - the start-up's off-state leakage at 125 C (fast_hot) is not named; VREF with and without the
+       start-up at 125 C not compared
+     - medium
+     - P8_FIX
+     - P8_TEST
+     - P8_RESULT
+   * - P9
+     - the output pole moves to about 96 kHz and doubles the noise bandwidth, and .noise was not run
+       again; the benches' supply window of +-30% against the block decks' 14..27 uA; the supply current
+       at fast_hot not given
+     - low
+     - the noise of the whole IP belongs to the model and noise step (listed as model); the kT/C noise at
+       VREF is set by C1 + 10 pF and does not move (``doc/plan-changes.md``, by hand); the window: the
+       benches' +-30% of 19.8 uA is 13.9..25.7 uA, the block decks' 14..27 uA a wider check of the same
+       branch
+     - idd at fast_hot (signoff sim, extracted core)
+     - idd 22.0 uA at fast_hot (limit 40); .noise not run (listed)
+   * - P10
+     - ``doc/plan-changes.md`` inconsistent: PGB unnamed, 15.9 against 16.4 uA, 0.0032 against 0.011 nA,
+       R4 0.23 against 0.256 MOhm, PG's capacitance, SENSE outside the loop gain, a second circuit fault
+     - low
+     - each corrected there: PGB is the bank's side of the loop bench's break; 15.9 uA the idd bench with
+       M4 = 4u and 16.4 uA an earlier figure the window was centred on; 0.0032 nA MNK alone and 0.011 nA
+       all of the start-up on PG; the 58 units of R4 were 0.256 MOhm; PG 11.1 pF measured; SENSE is the
+       amplifier's input; the second circuit fault comes with the model
+     - this reading of the file
+     - closed

@@ -21,8 +21,7 @@
 set N_M4        8      ;# M4 units (the output copy, into OUT)
 set PB_W        40     ;# PMOS bank unit: pfet_01v8 total width (um) ...
 set PB_L        10     ;# ... length (um)
-set PB_FINGERS  1      ;# fingers drawn a unit (each PB_W/PB_FINGERS wide); the schematic's nf is not drawn:
-                       ;# LVS adds parallel fingers and compares the total width
+set PB_FINGERS  1      ;# fingers drawn a unit (each PB_W/PB_FINGERS wide); the schematic's nf is the same
 set PB_DUMMIES  1      ;# dummy units at each end of the bank row (gate, source, drain on VDD)
 set N_DEG       45     ;# unit resistors in one degeneration string
 set DEG_PER_DEV 1      ;# degeneration strings a bank transistor (in parallel, VDD to its source node)

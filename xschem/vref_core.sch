@@ -23,12 +23,12 @@ C {devices/iopin.sym} -400 -80 0 0 {name=p11 lab=E3}
 C {devices/iopin.sym} -400 -50 0 0 {name=p12 lab=OUT}
 C {devices/iopin.sym} -400 -20 0 0 {name=p13 lab=IB}
 
-T {PMOS bank. Unit u: pfet_01v8 W=40 L=10 (nf=4), about 1 uA. WL = 400 um2 gives a VT sigma of
+T {PMOS bank. Unit u: pfet_01v8 W=40 L=10, one finger as drawn, about 1 uA. WL = 400 um2 gives a VT sigma of
 0.29 mV a unit (kit: 5.86 mV um); it runs in weak or moderate inversion at slow_cold so PG keeps
 >= 0.3 V for the second stage (review R10). Each unit has its own source degeneration of 45 units
 (0.2 MOhm, 0.2 V): gm Rs of about 5.6 divides the VT mismatch by 6.6, so M2/M1 is about 0.12%
 sigma (review R2); L = 10 um also gives the output resistance that sets line and PSRR.} -420 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MP1[1:0] L=10 W=40 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MP1[1:0] L=10 W=40 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -43,7 +43,7 @@ C {devices/lab_pin.sym} 0 130 0 0 {name=l106 lab=rs1a[43:0],s1,rs1b[43:0],s1}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l107 lab=VSS}
 T {RS1: 2 x 45 units, one string a unit of M1} 20 90 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 300 200 0 0 {name=MP2[1:0] L=10 W=40 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 300 200 0 0 {name=MP2[1:0] L=10 W=40 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -57,7 +57,7 @@ C {devices/lab_pin.sym} 300 70 0 0 {name=l205 lab=VDD,rs2a[43:0],VDD,rs2b[43:0]}
 C {devices/lab_pin.sym} 300 130 0 0 {name=l206 lab=rs2a[43:0],s2,rs2b[43:0],s2}
 C {devices/lab_pin.sym} 280 100 0 0 {name=l207 lab=VSS}
 
-C {sky130_fd_pr/pfet_01v8.sym} 600 200 0 0 {name=MP3[1:0] L=10 W=40 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 600 200 0 0 {name=MP3[1:0] L=10 W=40 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -71,7 +71,7 @@ C {devices/lab_pin.sym} 600 70 0 0 {name=l305 lab=VDD,rs3a[43:0],VDD,rs3b[43:0]}
 C {devices/lab_pin.sym} 600 130 0 0 {name=l306 lab=rs3a[43:0],s3,rs3b[43:0],s3}
 C {devices/lab_pin.sym} 580 100 0 0 {name=l307 lab=VSS}
 
-C {sky130_fd_pr/pfet_01v8.sym} 900 200 0 0 {name=MP4[7:0] L=10 W=40 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 900 200 0 0 {name=MP4[7:0] L=10 W=40 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -85,7 +85,7 @@ C {devices/lab_pin.sym} 900 70 0 0 {name=l405 lab=VDD,rs4a[43:0],VDD,rs4b[43:0],
 C {devices/lab_pin.sym} 900 130 0 0 {name=l406 lab=rs4a[43:0],s4,rs4b[43:0],s4,rs4c[43:0],s4,rs4d[43:0],s4,rs4e[43:0],s4,rs4f[43:0],s4,rs4g[43:0],s4,rs4h[43:0],s4}
 C {devices/lab_pin.sym} 880 100 0 0 {name=l407 lab=VSS}
 
-C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=MP5 L=10 W=40 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=MP5 L=10 W=40 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

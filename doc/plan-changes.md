@@ -20,7 +20,7 @@ M4 = 4u); the bracket, the ratios and the trim are untouched.
 | vref_amp | RZ 40 units instead of 36; nothing else (MP3/MP4, MPL, MPD, MNL, MP5 and MN5 keep their sizes) | unchanged |
 | vref_startup | new circuit (below); 36 MOS instances and one MIM, instead of 41 and one | VDD VSS PG A VREF **IB D1 D2** (was VDD VSS PG A VREF) |
 | vref_out | R4 29 units instead of 58; C1 unchanged | unchanged |
-| goolev_vref (top) | `Xstart VDD VSS PGB A VREF IB D1 D2 vref_startup`; wire-load estimates of the start-up's branches of IB, D1 and D2 (10 fF each) | unchanged |
+| goolev_vref (top) | `Xstart VDD VSS PGB A VREF IB D1 D2 vref_startup` (PGB is the bank's side of the gate line in goolev_vref_open, where the loop bench breaks it; in the closed cell PGA and PGB are one net, PG); wire-load estimates of the start-up's branches of IB, D1 and D2 (10 fF each) | unchanged |
 
 **vref_startup.** The plan's "long-L PMOS kick on PG released by a sense of the core" becomes a start-up
 that acts through the amplifier:
@@ -38,7 +38,8 @@ that acts through the amplifier:
   bias boost MPBB, the 50 fF MIM on the comparator node.
 
 R7's runs for this cell (`doc/design/vref_startup.md`): DC release points over {ss, tt, ff} x {1.62,
-1.98 V} x {-40, 125 C}; kick current after start at most 0.0032 nA; and 200 fixed seeds at slow_cold,
+1.98 V} x {-40, 125 C}; after start, MNK's current into PG at most 0.0032 nA, and all the start-up's
+devices on PG together at most 0.011 nA; and 200 fixed seeds at slow_cold,
 -40 C, at each supply: 200 of 200 started at 1.62 V and 200 of 200 at 1.98 V, t_settle at most 36.9 us.
 
 Reasons, in the review's terms: the kick no longer waits for the output filter (IB follows the bank
@@ -50,15 +51,17 @@ the release; the core-tracking threshold still guards the false region (R7).
 
 | quantity | plan | now | reason |
 |---|---|---|---|
-| supply current | about 22 uA typ | 19.8 uA at tt (idd bench), 15.9 uA before | M4 = 8u adds four bank units of about 1 uA each |
+| supply current | about 22 uA typ | 19.8 uA at tt and 22.0 uA at fast_hot (idd bench); 15.9 uA at tt with M4 = 4u (the benches' right-branch window was then still centred on 16.4 uA, an earlier idd figure) | M4 = 8u adds four bank units of about 1 uA each |
 | start-up circuit | kick until the core passes 60% of nominal, release tracking the core; off <= 1 nA into PG; <= 0.5 uA static | zero-state kick ends on IB at 0.15..0.43 of nominal (a bias ratio, spread 3x); the injection into A ends on the core-tracking threshold at 0.63..0.91; off state into PG 0.011 nA, D1 0.051 nA, D2 0.025 nA, A 0.009 nA at most; static 0.13..0.38 uA | the kick's threshold only ends the zero state; the false region is left by the amplifier with the injection |
-| output and start-up time | M4 = 4u, R4 about 0.23 MOhm, Cmim about 3 pF, tau <= 3.5 us at slow_cold, 0.1% in 25 us | M4 = 8u, R4 0.128 MOhm at tt (29 units), C1 unchanged: tau about 1.7 us at tt (R4 (C1 + 10 pF) = 0.128 MOhm x 12.9 pF), about 2 us at slow_cold by estimate; 0.1% in 7 tau = 14 us | start-up 26.2..32.5 us at the six points, 22.8..37.9 us at trim codes 0 and 63 (limit 50, goal 40); integrated noise at VREF unchanged by hand: R4's is kT/(C1 + 10 pF), and M4's, i_n^2 R4 / (4 (C1 + 10 pF)), keeps its value with twice the units into half the resistance; the pin's output resistance halves; at 100 kHz the filter passes more (psrr 12.5 dB at tt against 16.7) |
-| loop | PM >= 60 deg, GM >= 15 dB | PM 65.0..69.7 deg, GM 17.4..18.8 dB at the six points; crossings PM 57.5 deg (ss fets, low R and C, 1.62 V, -40 C) | M4 = 8u puts about 3 pF more on PG (2 deg of PM); RZ 40 gives it back |
+| output and start-up time | M4 = 4u, R4 about 0.23 MOhm, Cmim about 3 pF, tau <= 3.5 us at slow_cold, 0.1% in 25 us | M4 = 8u, R4 0.128 MOhm at tt (29 units; the 58 units drawn for M4 = 4u were 0.256 MOhm, not the plan's 0.23), C1 unchanged: tau about 1.7 us at tt (R4 (C1 + 10 pF) = 0.128 MOhm x 12.9 pF), about 2 us at slow_cold by estimate; 0.1% in 7 tau = 14 us | start-up 26.2..32.5 us at the six points, 22.8..37.9 us at trim codes 0 and 63 (limit 50, goal 40); integrated noise at VREF unchanged by hand: R4's is kT/(C1 + 10 pF), and M4's, i_n^2 R4 / (4 (C1 + 10 pF)), keeps its value with twice the units into half the resistance; the pin's output resistance halves; at 100 kHz the filter passes more (psrr 12.5 dB at tt against 16.7) |
+| loop | PM >= 60 deg, GM >= 15 dB | PM 65.0..69.7 deg, GM 17.4..18.8 dB at the six points; crossings PM 57.5 deg (ss fets, low R and C, 1.62 V, -40 C) | M4 = 8u puts about 3 pF more on PG (2 deg of PM); RZ 40 gives it back. The bank and start-up side of PG loads the amplifier with 11.1 pF at 10 kHz at slow_cold 1.62 V (`benches/blocks/amp_loop.sp`, schematic), not the plan's 20..30 pF: the degeneration cuts the gates' Miller share |
 | PSRR at 1 kHz | >= 55 dB | 42.4..47.4 dB (unchanged); the largest path found is in vref_trim | see below |
 
 **PSRR.** A split of the 1 kHz path by device group (`doc/notes/amp-psrr-trim-path.md`, slow_cold 1.62 V):
 the bank and the amplifier cancel to 3.5 - 1.3j mV/V; vref_trim adds -5.4j mV/V at SENSE (its estimated
-deep n-well junction DPW 3.4, its inverters MIP 2.0), where the loop gain does not act. With DPW removed
+deep n-well junction DPW 3.4, its inverters MIP 2.0). SENSE is the amplifier's (+) input, so what the
+trim cell puts there acts as an input offset: the loop holds SENSE - A at it and VREF carries it times the
+offset gain of about 15, so the loop does not reject it. With DPW removed
 (a what-if copy), psrr is 46.1..54.0 dB over the six points. Removing DPW by putting the switch bodies on
 VSS was measured and refused: the switches' own source and drain junctions then leak into the divider and
 the trimmed TC at fast_hot goes from 14.4 / 15.6 to 73.0 / 79.2 ppm/C
@@ -85,9 +88,10 @@ within 35 ppm/C.
   `startup_mc.sp` (fixed seeds, both supplies).
 - `make crossings` runs the start-up's and the amplifier's shortest benches at the specification's
   crossings (plain ngspice, outside CI).
-- A planted fault is prepared for review, not entered in `signoff/goolev.toml`:
+- A planted fault, a `[[fault]]` of `signoff/goolev.toml` that must fail spec:startup:
   `tests/faults/startup_kick_phase.patch` (MNK driven from QB instead of QK); in a copy, the start-up
-  bench gives no figure at tt and slow_cold (the core stays in its zero state).
+  bench gives no figure at tt and slow_cold (the core stays in its zero state). The second circuit fault,
+  the one that moves a model figure, comes with the model.
 
 ## 5. Steps
 
