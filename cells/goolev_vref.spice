@@ -14,10 +14,10 @@ Xvref VDD VSS VREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 PG PG goolev_vref_open
 Xcore VDD VSS PGB A B E2 SENSE D1 D2 TAIL E3 VREF IB vref_core
 * rest of the two-stage Miller error amplifier: (+) SENSE, (-) A, output PG
 Xamp VDD VSS D1 D2 TAIL IB PGA vref_amp
-* start-up: while the amplifier's bias IB (a copy of the core current) is under about 4 Ib of its triode
+* start-up: while the amplifier's bias IB (a copy of the core current) is under about 5.3 Ib of its triode
 * bias, it pulls PG low, pulls the load mirror's gate line D1 down to where it conducts and ties D2 to D1
 * (no wind-up of the second stage); while VREF (4 R4 I) is under VA + n VT ln 24, a core-tracking
-* threshold, it injects Ib/4 into A, which lifts the core out of the false region through the amplifier
+* threshold, it injects Ib into A, which lifts the core out of the false region through the amplifier
 Xstart VDD VSS PGB A VREF IB D1 D2 vref_startup
 * VT lnT compensation junction: Q3 on M3's copy of I, R3a (A-E3), R3b (B-E3)
 Xcomp VSS A B E3 vref_comp

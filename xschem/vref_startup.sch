@@ -6,14 +6,14 @@ S {}
 E {}
 T {vref_startup: start-up of the Goolev core. It acts on the error amplifier, not against it, in two parts.
 (1) Zero-state kick, released on the core current itself: Q compares a copy of the amplifier's bias IB (IB/16, MNQ)
-with Ib/4 (MPQ). While IB is under about 4 Ib (the core off or just starting), QK is high and three devices act:
+with Ib/4 (MPQ). While IB is under about 5.3 Ib (the core off or just starting), QK is high and three devices act:
 MNK pulls PG (the bank's gates) low, MNDK pulls D1, the gate line of the amplifier's load mirror, down to where the
 mirror conducts, and MNSW ties D2 to D1, so the second stage MP5 sits at its balanced bias, limited by MPL, instead
 of being wound up. IB follows the bank current at once, so the kick ends within about 1 us of the core starting,
 with the mirror biased and D2 balanced: the amplifier takes the loop from there.
 (2) Core-tracking release of the false region: a comparator sets VREF (4 R4 I) against VA + n VT ln(48/2); while the
-core is below it (X high), MPJ injects Ib/4 into A, which lifts A by up to I R2 over SENSE when Q1 is off (false region)
-and by under 1 mV once Q1 runs, so the amplifier drives the core out of the false region itself.
+core is below it (X high), MPJ injects Ib into A, which lifts A over SENSE by 2.2..3.0 mV when Q1 is off (false region),
+above the amplifier's offset, so the amplifier drives the core out of the false region itself.
 Released, every device on PG, D1, D2 and A is off (VGS = 0 or below).} -420 -640 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -380 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -400 -350 0 0 {name=p2 lab=VSS}
@@ -70,7 +70,7 @@ C {devices/lab_pin.sym} 20 530 0 0 {name=l18 lab=Q}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l19 lab=PP}
 C {devices/lab_pin.sym} 20 500 0 0 {name=l20 lab=VDD}
 T {MPQ: W=1 L=4, pull-up of Q, Ib/4 (8..25 nA)} 40 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MNQ L=4 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MNQ L=4 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -78,7 +78,7 @@ C {devices/lab_pin.sym} 20 570 0 0 {name=l21 lab=Q}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l22 lab=VSS}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l23 lab=IB}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l24 lab=VSS}
-T {MNQ: W=4 L=4, gate on IB: IB/16 of the amplifier's bias diode MB (2 x W=32 L=4), so Q falls once IB passes 4 Ib, 0.13..0.39 uA: 13..39% of the nominal 1 uA, 2.6 times or more under it at rest} 40 590 0 0 0.2 0.2 {}
+T {MNQ: W=3 L=4, gate on IB: IB/21 of the amplifier's bias diode MB (2 x W=32 L=4), so Q falls once IB passes 5.3 Ib: 0.21..0.64 of nominal at DC (startup_release_*.sp), 1.57 times or more under it at rest. W=4 (0.15..0.43) ended the kick on a 10 ms ramp at 1.62 V, slow_cold, where the amplifier's input pair does not yet conduct, and the core stayed there (doc/notes/startup-slow-ramp-stall.md)} 40 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 700 0 0 {name=CQ model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 670 0 0 {name=l25 lab=Q}
 C {devices/lab_pin.sym} 0 730 0 0 {name=l26 lab=VDD}
@@ -234,7 +234,7 @@ C {devices/lab_pin.sym} 1420 830 0 0 {name=l91 lab=XB}
 C {devices/lab_pin.sym} 1420 890 0 0 {name=l92 lab=VSS}
 C {devices/lab_pin.sym} 1380 860 0 0 {name=l93 lab=X}
 C {devices/lab_pin.sym} 1420 860 0 0 {name=l94 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 960 0 0 {name=MPJ1 L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1400 960 0 0 {name=MPJ1 L=4 W=1 nf=1 mult=4 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -242,7 +242,7 @@ C {devices/lab_pin.sym} 1420 930 0 0 {name=l95 lab=VDD}
 C {devices/lab_pin.sym} 1420 990 0 0 {name=l96 lab=jn}
 C {devices/lab_pin.sym} 1380 960 0 0 {name=l97 lab=PP}
 C {devices/lab_pin.sym} 1420 960 0 0 {name=l98 lab=VDD}
-T {MPJ1: W=1 L=4, injection current Ib/4, 8..25 nA} 1440 950 0 0 0.2 0.2 {}
+T {MPJ1: 4 units W=1 L=4, injection current Ib, 32..97 nA: one unit (Ib/4) lifted A over SENSE by only 0.5..0.9 mV in the false region, under the amplifier's offset of some samples (doc/notes/startup-slow-ramp-stall.md)} 1440 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 1060 0 0 {name=MPJ2 L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -251,7 +251,7 @@ C {devices/lab_pin.sym} 1420 1030 0 0 {name=l99 lab=jn}
 C {devices/lab_pin.sym} 1420 1090 0 0 {name=l100 lab=A}
 C {devices/lab_pin.sym} 1380 1060 0 0 {name=l101 lab=XB}
 C {devices/lab_pin.sym} 1420 1060 0 0 {name=l102 lab=VDD}
-T {MPJ2: switch, on while X is high: A rises Ib/4 x R2 = 4..14 mV over SENSE in the false region (Q1 off), 10 to 30 times the amplifier's offset sigma, and under 1 mV once Q1 runs; off: 9 pA at 125 C} 1440 1050 0 0 0.2 0.2 {}
+T {MPJ2: switch, on while X is high: with Ib into A, A - SENSE rises 2.2..3.0 mV in the false region (Q1 off; slow_cold, -40 C, 1.62 V, benches/blocks/startup_lift.sp), against bad-sign offsets of up to 0.77 mV in 50 samples; off: 9 pA at 125 C} 1440 1050 0 0 0.2 0.2 {}
 T {Wire-load estimates (ideal C) of the nets inside the cell, about 40 x 80 um} -420 1520 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 1600 0 0 {name=Cw1 value=5f m=1}
 C {devices/lab_pin.sym} 0 1570 0 0 {name=l103 lab=NB}

@@ -1,0 +1,19 @@
+* startup_leak_nostart_ss: the IP at kit corner slow_cold with the start-up removed (its cell replaced by an empty
+* one), for the comparison in startup_leak_ss.sp, which sources this file (a netlist, no control part).
+* Without a start-up the zero state is a valid operating point, so the .op is steered to the running one by
+* .nodeset; the comparing deck checks that VREF lies on the right branch before it compares.
+.include build/kit/slow_cold.spice
+.include build/netlist/vref_core.spice
+.include build/netlist/vref_amp.spice
+.subckt vref_startup VDD VSS PG A VREF IB D1 D2
+.ends vref_startup
+.include build/netlist/vref_comp.spice
+.include build/netlist/vref_trim.spice
+.include build/netlist/vref_out.spice
+.include cells/goolev_vref.spice
+.param vdd=1.98
+.include benches/include/dut.spice
+Vsup vsrc 0 dc {vdd}
+Xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 trim5 goolev_vref
+.nodeset v(xdut.pg)=0.9 v(xdut.xvref.a)=0.45 v(xdut.xvref.sense)=0.45 v(xdut.xvref.b)=0.46 v(vref)=1.0
+.end
