@@ -81,7 +81,7 @@ Held on the first version of the plan, before any circuit existed, by reading an
        nominal and the injection into A on the core-tracking threshold at 0.635..0.908 of the nominal core,
        over the twelve points; off state into PG at most 0.011 nA; 200 fixed seeds at slow_cold, -40 C
        (``benches/blocks/startup_mc.sp``, outside CI): 200 of 200 started at 1.62 V and 200 of 200 at
-       1.98 V
+       1.98 V, with the first version of the cell; after P2's fix, 20 of 20 seeds at each supply (P7)
    * - R8
      - benches can pass on a wrong branch (zero state, false region)
      - high
@@ -192,7 +192,10 @@ slow_cold 1.62 V with its nodes written out.
      - closed. Schematic, signoff sim at the six points: 26.2..32.5 us; codes 0 and 63 22.8..37.9 us;
        kick released at 0.146..0.428 of nominal IB, injection at 0.635..0.908 of the nominal core; kick
        after start at most 0.0032 nA; 200 of 200 seeds started at 1.62 V (at most 36.9 us) and 200 of 200
-       at 1.98 V (at most 31.9 us). Extracted core and crossings: see ``doc/crossings.md`` and the README
+       at 1.98 V (at most 31.9 us). These figures are of the first version; after the fix of P2 (MPJ1 four
+       units, MNQ W=3) the kick ends at 0.21..0.64 of nominal and startup at slow_cold gives 35.5 / 30.0 us
+       at 1.62 / 1.98 V (schematic); the 200 seeds were not run again. Extracted core and crossings: see
+       ``doc/crossings.md`` and the README
    * - L2
      - trimmed-TC yield 0.80 at slow_cold (row 0.9): a large term does not move the code (the XTI draws of
        Q1 and Q3, by estimate, beside the offset of 0.29 mV)
@@ -264,17 +267,30 @@ review. The runs below were made afterwards.
      - the injection of Ib/4 into A has no proven release: a part that keeps injecting after start carries
        an offset of Iinj R2/5
      - high
-     - P1_FIX
-     - P1_TEST
-     - P1_RESULT
+     - none needed: the comparator's output X sits at most 0.024 V once the core runs
+     - an .op at every code 0..63, 1.62 and 1.98 V, -40 and 27 C, tt and slow_cold kits
+       (``benches/blocks/startup_codes_{tt,ss}.sp``); 20 seeds at codes 0 and 63, both supplies, -40, 27
+       and 125 C (``startup_mc_inject.sp``, slow_cold kit); release points at codes 0 and 63
+       (``startup_release_code_ss.sp``); all outside CI, schematic
+     - closed. 256 of 256 points a kit on the right branch; all that the start-up puts into A at most
+       0.0013 nA (the channel of MPJ2 1.9e-8 nA); with mismatch at most 2.9e-8 nA at -40 and 27 C, 1.2e-4 nA
+       at 125 C; the release lies 2.8% or more under the sample's own VREF at code 0 and 11.1% or more at
+       code 63
    * - P2
      - the false region's lift is Iinj x R2/5, about 0.9..3.2 mV, not the plan's 4..14 mV, against an
        amplifier offset of 1.16 mV at 3 sigma: a slow ramp with a bad-sign offset may stay in the false
        region
      - high
-     - P2_FIX
-     - P2_TEST
-     - P2_RESULT
+     - MPJ1 four units (the injection Ib instead of Ib/4) and MNQ W=3 instead of 4 (the kick ends at
+       IB = 5.3 Ib, where the input pair conducts); ``doc/notes/startup-slow-ramp-stall.md``
+     - the lift and the loop's rest points with the loop opened at PG, 50 seeds, both supplies, slow_cold
+       -40 C (``startup_lift.sp``); 1 ms and 10 ms ramps on the 16 seeds of worst margin and of the
+       largest wrong-sign offset (``startup_supply_mc.sp``); outside CI, schematic
+     - closed by the fix. Before: lift 0.51..0.86 mV, least margin -0.23 mV, seeds 19 and 2 (and the
+       part without mismatch) never started on a 10 ms ramp. After: lift 2.2..3.0 mV, least margin
+       1.45 mV, no rest point in 50 of 50 seeds at either supply; 64 of 64 slow ramps started, within
+       0.1% at most 3.3 us after the ramp's end; startup row 35.5 / 30.0 us at slow_cold (was 32.6 /
+       29.9)
    * - P3
      - the offset plan: a pair of 1500 um2 alone gives 0.82 of the pair term; pair and load together must
        reach about 9..13 ppm/C sigma; the pair's VDS at slow_cold with W/L 60 and a strong-inversion load
@@ -324,16 +340,28 @@ review. The runs below were made afterwards.
    * - P7
      - ramps from 1 us to 1 ms, a brown-out, a restart and the overshoot of VREF are untested
      - medium
-     - P7_FIX
-     - P7_TEST
-     - P7_RESULT
+     - none complete: the kick's threshold is a ratio of the start-up's own bias, so it cannot end the
+       kick where the input pair conducts on every ramp; a lasting fix ends the kick on the pair's current
+       or on A. Listed in ``signoff/pending`` (review-P7-ramp-100us)
+     - ramps of 1 us, 10 us, 100 us, 1 ms and 10 ms to each supply at slow_cold -40 C and fast_hot 125 C
+       (``startup_supply_{ss,ff}.sp``); brown-outs from 1.8 V to 1.2, 1.0 and 0 V held 2, 20 and 200 us;
+       10 us ramps on 20 seeds, both supplies (``startup_mc.sp``); outside CI, schematic
+     - open. Every run starts; 0.1% settling 1.4..23.5 us after the ramp's end except the 100 us ramp to
+       1.62 V at slow_cold, 72.7 us (18.2 us before the fix of P2; MNQ W=3.5 gave 61.5 us); 18 of 18
+       brown-outs recover in 7.5..26.5 us; 20 of 20 seeds start at each supply (at most 35.7 us).
+       VREF overshoots to 1.34..1.71 V on 1..10 us ramps and to 1.52 V after a restart; the
+       specification sets no overshoot limit
    * - P8
      - the start-up's off-state leakage at 125 C (fast_hot) is not named; VREF with and without the
        start-up at 125 C not compared
      - medium
-     - P8_FIX
-     - P8_TEST
-     - P8_RESULT
+     - none needed
+     - 1.98 V, 125 C, fast_hot and slow_cold kits, 20 seeds: the start-up's currents into PG, D1, D2 and A
+       from the observer copy, and VREF with and without the start-up (``startup_leak_{ff,ss}.sp``;
+       outside CI, schematic)
+     - closed. Into PG at most 0.011 nA (budget 1 nA), D1 0.052, D2 0.025, A 0.009 nA; static current
+       0.26..0.35 uA (budget 0.5); VREF 39.1 uV higher at fast_hot (38.8 at slow_cold) with the start-up,
+       about 1/40 of a trim step
    * - P9
      - the output pole moves to about 96 kHz and doubles the noise bandwidth, and .noise was not run
        again; the benches' supply window of +-30% against the block decks' 14..27 uA; the supply current

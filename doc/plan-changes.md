@@ -24,14 +24,16 @@ M4 = 4u); the bracket, the ratios and the trim are untouched.
 
 **vref_startup.** The plan's "long-L PMOS kick on PG released by a sense of the core" becomes a start-up
 that acts through the amplifier:
-- *Zero-state kick, released on the core current:* a copy of the amplifier's bias IB (IB/16) against Ib/4
-  of the triode bias. While IB is under 4 Ib (0.15..0.43 of nominal at DC), three devices act: MNK (W=0.42 L=8, 2.6..8.8 uA, the
+- *Zero-state kick, released on the core current:* a copy of the amplifier's bias IB (IB/21) against Ib/4
+  of the triode bias. While IB is under 5.3 Ib (0.21..0.64 of nominal at DC; 4 Ib in the first version
+  left a 10 ms ramp stuck before the input pair conducts, `doc/notes/startup-slow-ramp-stall.md`), three devices act: MNK (W=0.42 L=8, 2.6..8.8 uA, the
   size of the previous weak kick) pulls PG low, MNDK pulls the load mirror's gate line D1 down to where the mirror conducts, and
   MNSW ties D2 to D1 so that MP5 sits at its balanced bias (limited by MPL to 24 IB). A 50 fF MIM lifts the
   detector with the ramp, so the kick acts before the bias exists.
 - *Core-tracking release of the false region:* the VREF against VA + n VT ln 24 comparator is kept; while
-  the core is below it (0.63..0.91 of nominal), Ib/4 is injected into A, which lifts A about 4..14 mV over
-  SENSE in the false region (by estimate) and under 1 mV once Q1 runs.
+  the core is below it (0.63..0.91 of nominal), Ib is injected into A (MPJ1 four units; Ib/4 in the
+  first version), which lifts A 2.2..3.0 mV over SENSE in the false region (`benches/blocks/startup_lift.sp`,
+  50 seeds at slow_cold; Ib/4 gave 0.51..0.86 mV, under the offset's 3 sigma) and nothing once released.
 - The start-up's PMOS mirror runs at Ib (MNP 4 units, copies W=1 L=4), so its line settles within about
   2 us of the bias and the kick and the injection can come back at any time after the ramp.
 - Removed: the strong kick MNKS and its detector on A (MPL already keeps MP5 off while IB is zero), the
@@ -52,7 +54,7 @@ the release; the core-tracking threshold still guards the false region (R7).
 | quantity | plan | now | reason |
 |---|---|---|---|
 | supply current | about 22 uA typ | 19.8 uA at tt and 22.0 uA at fast_hot (idd bench); 15.9 uA at tt with M4 = 4u (the benches' right-branch window was then still centred on 16.4 uA, an earlier idd figure) | M4 = 8u adds four bank units of about 1 uA each |
-| start-up circuit | kick until the core passes 60% of nominal, release tracking the core; off <= 1 nA into PG; <= 0.5 uA static | zero-state kick ends on IB at 0.15..0.43 of nominal (a bias ratio, spread 3x); the injection into A ends on the core-tracking threshold at 0.63..0.91; off state into PG 0.011 nA, D1 0.051 nA, D2 0.025 nA, A 0.009 nA at most; static 0.13..0.38 uA | the kick's threshold only ends the zero state; the false region is left by the amplifier with the injection |
+| start-up circuit | kick until the core passes 60% of nominal, release tracking the core; off <= 1 nA into PG; <= 0.5 uA static | zero-state kick ends on IB at 0.21..0.64 of nominal (a bias ratio, spread 3x); the injection into A ends on the core-tracking threshold at 0.63..0.91; off state into PG 0.011 nA, D1 0.051 nA, D2 0.025 nA, A 0.009 nA at most; static 0.13..0.38 uA | the kick's threshold only ends the zero state; the false region is left by the amplifier with the injection |
 | output and start-up time | M4 = 4u, R4 about 0.23 MOhm, Cmim about 3 pF, tau <= 3.5 us at slow_cold, 0.1% in 25 us | M4 = 8u, R4 0.128 MOhm at tt (29 units; the 58 units drawn for M4 = 4u were 0.256 MOhm, not the plan's 0.23), C1 unchanged: tau about 1.7 us at tt (R4 (C1 + 10 pF) = 0.128 MOhm x 12.9 pF), about 2 us at slow_cold by estimate; 0.1% in 7 tau = 14 us | start-up 26.2..32.5 us at the six points, 22.8..37.9 us at trim codes 0 and 63 (limit 50, goal 40); integrated noise at VREF unchanged by hand: R4's is kT/(C1 + 10 pF), and M4's, i_n^2 R4 / (4 (C1 + 10 pF)), keeps its value with twice the units into half the resistance; the pin's output resistance halves; at 100 kHz the filter passes more (psrr 12.5 dB at tt against 16.7) |
 | loop | PM >= 60 deg, GM >= 15 dB | PM 65.0..69.7 deg, GM 17.4..18.8 dB at the six points; crossings PM 57.5 deg (ss fets, low R and C, 1.62 V, -40 C) | M4 = 8u puts about 3 pF more on PG (2 deg of PM); RZ 40 gives it back. The bank and start-up side of PG loads the amplifier with 11.1 pF at 10 kHz at slow_cold 1.62 V (`benches/blocks/amp_loop.sp`, schematic), not the plan's 20..30 pF: the degeneration cuts the gates' Miller share |
 | PSRR at 1 kHz | >= 55 dB | 42.4..47.4 dB (unchanged); the largest path found is in vref_trim | see below |
