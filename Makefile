@@ -14,7 +14,7 @@ BENCHES := tc mc spread psrr startup idd trim loop amp_op line
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: netlist kit sim test clean veb tc-codes core-sizing pytest signoff $(BENCHES)
+.PHONY: netlist kit sim test clean veb tc-codes core-sizing pytest signoff mm-split mm-step $(BENCHES)
 
 netlist: $(NETLISTS)
 
@@ -66,6 +66,33 @@ tc-codes: netlist kit
 core-sizing: kit
 	ngspice -b benches/blocks/core_sizing.sp > build/core_sizing.log 2>&1
 	grep -E '^(R3_kOhm|[0-9.]+k [0-9.]+k |floor for|IQ3)' build/core_sizing.log
+
+# The split of the trimmed TC and untrimmed VREF over mismatch by source, outside CI (review R3,
+# doc/design/mismatch-split.md): a kit copy with a mismatch switch a device group (scripts/mm_switch.py), then
+# one run a seed and a set of groups with only that set on (scripts/mm_split.py, deck benches/blocks/mm_split.sp),
+# on the seeds of the sign-off's mc. Two ngspice runs at a time (MM_JOBS); a rerun resumes the results file.
+MM_CORNER ?= slow_cold
+MM_SEEDS ?= 1-50
+MM_SETS ?= all q1 q2 q3 bf pair load bank=m12+m3+m4+m5+rdeg res rest
+MM_DIR ?= build/mmsplit
+mm-split: netlist
+	$(PYTHON) scripts/mm_switch.py $(MM_DIR) $(MM_CORNER) $(NETLISTS)
+	$(PYTHON) scripts/mm_split.py run $(MM_DIR) $(MM_CORNER) $(MM_SEEDS) $(MM_SETS)
+	$(PYTHON) scripts/mm_split.py table $(MM_DIR)/split_$(MM_CORNER).csv
+
+# Review R2's deterministic step, outside CI: every mismatch off, M2 (MP2) 0.5% wider, and apart from that
+# M2's degeneration strings (RS2) 0.5% shorter (about 0.5% more current), against the unchanged circuit;
+# untrimmed VREF at code 32 and the trimmed TC, through the mm_split deck (set none, one folder a case).
+STEP_CORNER ?= tt
+mm-step: netlist
+	@for v in base mp2w rs2l; do \
+	  $(PYTHON) scripts/mm_switch.py build/mmstep/$$v $(STEP_CORNER) $(NETLISTS) > /dev/null || exit 1; done
+	sed -i -E '/^XMP2(\[[0-9]+\])? /s/ W=([0-9.]+)/ W={\1*1.005}/I' build/mmstep/mp2w/cells.spice
+	sed -i -E '/^XRS2(\[[0-9]+\])? /s/ L=([0-9.]+)/ L={\1*0.995}/I' build/mmstep/rs2l/cells.spice
+	@for v in base mp2w rs2l; do rm -f build/mmstep/$$v/split_$(STEP_CORNER).csv; \
+	  MM_JOBS=1 $(PYTHON) scripts/mm_split.py run build/mmstep/$$v $(STEP_CORNER) 1 none > /dev/null || exit 1; done
+	@for v in base mp2w rs2l; do grep -c '{[0-9.]*\*' build/mmstep/$$v/cells.spice | sed "s/^/$$v: stepped instances /"; \
+	  tail -n +2 build/mmstep/$$v/split_$(STEP_CORNER).csv; done
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -125,11 +125,14 @@ C {devices/lab_pin.sym} 300 730 0 0 {name=l614 lab=r2b[124:0],VSS}
 C {devices/lab_pin.sym} 280 700 0 0 {name=l615 lab=VSS}
 T {R2a, R2b: 126 units (0.56 MOhm): VA/R2 is the CTAT half of the 2 uA leg current (about 1.2 uA)} 340 690 0 0 0.2 0.2 {}
 
-T {Amplifier input pair: nfet_01v8_lvt W=50 L=20 (nf=5), 1000 um2 each: VT sigma 0.17 mV a device,
-0.25 mV for the pair with its load (budget); lvt keeps TAIL above the sink's VDSAT with VA down to
-0.45 V at fast_hot. MN1 senses A, MN2 senses SENSE; the load mirror's diode is on D1, so PG follows
-+(SENSE - A) and the loop through the core is negative.} -420 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1000 0 0 {name=MN1 L=20 W=50 nf=5 mult=1 model=nfet_01v8_lvt spiceprefix=X
+T {Amplifier input pair: nfet_01v8_lvt W=300 L=5 (nf=15), 1500 um2 each: VT sigma 0.14 mV a device (kit 5.456 mV um),
+0.20 mV for the pair. The area is what the SENSE pole allows: the tap (about 0.18 MOhm at slow_cold) into
+MN2's gate; loop PM 50.6 deg at slow_cold 1.62 V with 1500 um2, 42.9 deg with 1800 (benches/blocks/amp_loop.sp).
+W/L = 60 puts the pair in weak inversion: gm 22 uS against 16.4 uS for W=50 L=20 at slow_cold, so the load's
+share of the offset (gm_load/gm_pair) falls by a quarter. lvt keeps TAIL above the tail's VDSAT with VA down
+to 0.45 V at fast_hot. MN1 senses A, MN2 senses SENSE; the load mirror's diode is on D1, so PG follows
++(SENSE - A) and the loop through the core is negative. The split by source: doc/design/mismatch-split.md.} -420 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1000 0 0 {name=MN1 L=5 W=300 nf=15 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -137,7 +140,7 @@ C {devices/lab_pin.sym} 20 970 0 0 {name=l701 lab=D1}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l702 lab=A}
 C {devices/lab_pin.sym} 20 1030 0 0 {name=l703 lab=TAIL}
 C {devices/lab_pin.sym} 20 1000 0 0 {name=l704 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1000 0 0 {name=MN2 L=20 W=50 nf=5 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1000 0 0 {name=MN2 L=5 W=300 nf=15 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
