@@ -1,6 +1,7 @@
 # Goolev: 1.0 V curvature-compensated current-mode reference on SKY130.
 # make netlist   leaf cells from xschem into build/netlist/
 # make sim       tc bench at typical: VREF against temperature and the TC
+# make layout    the drawn core (Magic, layout/vref_core.tcl) into build/layout/vref_core.gds
 # make test      everything CI checks
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
@@ -13,8 +14,11 @@ CONFIG := signoff/goolev.toml
 BENCHES := tc mc spread psrr startup idd trim loop amp_op line
 CORNER ?= tt
 PYTHON ?= python3
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := build/layout/vref_core.gds
 
-.PHONY: netlist kit sim test clean veb tc-codes core-sizing pytest signoff mm-split mm-step $(BENCHES)
+.PHONY: netlist kit layout layout-png sim test clean veb tc-codes core-sizing pytest signoff crossings mm-split mm-step $(BENCHES)
 
 netlist: $(NETLISTS)
 
@@ -25,13 +29,30 @@ build/netlist/%.spice: xschem/%.sch
 	  -o $(CURDIR)/build/netlist $< > build/netlist/$*.log 2>&1
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; cat build/netlist/$*.log; exit 1; }
 
+# The drawn core: Magic runs the Tcl script, which writes the GDS once and quits (stdin from /dev/null, so a
+# Tcl error ends the run instead of waiting at a prompt); no GDS means the build failed.
+layout: $(LAYOUT)
+$(LAYOUT): layout/vref_core.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	LAYOUT_DIR=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/vref_core.tcl \
+	  < /dev/null > build/layout/vref_core.log 2>&1 || true
+	@grep '^vref_core:' build/layout/vref_core.log || true
+	@test -s $@ || { echo "magic wrote no layout"; tail -20 build/layout/vref_core.log; exit 1; }
+
+# The picture of the layout in doc/ (committed with scripts/layout_png.py, its generator)
+layout-png: $(LAYOUT)
+	$(PYTHON_EXE) scripts/layout_png.py $(LAYOUT) vref_core doc/vref_core_layout.png 600
+
 # Kit headers for block benches run outside signoff (plain ngspice), one per corner, written as signoff
 # writes its own: process, resistor and capacitor parameters, then the kit's model files.
 KITDIR := $(PDK_ROOT)/sky130A/libs.tech/combined
-kit: build/kit/tt.spice build/kit/slow_cold.spice build/kit/fast_hot.spice
+kit: build/kit/tt.spice build/kit/slow_cold.spice build/kit/fast_hot.spice build/kit/ss_lowrc.spice build/kit/ff_highrc.spice
 build/kit/tt.spice:        KP = tt nom nom typical typical
 build/kit/slow_cold.spice: KP = ss high high high high
 build/kit/fast_hot.spice:  KP = ff low low low low
+build/kit/ss_lowrc.spice:  KP = ss low low low low
+build/kit/ff_highrc.spice: KP = ff high high high high
 build/kit/%.spice:
 	@mkdir -p build/kit
 	@set -- $(KP); { echo "* kit header, corner $*: fet $$1, res $$2, cap $$3 (written by make kit)"; \
@@ -94,14 +115,33 @@ mm-step: netlist
 	@for v in base mp2w rs2l; do grep -c '{[0-9.]*\*' build/mmstep/$$v/cells.spice | sed "s/^/$$v: stepped instances /"; \
 	  tail -n +2 build/mmstep/$$v/split_$(STEP_CORNER).csv; done
 
+# The crossings of the specification's ranges, once, outside CI (crossings/goolev.toml): each block's
+# shortest bench at five corners that the locked three keep apart. Every run's table and values stay in
+# build/crossings/; a bench that misses a row or gives no figure makes the target fail at the end, after
+# all runs. `signoff sim` prints the rows held at typical alone (tc_typ, its stretch, vref_typ) at any
+# corner it is given; at a crossing they are read against the rows for every corner (tc_corners,
+# vref_corners) and do not fail the target. The results are written up in doc/crossings.md.
+CROSS_CORNERS := ss_hot ff_cold ff_hot_low ss_low_rc ff_high_rc
+CROSS_BENCHES := startup loop amp_op psrr trim tc
+crossings: netlist layout
+	@mkdir -p build/crossings; rc=0; for b in $(CROSS_BENCHES); do for c in $(CROSS_CORNERS); do \
+	  echo "== $$b at $$c"; signoff sim crossings/goolev.toml $$b --corner $$c > build/crossings/$$b.$$c.log 2>&1 || rc=1; \
+	  grep -E '^row ' build/crossings/$$b.$$c.log || { echo "   no row printed"; rc=1; }; \
+	  cp build/signoff/goolev-crossings.sim.$$b/spec/table.md build/crossings/$$b.$$c.md 2>/dev/null; \
+	  cp build/signoff/goolev-crossings.sim.$$b/spec/values.csv build/crossings/$$b.$$c.csv 2>/dev/null; \
+	  grep -E '^row ' build/crossings/$$b.$$c.log | grep -vE '^row (tc_typ|tc_typ_stretch|vref_typ),' \
+	    | grep -q 'missed\|no figure\|failed' && rc=1; done; done; exit $$rc
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Everything CI checks: netlists from source, the project's own tests, signoff run on each configuration
-# in signoff/, then the pending list. signoff's exit code decides; the pending list is printed either way.
+# Everything CI checks: netlists and the drawn core from source, the project's own tests, signoff run on
+# each configuration in signoff/, then the pending list. signoff's exit code decides; the pending list is
+# printed either way.
 test:
-	rm -rf build/netlist
+	rm -rf build/netlist build/layout
 	$(MAKE) netlist
+	$(MAKE) layout
 	$(MAKE) pytest
 	@rc=0; for c in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "== signoff run $$c"; signoff run $$c || rc=1; done; \

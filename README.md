@@ -11,7 +11,7 @@ rests on ratios.
 
 ```
  VDD ──┬───────────┬────────────┬────────────┬────────────┬────────────┐
-   startup    M1 2u │       M2 2u │      M3 2u │      M4 4u │      M5 1u │   (gates PG, degenerated)
+   startup    M1 2u │       M2 2u │      M3 2u │      M4 8u │      M5 1u │   (gates PG, degenerated)
        │PG          A             B            E3           OUT=VREF      IB ─> amplifier bias
        │       Q1 ‖ R2a   R1 ‖ Rd(taps) ‖ R2b    Q3          R4 ‖ Cmim
        │            │             E2 ── Q2 x8    A ─R3a─ E3 ─R3b─ B
@@ -20,33 +20,34 @@ rests on ratios.
 
 ## Results
 
-Every figure below comes from the schematic (xschem netlists of the six cells with the kit's models; no
-layout is drawn yet), from the sign-off run `signoff run signoff/goolev.toml` that `make test` makes,
-through the bench named in each row, at the corners named. Corners: tt (1.8 V, 27 C), slow_cold (ss, high
+Every figure below comes from the schematic (xschem netlists of the six cells with the kit's models, with
+the default sparse solver), from a sign-off run `signoff run signoff/goolev.toml` made before the core was
+drawn, through the bench named in each row, at the corners named; the drawn core's own figures are under
+"The drawn core" below. Corners: tt (1.8 V, 27 C), slow_cold (ss, high
 R and C, 1.62 V, -40 C), fast_hot (ff, low R and C, 1.98 V, 125 C); rows marked "both supplies" run each
 corner at 1.62 and 1.98 V.
 
 | row | limit | figure | where (bench) | status |
 |---|---|---|---|---|
-| TC at typical, trimmed | <= 15 ppm/C | 9.67 ppm/C (code 35) | tt (tc) | met |
-| TC at every corner and supply, trimmed | <= 25 ppm/C | 9.44..15.58 ppm/C, worst fast_hot 1.62 V | all, both supplies (tc) | met |
+| TC at typical, trimmed | <= 15 ppm/C | 9.70 ppm/C (code 35) | tt (tc) | met |
+| TC at every corner and supply, trimmed | <= 25 ppm/C | 9.35..15.62 ppm/C, worst fast_hot 1.62 V | all, both supplies (tc) | met |
 | trimmed VREF at 27 C, typical | 0.999..1.001 V | 0.99964 V | tt (tc) | met |
-| trimmed VREF at 27 C, every corner and supply | 0.999..1.001 V | 0.99929..1.00060 V | all, both supplies (tc) | met |
+| trimmed VREF at 27 C, every corner and supply | 0.999..1.001 V | 0.99930..1.00060 V | all, both supplies (tc) | met |
 | every mismatch sample starts at -40 C | 1 | 1 in all 50 samples | slow_cold, 50 seeds (mc) | met |
 | share of samples with trimmed TC <= 35 ppm/C | >= 0.9 | **0.80** (40 of 50) | slow_cold, 50 seeds (mc) | missed, pending |
 | untrimmed VREF at 27 C, mean +-3 sigma | 0.96..1.04 V | 0.9749..1.0113 V | tt, 50 seeds (spread) | met |
 | PSRR at 1 kHz | >= 40 dB | 42.4..47.4 dB, worst slow_cold 1.62 V | all, both supplies (psrr) | met |
-| start-up to 0.1% from a 10 us ramp | <= 50 us | **60.7 us** at slow_cold 1.62 V; 54.9 at slow_cold 1.98 V; 52.1 at tt 1.62 V; 33.4..45.7 elsewhere | all, both supplies (startup) | missed, pending |
-| supply current | <= 40 uA | 15.9 uA | tt (idd) | met |
+| start-up to 0.1% from a 10 us ramp | <= 50 us | 26.2..32.5 us, worst slow_cold 1.62 V | all, both supplies (startup) | met |
+| supply current | <= 40 uA | 19.8 uA | tt (idd) | met |
 | trim span up (code 63 over 32) | >= 5% | 5.31..5.33% | all, at 27 C (trim) | met |
 | trim span down (code 0 under 32) | >= 5% | 5.48..5.49% | all, at 27 C (trim) | met |
 | largest trim step | <= 0.2% | 0.1751..0.1756% | all, at 27 C (trim) | met |
-| loop phase margin | >= 45 deg | 64.8..69.5 deg | all, both supplies (loop) | met |
+| loop phase margin | >= 45 deg | 65.0..69.7 deg | all, both supplies (loop) | met |
 | loop gain margin | >= 10 dB | 17.4..18.8 dB | all, both supplies (loop) | met |
 | amplifier saturation margin | >= 0 mV | 140.8 mV (MN5) | slow_cold (amp_op) | met |
 | model against transistors | <= 0.5 mV | not built (step 3) | | pending |
 | stretch: TC at typical | <= 8 ppm/C | 9.67 ppm/C | tt (tc) | missed (stretch) |
-| stretch: line regulation | <= 1 mV/V | 1.46..1.90 mV/V | all (line) | missed (stretch) |
+| stretch: line regulation | <= 1 mV/V | 1.47..1.90 mV/V | all (line) | missed (stretch) |
 
 **The principal risk, measured.** The trimmed TC over mismatch at slow_cold (mc, 50 fixed seeds,
 schematic): median 18.4 ppm/C, mean 23.8, standard deviation 12.4, 90th percentile 39.2, largest 62.3;
@@ -56,22 +57,35 @@ trims to code 35). The plan's budget expected a sigma of about 20 ppm/C; the yie
 
 The sign-off's verdict for this state is SIGNOFF OPEN: every failing item stands in `signoff/pending`.
 
+The rows startup, psrr, idd, trim, loop, amp_saturation and line above were run again one bench at a
+time (`signoff sim`, schematic) after the start-up was replaced, M4 went from 4u to 8u and RZ from 36 to 40
+units (`doc/plan-changes.md`); the tc rows were run with the first version of the new start-up and RZ of
+36 units (RZ does not act at DC, and the two start-up versions differ in VREF by under 1 uV from -40 to
+125 C at tt, `benches/blocks/startup_dctemp.sp`); the mismatch rows (mc, spread)
+were not run again, and their figures are those of the earlier `make test`.
+
 ## Commands
 
     make sim     # the tc bench at typical: VREF against temperature after the one-point trim, and the TC
-    make test    # everything CI checks: netlists from source, the project's own tests, signoff run, pending list
+    make layout  # the drawn core: layout/vref_core.tcl in Magic, into build/layout/vref_core.gds
+    make test    # everything CI checks: netlists and the drawn core from source, the project's own tests,
+                 # signoff run on each configuration, pending list
 
 `make test` is what `.ci/run` calls. One target per bench runs it at one corner through the sign-off
-command: `make psrr CORNER=slow_cold` (benches tc mc spread psrr startup idd trim loop amp_op line).
-Design runs outside CI: `make veb` (VEB(T) of the pnp candidates and the fitted XTI), `make core-sizing`
-(the ratios with an ideal amplifier and mirror), `make tc-codes` (TC and VREF of chosen codes at tt).
+command: `make psrr CORNER=slow_cold` (benches tc mc spread psrr startup idd trim loop amp_op line). `make
+layout-png` redraws the layout's picture, `doc/vref_core_layout.png`. Design runs outside CI: `make veb`
+(VEB(T) of the pnp candidates and the fitted XTI), `make core-sizing` (the ratios with an ideal amplifier
+and mirror), `make tc-codes` (TC and VREF of chosen codes at tt), `make crossings` (each block's shortest bench at
+the crossings of the specification's ranges, `crossings/goolev.toml`).
 
 ## Tools this project needs
 
 - `signoff`, the machine's sign-off command, is the project's sign-off: `make test` runs
   `signoff run signoff/goolev.toml`. Its last line is the verdict, and only **SIGNOFF PASS** is signed
   off; SIGNOFF OPEN means every failing item stands in `signoff/pending`, which `make test` prints.
-- ngspice (45), xschem (3.4) and the SKY130 kit under `$PDK_ROOT` (sky130A: device models, xschem symbols).
+- ngspice (45), xschem (3.4) and the SKY130 kit under `$PDK_ROOT` (sky130A: device models, xschem symbols,
+  Magic's device generators and technology).
+- Magic (8.3), for `make layout`; `$PYTHON_EXE` with KLayout's Python module for `make layout-png`.
 - Python 3 with NumPy and pytest, for the project's own measurement script and its tests.
 
 The specification asks for no logic: the trim pins drive the switch tree through six transistor
@@ -87,18 +101,22 @@ The cells follow the plan's cut (the matched devices that will be drawn live in 
 |---|---|---|
 | `vref_core` | Q1, Q2 x 8 (pnp_05v5_W3p40L3p40), R1, R2a, R2b, the degenerated PMOS bank M1..M5, the amplifier's input pair MN1/MN2 (nfet_01v8_lvt) | VDD VSS PG A B E2 SENSE D1 D2 TAIL E3 OUT IB |
 | `vref_amp` | the rest of the two-stage Miller amplifier: tail, PMOS load mirror, current-limited PMOS second stage, NMOS sink, CC with RZ, a clamp that keeps MP5 off without bias | VDD VSS D1 D2 TAIL IB PG |
-| `vref_startup` | triode bias, a comparator that holds a kick on PG until VREF passes VA + about 5 kT/q, and a strong kick while A is near ground | VDD VSS PG A **VREF** |
+| `vref_startup` | triode bias; a zero-state kick released on a copy of the amplifier's bias IB, which pulls PG low, pulls the load mirror's gate line D1 down and ties D2 to D1; a comparator (VREF against VA + about 5 kT/q) that injects into A while the core is below it | VDD VSS PG A **VREF IB D1 D2** |
 | `vref_comp` | Q3, R3a (A to E3), R3b (B to E3) | VSS A B E3 |
 | `vref_trim` | Kelvin divider Rd across R1 (193 units below, 63 graded segments in five groups, 18 above; 229.4 units), a 6-level tree of nfet_01v8_lvt switches in an isolated p-well, six inverters | VDD VSS B E2 SENSE T0..T5 |
-| `vref_out` | R4 (58 units) and cap_mim_m3_1 (about 2.9 pF) | VSS OUT |
+| `vref_out` | R4 (29 units) and cap_mim_m3_1 (about 2.9 pF) | VSS OUT |
 
-Port change: `vref_startup` has a fifth port, VREF. Its release must track the core current; with PG and A
-alone that needs a copy of the bank current into a resistor matched to R2, about 1000..2400 unit resistors
-at the start-up's 0.5 uA budget (doc/notes/startup-copy-resistor-area.md). VREF is that signal already
-(2 R4 I, R4 of the same unit as R2), and the start-up puts only a gate on it.
+Port change: `vref_startup` has the ports VREF, IB, D1 and D2 beside those of the plan. Its core-tracking
+release must follow the core current; with PG and A alone that needs a copy of the bank current into a
+resistor matched to R2, about 1000..2400 unit resistors at the start-up's 0.5 uA budget
+(doc/notes/startup-copy-resistor-area.md). VREF is that signal already (4 R4 I, R4 of the same unit as R2),
+and the start-up puts only a gate on it. IB (a gate) gives the zero-state kick a release that does not
+wait for the output filter; D1 and D2 let the kick bias the amplifier's load mirror, so the amplifier is
+not wound up when the kick ends (doc/design/vref_startup.md, doc/plan-changes.md).
 
-Estimated parasitics in the schematics: every cell has wire-load estimates (ideal C) on its nets, and the
-top cell on the nets between cells. `vref_trim` also has one estimated diode, the junction of the switch
+Estimated parasitics in the schematics: every cell but `vref_core` has wire-load estimates (ideal C) on
+its nets, and the top cell on the nets between cells. `vref_core` is drawn (`layout/vref_core.tcl`), and
+every sign-off row simulates its extracted netlist in its place (below, "The drawn core"). `vref_trim` also has one estimated diode, the junction of the switch
 tree's isolated p-well to its deep n-well (500 um2), until the cell is drawn and extracted.
 
 Every resistor is one `res_high_po_1p41` unit, L = 18 um (about 4.4 kOhm), in series and parallel. Sizes
@@ -116,16 +134,31 @@ from a 10 us supply ramp), and the supply current within +-30% of nominal; start
 .op's value and must end there; psrr, loop and amp_op check that their .op agrees with the transient. tc
 and mc trim at 27 C by a binary search on the pins (set with `alter`), then sweep -40..125 C.
 
+**The drawn core.** `make layout` draws `vref_core` in Magic from `layout/vref_core.tcl` (the kit's
+devices, straight wires; the counts and sizes of the schematic are variables at its top) into
+`build/layout/vref_core.gds`; `signoff/vref_core.toml` judges it (kind analog: DRC in the kit's KLayout
+deck and in Magic, LVS, extraction, and its row core_loop_pm, the loop bench on the whole reference with
+the extracted core), and `signoff/goolev.toml` names its layout, so every row above simulates the
+extracted core from the next full run on. The table above is still the schematic run. Floor plan,
+matching and results: `doc/design/vref_core_layout.md`; picture: `doc/vref_core_layout.png`.
+`signoff run signoff/vref_core.toml --only drc,lvs,pex`: no DRC violation in either deck, 789 devices
+and 13 ports match, 2985 fF of wiring; 189.99 x 295.43 um (56,118 um2), 40% over the plan's 200 x 200 um.
+Run on the extracted core against the schematic, each `signoff sim` at one corner: loop at tt 66.87 deg
+and 18.30 dB (schematic 68.31 deg, 18.13 dB); tc at tt 9.692 ppm/C, code 35, 0.999637 V (schematic
+9.674 ppm/C, code 35, 0.999643 V); amp_op at slow_cold 136.72 mV (schematic 140.81 mV). All sign-off
+runs solve with KLU (the extracted core's coupling capacitors made the default solver about 8 times
+slower, doc/notes/layout-extracted-solver-time.md).
+
 ## Layout of the project
 
 | path | what |
 |---|---|
 | `xschem/*.sch` | the six leaf cells (netlisted by `make netlist` into `build/netlist/`) |
 | `cells/goolev_vref.spice` | the top cell (hand-written SPICE), and its open-loop form for the loop bench |
+| `layout/vref_core.tcl` | the drawn core (Magic Tcl), built by `make layout` into `build/layout/` |
 | `benches/*.sp` | the sign-off benches, plain ngspice decks; `benches/include/` what they share |
 | `benches/blocks/` | block decks run outside CI (plain ngspice with `build/kit/` headers) |
 | `signoff/goolev.toml` | the sign-off configuration; `goolev.limits.toml` is the locked copy; `pending` the open items |
-| `scripts/`, `tests/` | the project's own measurement script (VEB fit) and its tests |
-| `doc/design_review.rst` | the review table, one row a finding, with the test or run that closes it |
+| `scripts/`, `tests/` | the project's own measurement script (VEB fit) and its tests; `scripts/layout_png.py` draws `doc/vref_core_layout.png` (`make layout-png`); `tests/faults/` the planted faults |
+| `doc/design_review.rst` | the review table: one row a finding, with its severity, fix and the run that covers it |
 | `doc/design/` | design notes of the blocks; `doc/notes/` one note a design failure met |
-| `doc/design_review.rst` | cases of the second review of the plan |

@@ -1,112 +1,184 @@
 # vref_startup: start-up of the core
 
-Schematic `xschem/vref_startup.sch`. Ports, in order: `VDD VSS PG A VREF`. Every figure below comes from the
-schematic (xschem netlist, kit models), from the deck named beside it.
+Schematic `xschem/vref_startup.sch`. Ports, in order: `VDD VSS PG A VREF IB D1 D2`. Every figure below comes
+from the schematic (xschem netlists of the six cells, kit models), from the deck or bench named beside it.
+Block decks run in plain ngspice from the project root after `make netlist kit`.
 
-## Why a fifth port, VREF
+## What it has to do
 
-The release has to track the core current, so it needs a voltage proportional to that current. With PG and A
-alone, that means a copy of the bank current into a resistor matched to R2. At the 0.5 uA budget, the copy
-can carry only 0.1 to 0.25 uA, and it has to reach the 0.8 to 1 V that VA works at. That takes 4 to 10
-MOhm, or 1000 to 2400 unit resistors, plus a degeneration string for the copy itself
-(`doc/notes/startup-copy-resistor-area.md`). VREF is already that signal: VREF = 2 R4 I, where R4 is the
-same unit as R2 and the current comes from the bank's own M4. The start-up connects only a gate to VREF,
-so it draws no DC current from the pin. The top cell must pass VREF: `Xstart VDD VSS PGB A VREF vref_startup`.
+A Banba core with its own amplifier has a zero-current state and, with R2 at both inputs, a false region:
+below about 0.4 of the nominal current at slow_cold (pnps off), the core's error SENSE - A is zero whatever
+the current, so nothing but the amplifier's offset moves it (`doc/notes/startup-sense-lag.md`). The
+amplifier is biased by the core (IB is the bank's M5), so in the zero state it has no bias at all.
+
+The cell that this one replaces held PG down until VREF passed a threshold. VREF lags the core current by
+the output filter, the amplifier stayed unbiased and then wound up under the kick, and the loop collapsed
+once after the release: 60.7 us at slow_cold 1.62 V (review L1). Two findings shaped this cell
+(`doc/notes/amp-mirror-gate-line.md`): the load mirror's gate line D1 (the gates of MP3 and MP4, about
+25 pF) slews from VDD for 10..20 us on the tail current alone and holds MP5 on meanwhile; and D2, left to
+itself during a kick, winds up.
 
 ## Circuit
 
-- **Release comparator.** An NMOS pair compares VREF with VA, the emitter of Q1. MNA, on A, is 48 units
-  and MNB, on VREF, is 1 unit, with equal L. The tail current is It, and MNB's current is mirrored into a
-  sink on X against the pull-up Ipu = It/3. In weak inversion, X falls once
-  VREF > VA + n VT ln(48/(3-1)), which is about VA + 5 VT. VA is Q1's VEB and the offset is PTAT, so the
-  threshold follows the core over process and temperature. Because VA falls as the die heats, the
-  threshold share also falls with temperature: about 0.92 of nominal at -40 C and 0.65 at 125 C. Two
-  inverters turn X into the full-swing K.
-- **Kick while K is high (the core is below the threshold).** MNK, a weak kick of 2.6 to 8.8 uA, pulls
-  PG. MPJ injects the current Ib/4 into A: 40 to 120 nA while the bias is boosted. In the false region,
-  this raises A 20 to 70 mV above SENSE, far more than the amplifier's offset, so the amplifier itself
-  drives the core up instead of fighting the kick.
-- **Strong kick while A is still near ground.** MNV has its gate on A. Below 0.36 to 0.53 V of VA (core
-  at 25..35% of nominal), MNV lets W rise, and W turns on MNKS. MNKS carries 105 to 290 uA, which is more
-  than the amplifier's PMOS output stage MP5 can source at full drive (37 to 117 uA). This is what
-  restarts a dead core whose amplifier output holds PG high (`doc/notes/startup-kick-vs-amp.md`).
-- **Bias.** MPB, 12 pfet W=0.42 L=16 in series with their gates at VSS, is the triode device. It sets
-  Ib = 32 to 97 nA, and every other current in the cell is a ratio of Ib. This stack is an RC line of
-  several us. While the kick is on, MPBB (3 in series, gate XB) adds about 4 Ib, and the 50 fF MIM CPU
-  from X to VDD makes X ride up with the supply ramp. Together they start the kick and the bias during
-  the ramp (`doc/notes/startup-rc-line-bias.md`).
+Two parts, each acting through the amplifier rather than against it.
+
+**Zero-state kick, released on the core current.** Q compares MNQ, a copy of the amplifier's bias IB
+(IB/16 of the diode MB), with MPQ's pull-up Ib/4. While IB is under about 4 Ib, that is 0.15..0.43 of the
+nominal 1 uA at DC (table below), Q is high; a 50 fF MIM (CQ) from Q to VDD lifts Q with the ramp, so it
+acts before Ib exists. Two inverters make QK full swing. While QK is high:
+- MNK (W=0.42 L=8, 2.6..8.8 uA) pulls PG low: it holds PG through the ramp against the bank's gate
+  capacitance to VDD, and it is weak so that PG falls slowly and the core overshoots less;
+- MNDK (W=1 L=2) pulls D1 down to where the mirror conducts;
+- MNSW (nfet_01v8_lvt W=2 L=0.5) ties D2 to D1, so MP5 sits at its balanced VSG. MPL limits it to 24 IB,
+  nothing while IB is near zero, so it does not fight the kick.
+
+IB is the bank's M5 current, with none of the output filter's lag that VREF has, and when the kick ends it
+leaves the amplifier biased and balanced: there is no wind-up to recover from.
+
+**Core-tracking release of the false region.** The comparator of the cell this one replaces is kept: an
+NMOS pair in weak inversion, MNA on A (48 units) against MNB on VREF (1 unit), with MNB's current mirrored
+onto X against the pull-up Ib/4. X falls once VREF = 4 R4 I passes VA + n VT ln(48/(3 - 1)), about
+VA + 5 VT: both sides follow the core (R4 is the unit of R2, VA is Q1's VEB), so this threshold tracks the
+core over process and temperature (review R7), at 0.63..0.91 of the nominal current. While X is high, MPJ
+feeds Ib/4 into A. In the false region A is held only by R2, so A rises about 4..14 mV over SENSE (Ib/4 times
+R2, an estimate; 15 to 50 times the amplifier's estimated 0.29 mV offset sigma) and the amplifier itself drives the core up; once Q1 conducts, the same
+current moves A by under 1 mV, so its end at the release is a small step.
+
+**Bias.** MPB, 12 pfet W=0.42 L=16 in series with their gates at VSS, is the triode device, with its diode
+MND unchanged from the cell this one replaces, whose runs gave Ib = 32..97 nA over corners, supplies and
+temperatures; every current of the cell is a ratio of it.
 
 ## Sizes and why (the schematic carries the same reasons)
 
 | device | size | why |
 |---|---|---|
-| MPB[11:0] | pfet 0.42/16, 12 in series | Ib 32..97 nA. L=16, not 20: the ss card fails at W=0.42 L=20 (`startup-pfet-l20-ss.md`) |
-| MPBB[2:0] | pfet 0.42/16, 3 in series, gate XB | bias boost, only while kicking |
-| MND, MNT, MNP | nfet 1/8, 4 : 3 : 1 units | It = 3/4 Ib; Ib/4 to the PMOS mirror; L=8 for matching |
-| MPP, MPU, MPW, MPJ1 | pfet 2/8 | Ipu = Ib/4 (G = It/Ipu = 3), pull-up of W, injection |
-| MNA, MNB | nfet 1/4, 48 : 1 | PTAT offset n VT ln 24, weak inversion; MNB sigma Vt 1.7 mV (0.2% of the threshold) |
+| MPB[11:0] | pfet 0.42/16, 12 in series | Ib 32..97 nA. L=16, not 20: the ss card fails at W=0.42 L=20 (`doc/notes/startup-pfet-l20-ss.md`) |
+| MND, MNP | nfet 1/8, 4 : 4 units | Ib, and Ib into the PMOS mirror, so its line PP settles within about 2 us of Ib (`doc/notes/startup-pp-slew.md`); L=8 for matching |
+| MPP | pfet 1/4, 4 units | diode of the PMOS mirror (Ib) |
+| MPQ, MPU, MPJ1 | pfet 1/4 | Ib/4 each: pull-ups of Q and X, injection; sigma Vt 2.9 mV, so G = It/Ipu has about 8% sigma and the threshold about 0.5% |
+| MNQ | nfet 4/4, gate on IB | IB/16 of MB (2 x W=32 L=4): Q falls at IB = 4 Ib |
+| CQ | MIM 5 x 5 um (about 50 fF) | Q rides the supply ramp: the kick acts before Ib exists (`doc/notes/startup-ib-bias-injection.md`) |
+| MPI5/MNI5, MPI6/MNI6 | pfet 0.84/1, nfet 0.42/1 | QB and QK full swing: each kick device is on, or off at VGS = 0 |
+| MNK | nfet 0.42/8 | PG kick, 2.6..8.8 uA: holds PG through the ramp (the bank's gates need about 1.3 uA by estimate, 8 pF at 0.16 V/us), above MP5 while MPL limits it; W=1 L=2 overshot more and gave 44 us at code 0, slow_cold 1.98 V |
+| MNDK | nfet 1/2 | pulls D1 from near VDD to where the mirror conducts within about 1 us (waveforms at slow_cold 1.62 V) |
+| MNSW | nfet_01v8_lvt 2/0.5 | D2 to D1 while kicking; off, VGS = -D1 |
+| MNT | nfet 1/8, 3 units | comparator tail It = 3/4 Ib |
+| MNA, MNB | nfet 1/4, 48 : 1 | threshold VA + n VT ln 24, weak inversion; MNB sigma Vt 1.7 mV (0.2% of the threshold) |
 | MPD, MPO / MNZ, MNO | pfet 2/8 / nfet 1/8 | MNB's current into a sink on X |
-| CPU | MIM 5 x 5 um (50 fF) | X follows the ramp; small enough that X falls in under 1 us at release |
-| inverters | pfet 0.84/1, nfet 0.42/1 | full-swing K and WK, so an off kick sits at VGS = 0 |
-| MNK | nfet 0.42/8 | weak kick, below what the amplifier can oppose |
-| MNV | nfet 4/1 | zero-state detector on A |
-| MNKS | nfet 2/1 | strong kick, above MP5 at full drive at every corner |
+| MPI1, MNI1 | pfet 0.84/1, nfet 0.42/1 | XB for the injection switch |
+| MPJ2 | pfet 0.42/1, gate XB | injection switch; off: 9 pA into A at 125 C |
 
-The cell has 41 MOS and one MIM, and no resistors.
+The cell has 36 MOS instances (41 before) and one MIM, and no resistors. Its kick was first drawn
+stronger (MNK W=1 L=2) with the previous cell's mirror (MNP Ib/4, copies W=2 L=8): 22.8..33.4 us at code 32,
+but 44.4 us at code 0, slow_cold 1.98 V, where the loop collapsed once and the start-up's own mirror was
+too slow to catch it (`doc/notes/startup-pp-slew.md`).
 
 ## Measured (schematic)
 
-**DC release point**, with PG forced and the loop open (`startup_release_{tt,ss,ff}.sp`, code 32). The
-figure is the core current, as a share of nominal, where the kick current falls under 10 nA on the way up
-(release) and rises over 10 nA on the way down (re-kick).
+**Sign-off start-up bench** (`signoff sim signoff/goolev.toml startup --corner C`, limit 50 us, goal 40 us):
 
-| corner | 1.62 V, -40 C | 1.62 V, 125 C | 1.98 V, -40 C | 1.98 V, 125 C |
+| corner | 1.62 V | 1.98 V |
+|---|---|---|
+| tt | 30.3 us | 26.9 us |
+| slow_cold | 32.5 us | 30.1 us |
+| fast_hot | 28.6 us | 26.2 us |
+
+At the trim codes 0 and 63 (work-folder copies of the same deck with the code changed; at code 0 the
+deck's right-branch window was widened to 0.90 V, since VREF there is 0.92..0.95 V):
+
+| corner | code 0, 1.62 V | code 0, 1.98 V | code 63, 1.62 V | code 63, 1.98 V |
 |---|---|---|---|---|
-| tt | 0.920 / 0.906 | 0.654 / 0.637 | 0.930 / 0.910 | 0.663 / 0.646 |
-| slow_cold kit (ss, high R, C) | 0.919 / 0.906 | 0.655 / 0.639 | 0.930 / 0.910 | 0.665 / 0.648 |
-| fast_hot kit (ff, low R, C) | 0.914 / 0.908 | 0.651 / 0.640 | 0.925 / 0.911 | 0.666 / 0.643 |
+| tt | 31.1 us | 26.8 us | 34.0 us | 26.2 us |
+| slow_cold | 33.2 us | 37.9 us | 37.0 us | 22.8 us |
+| fast_hot | 29.5 us | 27.1 us | 32.4 us | 29.1 us |
 
-At the nominal point the kick current is 0.1 to 0.5 fA at -40 C and 10 to 24 pA at 125 C. The threshold is fixed in
-volts while the trim moves VREF by +-5.3%. By estimate, not by a run, the 125 C release therefore falls to
-about 0.62 at code 63, and the -40 C release rises to about 0.98 at code 0. Both remain inside (0.6, 1) but
-with little margin.
+**DC release points**, PG forced, loop open, code 32 (`benches/blocks/startup_release_{tt,ss,ff}.sp`): the
+core current, as a share of nominal, where QK falls (zero-state kick ends) and where X falls (injection
+into A ends), on the way up; on the way down they come back at the same points (the sweep shows no
+hysteresis).
 
-**Start-up from the 10 us ramp**, with the amplifier now in the tree (`startup_ramp_{tt,ss,ff}.sp`, 1.62 and
-1.98 V, -40 and 125 C):
+| kit corner | point | kick (QK) | injection (X) | kick current at nominal (nA) | injection at nominal (nA) |
+|---|---|---|---|---|---|
+| tt | 1.62 V, -40 C | 0.162 | 0.901 | 8e-8 | 9e-13 |
+| tt | 1.62 V, 125 C | 0.170 | 0.635 | 0.0020 | 1.0e-4 |
+| tt | 1.98 V, -40 C | 0.401 | 0.907 | 8e-8 | 9e-13 |
+| tt | 1.98 V, 125 C | 0.343 | 0.642 | 0.0021 | 1.1e-4 |
+| slow_cold kit | 1.62 V, -40 C | 0.173 | 0.901 | 4e-8 | 9e-13 |
+| slow_cold kit | 1.62 V, 125 C | 0.170 | 0.635 | 0.0013 | 8e-5 |
+| slow_cold kit | 1.98 V, -40 C | 0.428 | 0.908 | 4e-8 | 9e-13 |
+| slow_cold kit | 1.98 V, 125 C | 0.353 | 0.643 | 0.0014 | 8e-5 |
+| fast_hot kit | 1.62 V, -40 C | 0.146 | 0.901 | 1.6e-7 | 1.0e-12 |
+| fast_hot kit | 1.62 V, 125 C | 0.163 | 0.635 | 0.0031 | 1.4e-4 |
+| fast_hot kit | 1.98 V, -40 C | 0.372 | 0.907 | 1.7e-7 | 1.0e-12 |
+| fast_hot kit | 1.98 V, 125 C | 0.325 | 0.641 | 0.0032 | 1.4e-4 |
 
-- The kick starts at 4.9..6.6 us, during the ramp, and first lets go at 10.0..14.1 us.
-- The core current at that moment is 1.15..3.0 of nominal, and its peak while kicking is 1.37..3.69 of
-  nominal. The release is sensed on VREF, which lags the current by R4 (C1 + 10 pF), about 3.3 us
-  (`startup-vref-lag.md`).
-- The loop then relaxes at every point (the amplifier's loop is not compensated yet), and the start-up
-  re-kicks each time the core collapses. No point settles, so t_settle gives no figure.
+The kick's threshold is a bare bias ratio (4 Ib against IB) and spreads 3x; it only has to end the zero
+state and lie under the nominal current with margin (2.3 times or more). The release that R7 asks to track
+the core is the injection's, 0.63..0.91 (the false region ends near 0.45 at slow_cold). The threshold is
+fixed in volts while the trim moves VREF by +-5.3%: by estimate, not by a run, the 125 C release falls to
+about 0.60 at code 63 and the -40 C release rises to about 0.96 at code 0.
 
-**Static and off-state**, from the .op at the running point (observer copy Xsu in the same decks):
+**Start-up from the 10 us ramp at twelve points** (`benches/blocks/startup_ramp_{tt,ss,ff}.sp`): t_q, the
+kick's end (QK under vdd/2); share_q, the core current then, as a share of nominal, and pk_q the largest
+share until then; t_x and share_x, the injection's end; t_settle, the last time VREF is outside 0.1% of the
+.op value.
 
-- Static current of the cell: 0.100 to 0.307 uA (largest at ff, 1.98 V, -40 C).
-- Current drawn from PG: at most 0.057 nA, at fast_hot 1.98 V, 125 C.
-- Current fed into A: at most 9 pA, at 125 C.
+| kit | VDD, temp | t_q (us) | share_q | pk_q | t_x (us) | share_x | t_settle (us) |
+|---|---|---|---|---|---|---|---|
+| tt | 1.62, -40 | 13.77 | 1.40 | 1.48 | 13.84 | 1.27 | 32.6 |
+| tt | 1.62, 125 | 13.15 | 1.58 | 1.64 | 13.22 | 1.48 | 33.2 |
+| tt | 1.98, -40 | 11.06 | 2.35 | 2.50 | 11.13 | 2.13 | 23.6 |
+| tt | 1.98, 125 | 11.15 | 2.29 | 2.36 | 11.22 | 2.14 | 30.4 |
+| slow_cold | 1.62, -40 | 14.93 | 1.41 | 1.47 | 15.00 | 1.29 | 32.6 |
+| slow_cold | 1.62, 125 | 14.15 | 1.63 | 1.67 | 14.22 | 1.53 | 37.7 |
+| slow_cold | 1.98, -40 | 11.75 | 2.35 | 2.49 | 11.82 | 2.15 | 26.2 |
+| slow_cold | 1.98, 125 | 11.85 | 2.38 | 2.44 | 11.92 | 2.24 | 34.3 |
+| fast_hot | 1.62, -40 | 12.78 | 1.37 | 1.47 | 12.85 | 1.22 | 29.8 |
+| fast_hot | 1.62, 125 | 12.25 | 1.47 | 1.54 | 12.32 | 1.35 | 28.6 |
+| fast_hot | 1.98, -40 | 10.55 | 2.32 | 2.48 | 10.62 | 2.08 | 23.9 |
+| fast_hot | 1.98, 125 | 10.55 | 2.14 | 2.21 | 10.62 | 1.97 | 26.2 |
 
-**VREF with and without the start-up** (`startup_dctemp.sp`, tt, 1.8 V, -40..125 C, an .op each 5 C): the
-largest difference is 3.6 uV, at 125 C. It is under 1 uV below 100 C.
+The kick starts at 3.2..6.4 us, during the ramp. During the ramp the kick holds PG low and the core runs
+at what the rising supply allows; the kick ends with the core at 1.4..2.4 times nominal, because the IB
+node (the gates of MB, MT, MNL and MNQ, about 5 pF by estimate) has to charge before IB follows the bank
+current. The loop takes the core back without collapse: the
+amplifier is balanced at the release (`doc/notes/amp-mirror-gate-line.md`). VREF peaks at 1.33..1.69 V
+(`benches/blocks/amp_startup.sp`, seven points) before it settles.
 
-**Mismatch** (`startup_mc.sp`, slow_cold, 1.62 V, -40 C, seeds 1..20):
+**Static and off state**, from the .op at the running point (observer copy Xsu in the same decks): static
+current of the cell 0.13..0.38 uA (largest at ff, 1.98 V, -40 C; at most 0.5 uA budgeted). Currents the
+released cell draws from the IP's nodes: PG at most 0.011 nA (ff, 1.98 V, 125 C; at most 1 nA budgeted),
+D1 at most 0.051 nA, D2 at most 0.025 nA; into A at most 0.009 nA (fed, 125 C); IB none (a gate). The
+kick current after start, MNK's mean over 90..100 us of the ramp runs: at most 0.0032 nA (ff, 1.98 V,
+125 C).
 
-- The kick started at 6.5..6.6 us and first released at 12.3 us in every sample.
-- The core current at release was 1.51 to 1.63 of the sample's nominal.
-- All 20 started: the core passed 60% while the kick was on, and the kick released.
-- The loop then relaxes as it does without mismatch.
+**Crossings** (`make crossings`, the sign-off start-up deck in plain ngspice): ss 1.98 V 125 C 34.3 us;
+ff 1.62 V -40 C 29.7 us; ff 1.62 V 125 C 28.6 us; ss fets with low R and C at -40 C 31.6 / 25.1 us (1.62 /
+1.98 V); ff fets with high R and C at 125 C 36.0 / 33.0 us.
 
-**With a well-behaved amplifier** (work-folder check only, not a repository bench): a behavioural
-stand-in for vref_amp replaced the real one. It used the real bias diode and tail, resistive loads, and a
-current-limited transconductor into PG (40 uA, clipped at the rails). At all 12 points VREF settled within
-0.1% at 18.8 to 37.8 us. The kick after start was at most 0.024 nA. With an adverse amplifier offset of 5 mV, 20 times the budgeted sigma, it still started at every
-point.
+**VREF with and without the start-up** (`benches/blocks/startup_dctemp.sp`, tt, 1.8 V, an .op each 5 C
+from -40 to 125 C, reltol 1e-6): the deck gives no figure, because its run without a start-up lands in the
+false region at -35..-20 C (that circuit has no start-up and is steered only by .nodeset). At the 30
+temperatures where both runs lie on the right branch, the released start-up moves VREF by 1.0..2.1 uV up to
+65 C and by 38 uV at 125 C: MNDK's off-state leakage into D1 (0.046 nA at tt, 125 C) is about 2.5 uV of
+input offset, which the offset gain of about 15 takes to VREF.
+
+**Mismatch** (`benches/blocks/startup_mc.sp`, slow_cold kit with the kit's mismatch on, -40 C, fixed
+seeds 1..200, one run at each supply, run once outside CI): every sample started, 200 of 200 at 1.62 V and
+200 of 200 at 1.98 V (the .op on the right branch and the end of the transient within 0.1% of it). VREF of
+the .op 0.9725..1.0144 V (sigma 7.0 mV, untrimmed) at 1.62 V, 0.9731..1.0152 V at 1.98 V. The kick ended
+at 14.8..15.1 us with the core at 1.30..1.45 of the sample's nominal current (1.62 V), at 11.7..11.8 us and
+2.16..2.40 (1.98 V); the injection into A ended 0.07 us later. t_settle 32.2..36.9 us, median 32.6
+(1.62 V); 24.8..31.9 us, median 26.5 (1.98 V).
+
+**A planted fault** (`tests/faults/startup_kick_phase.patch`, not in signoff/goolev.toml): MNK driven from
+QB instead of QK. In a copy with the patch applied, the start-up bench gives no figure at tt and
+slow_cold, both supplies: the core stays in its zero state (VREF near 0 V at the end of the transient)
+and the .op lies off the right branch.
 
 ## Open
 
-- The overshoot that follows from the VREF lag. The loop must recover from 1.4 to 3.7 times the nominal
-  current without dropping back under the release threshold, which is 0.92 at -40 C.
-- The top-cell change that passes VREF to Xstart.
-- The amplifier's output stage sets how strong MNKS must be. A current-limited second stage would let the
-  kick shrink.
+- The core overshoots to 1.4..2.5 times nominal and VREF to 1.33..1.69 V before the loop takes it back:
+  the kick ends on IB, whose node must first charge.
+- The kick's threshold is a bias ratio (0.15..0.43 of nominal at DC); the release that tracks the core is
+  the injection's.
