@@ -75,6 +75,11 @@ input-referred VT mismatch is smaller than the present weak-inversion mirror's n
 bank (fewer degeneration units), which lightens PG and shrinks the drawn core. Budgets: amplifier offset
 with its load 0.25 mV sigma in the plan, to be brought down to what the split needs for 0.9 of samples
 within 35 ppm/C.
+The split run again on the pair W=300 L=5, and three attempts (pair area with CC, a larger load, a larger
+dVEB against the offset gain), are in `doc/design/mismatch-split.md` (schematic, 50 seeds at slow_cold): the
+schematics now carry the pair W=480 L=5 nf=16 (2400 um2), the load W=200 L=12.5 and CC 8 units, yield 0.94;
+with the kit's pnp terms alone the model gives 0.95, and the row needs the other terms under 11 ppm/C of
+slope sigma together.
 
 ## 4. Benches, corners and CI
 

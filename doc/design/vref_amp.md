@@ -41,7 +41,7 @@ benches (`signoff sim`).
 | MNL | nfet_01v8 W=16 L=4 | 0.25 uA, the reference of MP5's current limit |
 | MPD | pfet_01v8 W=2.5 L=2 | diode of that reference |
 | MPL | pfet_01v8 W=240 L=2 nf=12 | MP5's current limit, 96 x MPD: 24 uA at IB = 1 uA, in triode (10..13 mV) in operation. It scales with IB |
-| MP3, MP4 | pfet_01v8 W=200 L=12.5 nf=10 | weak inversion, W/L = 16 (MP5's density, so D2 = D1 at balance); VSG 1.12 V at ss, -40 C leaves the pair 112 mV over VDSAT at 1.62 V. 2500 um2: sigma(dVT) 0.17 mV, the load's share of the trimmed-TC spread about 6 ppm/C. With CC = 8 units the mirror pole (about 110 kHz) stays 2.5 x over the UGB and adds gain margin (19.2 dB at slow_cold 1.62 V against 11.0 with 1600 um2); 3600 um2 slowed the start-up to 44.6 us (`doc/design/mismatch-split.md`) |
+| MP3, MP4 | pfet_01v8 W=200 L=12.5 nf=10 | weak inversion, W/L = 16 (MP5's density, so D2 = D1 at balance); VSG 1.12 V at ss, -40 C leaves the pair 112 mV over VDSAT at 1.62 V. 2500 um2: sigma(dVT) 0.17 mV, the load's share of the trimmed-TC spread about 6 ppm/C by area (7.7 measured with 1600 um2). With CC = 8 units the mirror pole (about 110 kHz) stays 2.5 x over the UGB and adds gain margin (19.2 dB at slow_cold 1.62 V against 11.0 with 1600 um2); 3600 um2 slowed the start-up to 44.6 us (`doc/design/mismatch-split.md`) |
 | MP5 | pfet_01v8 W=85 L=1.25 nf=5 | weak inversion, gm 55..68 uS; short L keeps its gate at 0.4 pF. Its density matches the load's, so D2 = D1 at balance and there is no systematic offset; 85 um (not 8 x 160/10 x 1.25) is the width that centres it at every corner (section 3.2) |
 | MNC | nfet_01v8_lvt W=1 L=1 | clamp from D1 to D2, off in balance (VDS -2..-3 mV) |
 | CC | cap_mim_m3_1 8 x 26 x 26 um | about 11 pF: UGB 42..45 kHz at slow_cold and fast_hot, under the SENSE pole of the 2400 um2 input pair (112..149 kHz); PM 63.6..69.7 deg, GM 18.1..19.7 dB at those four points (`doc/design/mismatch-split.md`) |

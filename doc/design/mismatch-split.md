@@ -1,0 +1,244 @@
+# Trimmed-TC spread at slow_cold, split by source
+
+Row `mc_tc_yield`: at least 0.9 of the 50 mismatch samples at slow_cold (ss, 1.62 V, -40 C, res and cap
+high) with a trimmed box TC of 35 ppm/C or less. Review findings R2, R3 and L2 ask which sources make the
+spread. This note gives the split on the design as it stands, three attempts at the terms that the design
+controls, and what the kit's own pnp terms leave.
+
+Every figure here is from the **schematic** (xschem netlists of the six cells, kit models), through the
+block deck `benches/blocks/mm_split.sp`, not from the extracted core that the sign-off's mc bench uses. The
+signoff's vref_core is the drawn one, which still carries the earlier input pair (W=50 L=20); see section 6.
+
+## 1. Method
+
+`make mm-split` (scripts `scripts/mm_switch.py`, `scripts/mm_split.py`, tests `tests/test_mm_split.py`):
+
+- `mm_switch.py` writes a copy of the kit in which every device subcircuit takes a switch on its mismatch
+  draws, and one cells file in which each kit device passes its group's switch. Every AGAUSS call stays in
+  place, so seed n gives each device the same draws as the sign-off's mc sample n; only the switched-off
+  groups' draws are multiplied by zero.
+- `mm_split.py run` runs, for each seed and each set of groups, one deck with only that set on: the mc
+  bench's trim search (binary, MSB first) with `.op` points at 27 C, then a `.dc` temperature sweep
+  -40..125 C. Each sample gives the box TC and the signed end-point slope (VREF(125) - VREF(-40)) /
+  (VREF(27) 165 C). The box TC does not add by source; the slope does, so the split is read in slope sigma.
+- Groups: `q1` (Q1's IS/XTI draw), `q2` (the eight Q2), `q3` (Q3), `bf` (BF of all ten pnp), `pair`
+  (MN1, MN2), `load` (MP3, MP4), `bank` (M1..M5 and their degeneration strings), `res` (R1, R2a, R2b, R3,
+  R4 and the trim divider), `rest` (every other device).
+
+Within the window that the row sets, the trimmed box TC is a function of the slope (section 4): TC = |slope|
+for a negative slope and slope + 3..8 ppm/C for a positive one (about + 4 near the limit), with a floor of
+9..12 ppm/C from the curvature (50 samples of section 2). A sample passes when its slope lies between about
+-35 and +31 ppm/C.
+
+## 2. Split of the design as it stands
+
+Design: input pair MN1/MN2 nfet_01v8_lvt W=300 L=5 nf=15; load MP3/MP4 pfet_01v8 W=160 L=10 nf=8; CC 4 x
+26 x 26 um; RZ 40 units: this branch after merging main at 2ef0819 (main's own schematic still has the pair W=50
+L=20 nf=5). Commands (schematic, slow_cold):
+
+    make mm-split MM_CORNER=slow_cold MM_SEEDS=1-50 MM_SETS="all pair load q1"
+    make mm-split MM_CORNER=slow_cold MM_SEEDS=1-20 MM_SETS="q2 q3 bf"
+    make mm-split MM_CORNER=slow_cold MM_SEEDS=1-10 MM_SETS="bank=m12+m3+m4+m5+rdeg res"
+
+(MM_JOBS 1..2; the three lines write the one results file build/mmsplit/split_slow_cold.csv, and the table
+below is `scripts/mm_split.py table` of it. Only the first line ran on the 50 seeds: the others were cut to
+20 and 10 seeds to leave room for the attempts in the time of the run, so their sigmas carry about 16% and
+24% of statistical error at one sigma. The set `rest` was not run on this design; on the earlier design
+(pair W=50 L=20) it was 0.9 ppm/C.)
+
+TC figures in ppm/C (box TC after the trim; slope = signed end-point slope), VREF(32) untrimmed at 27 C,
+vos = v(A) - v(SENSE) at code 32:
+
+| set | samples (failed) | TC mean | TC sigma | TC median | TC 90th pct | TC largest | share <= 35 | slope mean | slope sigma | VREF(32) mean | VREF(32) sigma | vos mean | vos sigma |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| all | 50 (0) | 21.51 | 10.95 | 19.82 | 33.85 | 69.53 | 0.94 | +0.54 | 21.15 | 0.99519 V | 0.510% | 0.0449 mV | 0.2231 mV |
+| pair | 50 (0) | 15.31 | 7.40 | 13.27 | 22.49 | 48.05 | 0.98 | -0.17 | 13.15 | 0.99517 V | 0.406% | 0.0494 mV | 0.1976 mV |
+| load | 50 (0) | 12.61 | 3.13 | 10.72 | 16.51 | 22.67 | 1.00 | -1.59 | 7.71 | 0.99546 V | 0.223% | 0.0356 mV | 0.1089 mV |
+| q1 | 50 (0) | 17.87 | 7.36 | 16.34 | 28.04 | 42.15 | 0.96 | -0.27 | 15.93 | 0.99535 V | 0.083% | 0.0414 mV | 0.0000 mV |
+| q2 | 20 (0) | 10.37 | 0.83 | 10.13 | 11.63 | 12.34 | 1.00 | -0.24 | 2.36 | 0.99533 V | 0.021% | 0.0414 mV | 0.0000 mV |
+| q3 | 20 (0) | 11.15 | 1.83 | 10.62 | 12.23 | 17.47 | 1.00 | +0.71 | 3.82 | 0.99536 V | 0.020% | 0.0414 mV | 0.0000 mV |
+| bf | 20 (0) | 10.04 | 0.66 | 9.76 | 11.20 | 11.52 | 1.00 | -0.81 | 2.57 | 0.99541 V | 0.035% | 0.0414 mV | 0.0000 mV |
+| bank | 10 (0) | 12.53 | 3.24 | 11.33 | 15.73 | 20.12 | 1.00 | -0.36 | 7.19 | 0.99530 V | 0.199% | 0.0414 mV | 0.0000 mV |
+| res | 10 (0) | 10.99 | 1.19 | 10.73 | 12.21 | 13.85 | 1.00 | -1.41 | 3.84 | 0.99526 V | 0.105% | 0.0414 mV | 0.0000 mV |
+
+Read in slope sigma (ppm/C), largest first: **q1 15.9**, **input pair 13.2**, load 7.7, bank 7.2 (10
+seeds), resistors 3.8 (10 seeds), q3 3.8, BF 2.6, q2 2.4; all together 21.2. The terms' squares add to
+24.1^2, about 30% more variance than the run with all of them on: the sigmas of 50 samples carry about 10%
+of error each (20% in variance), those of 20 and 10 samples more, and the terms do not add exactly (the
+trim code is an integer and the box TC bends at small slopes). The split ranks the terms; it does not sum
+to the total to better than that.
+
+Against the split of the earlier design (pair W=50 L=20, 1000 um2; figures from doc/plan-changes.md and
+signoff/pending, that run's outputs are lost): the pair
+went from 14.7 to 13.2 (1500 um2, 12.0 expected from the area alone), the load from 12.2 to 7.7 (the
+wider pair's larger gm takes a smaller share of the load's VT mismatch), q1 from 11.9 to 15.9 (not
+explained here: the earlier run's design also differed in M4 and R4, and its outputs are lost), and the
+total from 24.4 to 21.2. The yield went from 0.80 to 0.94 (47 of 50), median 18.4 to 19.8, 90th
+percentile 39.2 to 33.9 ppm/C.
+
+## 3. Three attempts
+
+Each attempt was run as a variant: copies of the six cells' netlists under build/ with the named devices
+changed by a scratch script (not committed), switched by `scripts/mm_switch.py` and run by
+`scripts/mm_split.py run DIR slow_cold 1-50 all`, the same deck and seeds as section 2. Attempts 1 and 2
+keep every instance, so each seed has the same draws as in section 2; attempt 3 changes resistor and bank
+counts, which shifts the draws, so its samples are not the same ones. The checks that each attempt must keep were run on the same variant, schematic,
+with the block decks: `benches/blocks/amp_loop.sp` (phase and gain margin of the loop broken at PG) at
+slow_cold and fast_hot, 1.62 and 1.98 V; `benches/blocks/amp_sat.sp` (least |VDS| - |VDSAT| of the
+amplifier's devices and of the input pair) at slow_cold 1.62 V; `benches/blocks/startup_ramp_ss.sp` (10 us
+supply ramp, slow_cold kit, 1.62 and 1.98 V, -40 and 125 C; settling time to 0.1%). Rows: loop_pm >= 45
+deg, loop_gm >= 10 dB, amp_saturation >= 0 mV, startup <= 50 us.
+
+The design as it stands, on the same decks: PM 50.5 / 56.6 / 57.0 / 57.9 deg and GM 15.3 / 19.5 / 19.8 /
+19.5 dB (slow_cold 1.62, 1.98 V; fast_hot 1.62, 1.98 V), UGB 74 kHz and SENSE pole 163 kHz at slow_cold
+1.62 V; least saturation margin 123 mV (MN1) at slow_cold 1.62 V.
+
+The offset's gain was measured first, with every mismatch off (set `none`) and a 0.30 mV source in series
+with MN2's gate (a what-if copy): at slow_cold the residual offset v(A) - v(SENSE) goes from 0.04 to
+0.34 mV, the trimmed slope from +0.11 to +17.47 ppm/C and VREF at code 32 by -0.61%: **51 ppm/C of trimmed
+slope per mV of offset** (1.8% of VREF per mV). The pair's 0.198 mV of offset sigma would give 10 ppm/C
+by that gain alone; the split gives 13.2 (not run down; a drift of the pair's offset with temperature
+would add to it).
+
+### Attempt 1: input pair area and inversion level
+
+- **Changed:** MN1, MN2 W=300 L=5 nf=15 (1500 um2) to W=480 L=5 nf=16 (2400 um2, W/L = 96); CC 4 to 8
+  units of 26 x 26 um (about 11 pF); RZ unchanged at 40 units.
+- **Why:** the pair is the largest term that the design controls (13.2 ppm/C). Its offset is the VT
+  mismatch (the pair is in weak inversion already, gm/ID near its ceiling), so only area cuts it:
+  sigma goes as 1/sqrt(WL), 13.2 x sqrt(1500/2400) = 10.4 ppm/C expected. The area is bounded by the
+  SENSE pole (the tap's 0.18 MOhm into MN2's gate): with CC = 6 units, 2400 um2 gave PM 48.1 deg and GM
+  9.1 dB at slow_cold 1.62 V (W=320 nf=16, 1600 um2, with CC = 4: 47.8 deg); CC = 8 lowers the UGB to 45 kHz under the SENSE pole
+  of 111 kHz. RZ of 20 or 28 units with CC = 8 lost margin (PM 47.1 and 53.2 deg), 3000 um2 with CC = 8 gave
+  PM 51.5 deg and GM 8.2 dB (under the 10 dB row).
+- **Gave (50 seeds, slow_cold):** yield **0.94** (47 of 50), median **19.27**, 90th percentile **29.49**,
+  largest 58.82 ppm/C; slope sigma 19.27 (against 21.15); offset sigma 0.187 mV (against 0.223). Seed by
+  seed against the design as it stands (same draws), the slope moved by 3.2 ppm/C sigma; the same three
+  seeds (20, 24, 34) fail in both.
+- **Checks:** PM 61.2 / 67.5 / 63.7 / 64.5 deg, GM **11.0** / 13.0 / 19.1 / 21.2 dB (slow_cold 1.62, 1.98;
+  fast_hot 1.62, 1.98 V); UGB 45 kHz, SENSE pole 111 kHz at slow_cold 1.62 V; saturation margin 112 mV (MN1;
+  MT 319, MN5 141); start-up 35.6 / 37.3 / 29.1 / 33.3 us (1.62 V -40 C, 1.62 V 125 C, 1.98 V -40 C,
+  1.98 V 125 C). All rows kept, but GM at slow_cold 1.62 V is 1 dB over its row.
+- **Area:** +1800 um2 of gate in the drawn core (two devices of 2400 against 1500 um2); +2700 um2 of MIM in
+  vref_amp (not drawn).
+
+### Attempt 2: a larger load
+
+- **Changed:** attempt 1, and MP3, MP4 W=160 L=10 nf=8 (1600 um2) to W=240 L=15 nf=12 (3600 um2), the
+  same W/L = 16, so MP5's density still matches and D2 = D1 at balance.
+- **Why:** the load's share of the offset is its VT mismatch times gm_load/gm_pair (14.2/22.9 = 0.62 at
+  slow_cold): 7.7 ppm/C, expected 7.7 x sqrt(1600/3600) = 5.1. The ratio itself cannot be lowered at
+  1.62 V: a strong-inversion load needs more VSG than the pair's 112 mV of margin leaves, and a degenerated
+  load would need the same degeneration on MP5 (to keep D2 = D1 over temperature), which divides the second
+  stage's gm, and with it the PG pole, by the same factor. Area is the lever left; the slower mirror pole
+  is what CC = 8 makes room for.
+- **Gave (50 seeds):** yield **0.92** (46 of 50), median **19.24**, 90th percentile **29.39**, largest 58.35;
+  slope sigma 19.50; offset sigma 0.170 mV (against 0.187 in attempt 1). The smaller offset did not show in
+  the slope: seed by seed against attempt 1 the slopes moved by 2.3 ppm/C sigma, within the spread of
+  the other terms, and seed 5 went from 30.5 to 36.0 ppm/C.
+- **Checks:** PM 66.6 / 72.4 / 71.7 / 72.4 deg, GM 17.9 / 16.7 / 18.3 / 18.0 dB; saturation margin 112 mV;
+  start-up **44.6** / 40.3 / 32.7 / 38.7 us: the mirror's 2.25 x capacitance slows the settling, 5.4 us
+  under the row at slow_cold 1.62 V.
+- **Area:** +4000 um2 of gate in vref_amp (not drawn) over attempt 1.
+
+### Attempt 3: the offset gain of the Kelvin tap
+
+- **Changed:** the bank's M1 2u to 3u and M2 2u to 1u (each unit keeps its own 45-unit degeneration
+  string); R2a 126 to 85 units, R2b 126 to 254 (about 3 R2a); in vref_comp R3a 18 to 12 and R3b 18 to 36;
+  R1 20 to 95 units. Input pair, load and CC as the design stands (1500 um2, 1600 um2, 4 units).
+- **Why:** the amplifier holds A = SENSE, so VT ln(8 IQ1/IQ2) = a R1' IQ2 - vos: an offset, and any VEB
+  error of Q1 or Q2, counts against dVEB = VT ln(8 IQ1/IQ2), whatever the tap fraction a. The trim acts on
+  a, so its authority does not depend on dVEB; the offset gain falls as dVEB rises. M1:M2 = 3:1 with the
+  B side's resistors three times the A side's makes IQ1/IQ2 = 3 at every temperature, dVEB = VT ln 24
+  (1.53 x), and R1' is raised to keep the PTAT current; R2a, R2b and R1 were then set by whole units for
+  a trimmed slope near zero at slow_cold and a code near 32. A first try that raised IQ1/IQ2 with a shorter
+  R2b alone (M1 = M2, R2b 92, R1 61 units) does not hold the ratio over temperature: its nominal sample
+  falls off the trim's range (VREF 1.055 V at code 32, 1.008 V at code 0) with a box TC of 1820 ppm/C.
+- **Gave, deterministic (every mismatch off, slow_cold):** trimmed slope -10.8 ppm/C, box TC 15.1 ppm/C
+  (design as it stands: +0.1 and 9.5). The offset gain, with 0.34 mV injected as above (on the neighbour
+  with R2b = 255 units): 41.7 ppm/C per mV against 51, **18% less**, not the 35% that ln 24 / ln 8 alone
+  would give. One unit of R2b moves the trimmed slope by 23 ppm/C (R2b 253 / 254 / 255: -33.9 / -10.8 /
+  +12.3), so whole units cannot centre it better than about 11 ppm/C, and the mismatch of R2b and of M2
+  reaches VREF with that gain: IQ2 is now the small difference of M2's current and R2b's.
+- **Gave (seeds, slow_cold):** A3MC
+- **Checks:** PM **29.9** / 36.0 / 39.4 / 40.4 deg and GM **6.3** / 8.0 / 13.2 / 14.6 dB (slow_cold 1.62,
+  1.98; fast_hot 1.62, 1.98 V): the UGB rises to 88..93 kHz (74..77 as the design stands) against the
+  SENSE pole's 121..166 kHz, and loop_pm and loop_gm are missed; saturation margin 117 mV; start-up
+  **56.0** / 46.3 / 39.5 / 38.8 us, over the 50 us row at slow_cold 1.62 V. Not kept.
+- **Area:** +174 unit resistors in the drawn core (R1 +75, R2a -41, R2b +128, R3 +12), about +4400 um2 of
+  resistor body, and the bank's order and buses change.
+
+
+## 4. What the kit's pnp terms leave
+
+The kit ties each pnp's XTI to its IS draw, so the `q1`, `q2`, `q3` terms are the kit's; the design could
+cut them only with more pnp area (several Q1 in parallel, a larger array), which the drawn core does not
+have room for. Their slope sigmas from section 2: q1 15.93 (50 seeds), q2 2.36 and q3 3.82 (20 seeds).
+Independent terms add in variance:
+
+    sigma_pnp = sqrt(15.93^2 + 2.36^2 + 3.82^2) = sqrt(253.8 + 5.6 + 14.6) = 16.55 ppm/C
+
+Yield model: the slope is normal with the nominal slope as its mean (+0.1 ppm/C at slow_cold, set `none`)
+and sample passes when its slope lies in -35..+31 ppm/C (section 1: TC = |slope| below zero, about slope
++ 4 above it near the limit), so
+
+    yield(sigma) = Phi((31 - 0.1)/sigma) - Phi((-35 - 0.1)/sigma)
+
+The model checks against the runs: the q1 set alone (sigma 15.93) gives 0.960 by the formula and 0.96
+(48 of 50) measured; attempt 1 (19.27) 0.911 against 0.94; the design as it stands (21.15) 0.879 against
+0.94 (the measured slope's tails are lighter than normal but for one sample at -69.5).
+
+- **With every other term zero**, the kit's pnp terms alone give yield(16.55) = Phi(1.867) - Phi(-2.121) =
+  0.969 - 0.017 = **0.95**. The kit's term alone does not keep the yield under 0.9.
+- **What the row needs:** yield(sigma) = 0.9 at sigma = 19.95 ppm/C, so every other term together (input
+  pair, load, bank, resistors, BF, rest) may take at most sqrt(19.95^2 - 16.55^2) = **11.1 ppm/C** of slope
+  sigma. Now they take sqrt(21.15^2 - 16.55^2) = 13.2 ppm/C (design as it stands) and sqrt(19.27^2 -
+  16.55^2) = 9.9 ppm/C with attempt 1's pair, from the measured totals.
+- q1 alone is 15.9 of the 16.55: the one Q1 against eight Q2 carries it. Its IS/XTI error is a VEB error of
+  Q1, which by the loop's equation (section 3, attempt 3) reaches VREF through the same gain as the
+  amplifier's offset, so a lower offset gain would cut it too (reasoned, not run as a split).
+
+
+## 5. Kept
+
+The schematics carry attempt 1's pair and CC with a load between the two tried:
+
+| device | was | now | why |
+|---|---|---|---|
+| MN1, MN2 (vref_core) | nfet_01v8_lvt W=300 L=5 nf=15 | **W=480 L=5 nf=16** | 2400 um2: the pair term, the largest the design controls, by 1/sqrt(area); nf even for the drawn quad (two halves of 8 fingers) |
+| MP3, MP4 (vref_amp) | pfet_01v8 W=160 L=10 nf=8 | **W=200 L=12.5 nf=10** | 2500 um2, W/L = 16 kept (MP5's density): a smaller load term, and with CC = 8 units gain margin at slow_cold (19.2 dB against 11.0 with 1600 um2); 3600 um2 (attempt 2) cost 9 us of start-up for no measured yield |
+| CC (vref_amp) | 4 x 26 x 26 um | **8 x 26 x 26 um** | UGB 42..45 kHz, under the SENSE pole that the larger pair lowers to 112 kHz at slow_cold |
+
+Figures of the kept sizes (schematic; variant run before the schematics were edited, netlists identical
+to `make netlist` of the edited schematics, which `make mm-split MM_SETS=all` reproduces):
+
+- **mc_tc_yield, 50 seeds, slow_cold:** yield **0.94** (47 of 50; seeds 20, 24, 34 fail, as in the design
+  before the change), median **19.25**, 90th percentile **29.39**, largest 58.54 ppm/C; slope sigma 19.40
+  (21.15 before); offset sigma 0.176 mV (0.223 before).
+- **Loop** (amp_loop.sp): PM 63.6 / 69.7 / 67.6 / 68.3 deg, GM 19.2 / 18.1 / 19.7 / 19.4 dB, UGB 43 / 45 /
+  42 / 42 kHz (slow_cold 1.62, 1.98; fast_hot 1.62, 1.98 V).
+- **Saturation** (amp_sat.sp, slow_cold 1.62 V): least margin 112 mV (MN1; MN2 115, MT 319, MN5 141).
+- **Start-up** (startup_ramp_ss.sp): 35.6 / 38.0 / 33.2 / 36.1 us (1.62 V -40 C, 1.62 V 125 C, 1.98 V
+  -40 C, 1.98 V 125 C).
+- **PSRR at 1 kHz** (amp_psrr.sp, slow_cold 1.62 V), not a condition of the attempts but a row: **37.1 dB**
+  against 38.8 dB for the design before this change on the same deck; both are under the 40 dB row. The
+  UGB is lower (43 against 74 kHz), the likely cause; the path has not been split. The 42.2 dB of doc/design/vref_amp.md was measured on the
+  earlier pair (W=50 L=20) and CC = 4 units; what moved it to 38.8 has not been run down.
+- **Area:** the pair adds 1800 um2 of gate to the drawn core, which is already over its 200 x 200 um
+  budget; the load (+1800 um2) and CC (+2700 um2 of MIM) are in vref_amp, not drawn.
+
+
+## 6. Not run, open
+
+- **Extracted core:** the sign-off simulates the drawn vref_core, whose pair is still W=50 L=20 nf=4
+  (`layout/vref_core.tcl`, MN_W, MN_L, MN_FINGERS). Until the layout draws W=480 L=5 (two halves of 8
+  fingers of 30 um), `signoff sim` shows none of the pair's change, and the pair replica of the sign-off's
+  amp_op bench (benches/amp_op.sp, now W=480 L=5 nf=16 as the schematic) does not match the drawn pair.
+  No `signoff sim` was run for this note.
+- Not run on the kept sizes: the tt points and the crossings of the loop, saturation, start-up and PSRR
+  decks; the start-up's mismatch deck; the split by source (only `all`).
+- The split's small terms ran on 20 or 10 seeds, and `rest` not at all (section 2).
+- Attempt 3's sizes are not in the schematics; a larger dVEB would need the loop compensated again and the
+  trim law checked (the R1 : Rd ratio changes) before it could be weighed.
+- PSRR at 1 kHz under the 40 dB row on the block deck, before and after this change (section 5).
+
