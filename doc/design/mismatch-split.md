@@ -127,8 +127,8 @@ would add to it).
 - **Changed:** attempt 1, and MP3, MP4 W=160 L=10 nf=8 (1600 um2) to W=240 L=15 nf=12 (3600 um2), the
   same W/L = 16, so MP5's density still matches and D2 = D1 at balance.
 - **Why:** the load's share of the offset is its VT mismatch times gm_load/gm_pair (14.2/22.9 = 0.62 at
-  slow_cold): 7.7 ppm/C, expected 7.7 x sqrt(1600/3600) = 5.1. The ratio itself cannot be lowered at
-  1.62 V: a strong-inversion load needs more VSG than the pair's 112 mV of margin leaves, and a degenerated
+  slow_cold): 7.7 ppm/C, expected 7.7 x sqrt(1600/3600) = 5.1. The ratio itself was not attacked (reasoned,
+  not run): at 1.62 V a strong-inversion load needs more VSG than the pair's 112 mV of margin leaves, and a degenerated
   load would need the same degeneration on MP5 (to keep D2 = D1 over temperature), which divides the second
   stage's gm, and with it the PG pole, by the same factor. Area is the lever left; the slower mirror pole
   is what CC = 8 makes room for.
@@ -137,8 +137,8 @@ would add to it).
   the slope: seed by seed against attempt 1 the slopes moved by 2.3 ppm/C sigma, within the spread of
   the other terms, and seed 5 went from 30.5 to 36.0 ppm/C.
 - **Checks:** PM 66.6 / 72.4 / 71.7 / 72.4 deg, GM 17.9 / 16.7 / 18.3 / 18.0 dB; saturation margin 112 mV;
-  start-up **44.6** / 40.3 / 32.7 / 38.7 us: the mirror's 2.25 x capacitance slows the settling, 5.4 us
-  under the row at slow_cold 1.62 V.
+  start-up **44.6** / 40.3 / 32.7 / 38.7 us: with 2.25 x the mirror's gate area the settling is 9 us
+  slower than attempt 1's, 5.4 us under the row at slow_cold 1.62 V.
 - **Area:** +4000 um2 of gate in vref_amp (not drawn) over attempt 1.
 
 ### Attempt 3: the offset gain of the Kelvin tap
@@ -158,9 +158,13 @@ would add to it).
   (design as it stands: +0.1 and 9.5). The offset gain, with 0.34 mV injected as above (on the neighbour
   with R2b = 255 units): 41.7 ppm/C per mV against 51, **18% less**, not the 35% that ln 24 / ln 8 alone
   would give. One unit of R2b moves the trimmed slope by 23 ppm/C (R2b 253 / 254 / 255: -33.9 / -10.8 /
-  +12.3), so whole units cannot centre it better than about 11 ppm/C, and the mismatch of R2b and of M2
-  reaches VREF with that gain: IQ2 is now the small difference of M2's current and R2b's.
-- **Gave (seeds, slow_cold):** A3MC
+  +12.3), so whole units cannot centre it better than about 11 ppm/C; by the same reasoning (not split) the
+  mismatch of R2b and of M2 reaches VREF with a larger gain: IQ2 is now the small difference of M2's current and R2b's.
+- **Gave (50 seeds, slow_cold):** yield **0.86** (43 of 50), median **17.40**, 90th percentile **37.69**,
+  largest 61.55 ppm/C; slope mean -10.94, sigma 19.71 (21.15 as the design stands, other draws); offset
+  sigma 0.223 mV, unchanged; codes 23..32. The spread is 7% narrower, but the nominal slope of -11 ppm/C
+  that whole units leave puts the lower tail over the limit: by the model of section 4 the same sigma
+  centred would give 0.905.
 - **Checks:** PM **29.9** / 36.0 / 39.4 / 40.4 deg and GM **6.3** / 8.0 / 13.2 / 14.6 dB (slow_cold 1.62,
   1.98; fast_hot 1.62, 1.98 V): the UGB rises to 88..93 kHz (74..77 as the design stands) against the
   SENSE pole's 121..166 kHz, and loop_pm and loop_gm are missed; saturation margin 117 mV; start-up
