@@ -164,7 +164,7 @@ would add to it).
   largest 61.55 ppm/C; slope mean -10.94, sigma 19.71 (21.15 as the design stands, other draws); offset
   sigma 0.223 mV, unchanged; codes 23..32. The spread is 7% narrower, but the nominal slope of -11 ppm/C
   that whole units leave puts the lower tail over the limit: by the model of section 4 the same sigma
-  centred would give 0.905.
+  centred would give 0.90.
 - **Checks:** PM **29.9** / 36.0 / 39.4 / 40.4 deg and GM **6.3** / 8.0 / 13.2 / 14.6 dB (slow_cold 1.62,
   1.98; fast_hot 1.62, 1.98 V): the UGB rises to 88..93 kHz (74..77 as the design stands) against the
   SENSE pole's 121..166 kHz, and loop_pm and loop_gm are missed; saturation margin 117 mV; start-up
