@@ -6,7 +6,7 @@
 *   clamp that turns MP5 off while the amplifier has no bias, is off in normal operation.
 * - The input pair MN1/MN2 sits in vref_core, which is drawn: it is measured from the port nodes A, SENSE,
 *   D1, D2, TAIL alone, so the figure means the same on the extracted core. Its VDS is read from the
-*   ports; its VDSAT is that of a replica in this bench (same device as MN1, MN2: W=480 L=5 nf=16) held at the pair's
+*   ports; its VDSAT is that of a replica in this bench (same device as MN1, MN2: W=50 L=20 nf=4) held at the pair's
 *   own VGS, VBS and VDS by controlled sources.
 * The operating point is a transient from a 10 us supply ramp, on the right branch (VREF within 1.0 V +-6%,
 * settled, supply current within idd_lo..idd_hi); the .op that the probes read must agree within 1 mV.
@@ -18,11 +18,11 @@ Xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 trim5 goolev_vref
 Eg1 g1 0 xdut.xvref.a xdut.xvref.tail 1
 Ed1 d1r 0 xdut.xvref.d1 xdut.xvref.tail 1
 Eb1 b1 0 0 xdut.xvref.tail 1
-Xrep1 d1r g1 0 b1 sky130_fd_pr__nfet_01v8_lvt L=5 W=480 nf=16 ad=69.6 as=78.3 pd=484.64 ps=545.22 nrd=0.000604 nrs=0.000604 mult=1 m=1
+Xrep1 d1r g1 0 b1 sky130_fd_pr__nfet_01v8_lvt L=20 W=50 nf=4 ad=7.25 as=10.875 pd=51.16 ps=76.74 nrd=0.0058 nrs=0.0058 mult=1 m=1
 Eg2 g2 0 xdut.xvref.sense xdut.xvref.tail 1
 Ed2 d2r 0 xdut.xvref.d2 xdut.xvref.tail 1
 Eb2 b2 0 0 xdut.xvref.tail 1
-Xrep2 d2r g2 0 b2 sky130_fd_pr__nfet_01v8_lvt L=5 W=480 nf=16 ad=69.6 as=78.3 pd=484.64 ps=545.22 nrd=0.000604 nrs=0.000604 mult=1 m=1
+Xrep2 d2r g2 0 b2 sky130_fd_pr__nfet_01v8_lvt L=20 W=50 nf=4 ad=7.25 as=10.875 pd=51.16 ps=76.74 nrd=0.0058 nrs=0.0058 mult=1 m=1
 .control
 set num_threads=1
 * vectors that outlive an analysis live in the const plot, made before the first one

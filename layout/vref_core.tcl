@@ -27,7 +27,7 @@ set N_DEG       45     ;# unit resistors in one degeneration string
 set DEG_PER_DEV 1      ;# degeneration strings a bank transistor (in parallel, VDD to its source node)
 set MN_W        50     ;# input pair MN1, MN2: nfet_01v8_lvt total width (um) of each ...
 set MN_L        20     ;# ... length (um); each is drawn as two halves of MN_W/2
-set MN_FINGERS  2      ;# fingers a half (12.5 um each: the quad stays as low as the pnp array)
+set MN_FINGERS  2      ;# fingers a half (12.5 um each: the quad stays as low as the pnp array); schematic nf = 2 x this
 set N_R1        20     ;# R1, unit resistors in series (B to E2)
 set N_R2        126    ;# R2a (A to VSS) and R2b (B to VSS), unit resistors in series
 set UNIT_W      1.41   ;# the unit resistor: res_high_po_1p41 ...

@@ -125,17 +125,15 @@ C {devices/lab_pin.sym} 300 730 0 0 {name=l614 lab=r2b[124:0],VSS}
 C {devices/lab_pin.sym} 280 700 0 0 {name=l615 lab=VSS}
 T {R2a, R2b: 126 units (0.56 MOhm): VA/R2 is the CTAT half of the 2 uA leg current (about 1.2 uA)} 340 690 0 0 0.2 0.2 {}
 
-T {Amplifier input pair: nfet_01v8_lvt W=480 L=5 (nf=16, drawn as two halves of 8 fingers each in the cross-coupled quad),
-2400 um2 each: VT sigma 0.11 mV a device (kit 5.456 mV um), 0.16 mV for the pair. The pair is the largest term of the
-trimmed-TC spread at slow_cold that the design controls (13.2 ppm/C slope sigma of 21.2 with 1500 um2; split and
-attempts in doc/design/mismatch-split.md). 2400 um2 is what the SENSE pole allows with CC = 8 x 26 x 26 um in
-vref_amp: the tap (about 0.18 MOhm at slow_cold) into MN2's gate puts the SENSE pole at 112 kHz, 2.6 x the UGB of
-43 kHz; loop PM 63.6 deg, GM 19.2 dB at slow_cold 1.62 V (benches/blocks/amp_loop.sp; 50.5 deg with 1500 um2 and
-CC = 4 units). W/L = 96: weak inversion, gm 22.9 uS at slow_cold, so the load's share of the offset is
-gm_load/gm_pair = 0.62. lvt keeps TAIL above the tail's VDSAT with VA down to 0.45 V at fast_hot; the pair keeps
-112 mV of VDS over VDSAT at slow_cold 1.62 V (benches/blocks/amp_sat.sp). MN1 senses A, MN2 senses SENSE; the load
-mirror's diode is on D1, so PG follows +(SENSE - A) and the loop through the core is negative.} -420 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1000 0 0 {name=MN1 L=5 W=480 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X
+T {Amplifier input pair: nfet_01v8_lvt W=50 L=20 (nf=4, drawn as two halves of two 12.5 um fingers in the
+cross-coupled quad), 1000 um2 each: VT sigma 0.17 mV a device. A wider pair cuts its share of the trimmed-TC
+spread (W=480 L=5: yield 0.94 against 0.80..0.84, doc/design/mismatch-split.md) but its gate-drain overlap
+couples the supply's ripple (D2 follows VDD) into SENSE, a 0.18 MOhm tap: PSRR at 1 kHz, slow_cold 1.62 V,
+code 32, 43.0 dB at W=50, 41.4 at W=80, 39.7 at W=120 (L=20), 37.0 at W=480 L=5 against the 40 dB row
+(benches/blocks/codes_psrr_loop.sp); L = 20 is the lvt model's longest bin. lvt keeps TAIL above the tail's
+VDSAT with VA down to 0.45 V at fast_hot. MN1 senses A, MN2 senses SENSE; the load mirror's diode is on D1,
+so PG follows +(SENSE - A) and the loop through the core is negative.} -420 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1000 0 0 {name=MN1 L=20 W=50 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -143,7 +141,7 @@ C {devices/lab_pin.sym} 20 970 0 0 {name=l701 lab=D1}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l702 lab=A}
 C {devices/lab_pin.sym} 20 1030 0 0 {name=l703 lab=TAIL}
 C {devices/lab_pin.sym} 20 1000 0 0 {name=l704 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1000 0 0 {name=MN2 L=5 W=480 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1000 0 0 {name=MN2 L=20 W=50 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

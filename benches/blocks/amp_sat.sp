@@ -6,7 +6,7 @@
 * bias (MB, MT, MN5, MP3, MP4, MP5, MNL, MPD). MPL (MP5's current limit) runs in triode by design and
 * MNC (the D1-D2 clamp) is off in balance; their VDS is printed, not judged.
 * The input pair MN1/MN2 sits in vref_core: its VDS comes from the port nodes D1, D2, TAIL, and its VDSAT
-* from a replica in this bench (same device as MN1, MN2: W=480 L=5 nf=16) held by controlled sources at the pair's VGS,
+* from a replica in this bench (same device as MN1, MN2: W=50 L=20 nf=4) held by controlled sources at the pair's VGS,
 * VDS and VBS, so the figure means the same with the core extracted (review R11).
 * Printed: sat_margin_mv (least margin over the judged devices and the pair), the margins one by one,
 * amp_current_ua (IB + tail + MN5 + MNL), sys_offset_mv = v(SENSE) - v(A), and gm and capacitances for the
@@ -34,11 +34,11 @@ Rt5 t5 vdd 1k
 Eg1 g1 0 xdut.xvref.a xdut.xvref.tail 1
 Ed1 d1r 0 xdut.xvref.d1 xdut.xvref.tail 1
 Eb1 b1 0 0 xdut.xvref.tail 1
-Xrep1 d1r g1 0 b1 sky130_fd_pr__nfet_01v8_lvt L=5 W=480 nf=16 ad=69.6 as=78.3 pd=484.64 ps=545.22 nrd=0.000604 nrs=0.000604 mult=1 m=1
+Xrep1 d1r g1 0 b1 sky130_fd_pr__nfet_01v8_lvt L=20 W=50 nf=4 ad=7.25 as=10.875 pd=51.16 ps=76.74 nrd=0.0058 nrs=0.0058 mult=1 m=1
 Eg2 g2 0 xdut.xvref.sense xdut.xvref.tail 1
 Ed2 d2r 0 xdut.xvref.d2 xdut.xvref.tail 1
 Eb2 b2 0 0 xdut.xvref.tail 1
-Xrep2 d2r g2 0 b2 sky130_fd_pr__nfet_01v8_lvt L=5 W=480 nf=16 ad=69.6 as=78.3 pd=484.64 ps=545.22 nrd=0.000604 nrs=0.000604 mult=1 m=1
+Xrep2 d2r g2 0 b2 sky130_fd_pr__nfet_01v8_lvt L=20 W=50 nf=4 ad=7.25 as=10.875 pd=51.16 ps=76.74 nrd=0.0058 nrs=0.0058 mult=1 m=1
 .nodeset v(vref)=1.0 v(xdut.xvref.a)=0.7 v(xdut.xvref.b)=0.7 v(xdut.xvref.e2)=0.62 v(xdut.xvref.e3)=0.66
 + v(xdut.xvref.sense)=0.7 v(xdut.pg)=0.4 v(xdut.xvref.d1)=0.8 v(xdut.xvref.d2)=0.8 v(xdut.xvref.tail)=0.22
 + v(xdut.xvref.ib)=0.55
