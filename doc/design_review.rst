@@ -43,13 +43,16 @@ Held on the first version of the plan, before any circuit existed, by reading an
      - budget rewritten with these gains; sigma(Vos) <= 0.25 mV; a degenerated PMOS bank
      - mc at slow_cold printing each sample's code and TC (sign-off); a +0.5% width step on M2 in the tc
        bench (block run)
-     - see L2 for the mc figures; the M2 step run is listed under L2
+     - open with L2: the offset's gain measured on the schematic, 51 ppm/C of trimmed slope a mV at
+       slow_cold (0.34 mV in series with MN2's gate, ``doc/design/mismatch-split.md``); the +0.5% step on M2
+       was not run
    * - R3
      - the kit ties XTI to the IS draw: about 13 ppm/C sigma of trimmed TC from Q1 that the trim cannot touch
      - high
      - counted in the budget as the principal risk; the specification fixes one Q1 and eight Q2
      - mc at slow_cold; a split of the TC sigma by source on the same seeds
-     - see L2
+     - confirmed by the split (L2): Q1's IS/XTI draw is the largest term, 15.9 ppm/C of slope sigma; the
+       pnp terms together 16.6, which alone would still allow a yield of 0.95
    * - R4
      - a series tap string of sub-unit segments makes the TC depend on the code through the resistor heads
      - high
@@ -97,15 +100,19 @@ Held on the first version of the plan, before any circuit existed, by reading an
      - UGB 50..100 kHz; second-stage pole >= 2.5 x UGB; SENSE and A poles >= 5 x UGB
      - loop at the six corner-supply points (sign-off); .ac of the PG, SENSE and A poles
        (``benches/blocks/amp_loop.sp``)
-     - open. PM 64.8..69.5 deg, GM 17.4..18.8 dB; UGB 58..63 kHz; SENSE pole 189..239 kHz, 3.0..3.8 x UGB
-       (plan 5 x; ``doc/notes/trim-sense-pole.md``); A pole 0.97..2.2 MHz (first landing)
+     - first landing: PM 64.8..69.5 deg, GM 17.4..18.8 dB; UGB 58..63 kHz; SENSE pole 189..239 kHz,
+       3.0..3.8 x UGB (plan 5 x; ``doc/notes/trim-sense-pole.md``); A pole 0.97..2.2 MHz. With CC of 8 units
+       (L2; schematic, slow_cold 1.62 V and fast_hot 1.98 V): UGB 32.0 / 33.5 kHz, SENSE pole 189 / 238 kHz
+       (5.9 / 7.1 x UGB, the plan's 5 x met), A pole 1.0 / 2.3 MHz, PM 85.4 / 84.5 deg, GM 16.7 / 17.5 dB;
+       the plan's UGB of 50..100 kHz is now missed, which the start-up row absorbs (33.5..36.8 us at
+       slow_cold, extracted core). Kept open in ``signoff/pending`` for the UGB
    * - R10
      - a strong-inversion bank leaves the second stage no room at ss, 1.62 V, -40 C
      - medium
      - the bank in weak or moderate inversion, degenerated; PG >= 0.3 V budgeted
      - amp_op at slow_cold with the bank's margins beside it (sign-off)
      - row met, budget open: least margin 140.8 mV (MN5); PG 0.176 V against the 0.3 V budget (first
-       landing)
+       landing); with the extracted core and the kept sizes 136.7 mV (signoff sim, slow_cold)
    * - R11
      - amp_saturation cannot use device probes once the core is extracted
      - medium
@@ -200,9 +207,17 @@ slow_cold 1.62 V with its nodes written out.
      - trimmed-TC yield 0.80 at slow_cold (row 0.9): a large term does not move the code (the XTI draws of
        Q1 and Q3, by estimate, beside the offset of 0.29 mV)
      - high
-     - in work
-     - a split of the sigma by source on the same seeds; mc at slow_cold
-     - in work
+     - three attempts on the terms the design controls (``doc/design/mismatch-split.md``): the input pair
+       W=480 L=5 with CC of 8 units (0.94 on the schematic), a larger load (0.92), a larger dVEB against
+       the offset gain (0.86, loop and start-up rows missed). The first costs the PSRR row (37.0 dB; the
+       pair's gate-drain overlap into SENSE, ``doc/notes/pair-width-psrr.md``), so the pair stays W=50
+       L=20; the load W=200 L=12.5 and CC of 8 units are kept. Not reached: the row stays open in
+       ``signoff/pending`` with its figure
+     - the split by source, 50 seeds at slow_cold (``make mm-split``, schematic); the three attempts on the
+       same seeds; mc at slow_cold (sign-off, extracted core)
+     - open. Split (schematic, pair W=300 L=5): slope sigma q1 15.9, pair 13.2, load 7.7, bank 7.2, resistors
+       3.8, q3 3.8, BF 2.6, q2 2.4, all 21.2 ppm/C; the kit's pnp terms alone would give 0.95, so the other
+       terms must come down to 11.1 ppm/C together. Extracted core, kept sizes: YIELD_EXT
    * - L3
      - PSRR 42.4 dB at slow_cold 1.62 V (row 40 dB), line regulation 1.9 mV/V: little margin
      - medium
@@ -235,9 +250,12 @@ slow_cold 1.62 V with its nodes written out.
      - the PMOS bank puts 4400 um2 of gate on PG while its degeneration already divides its VT mismatch by
        6.6
      - medium
-     - in work (sized from the split of L2)
-     - loop and startup with the chosen bank
-     - in work
+     - not changed: the split puts the bank at 7.2 ppm/C of slope sigma (10 seeds; 6.2 on the first
+       landing's split), the fourth term; half the degeneration would raise it 1.74 x and half the gate
+       area 1.41 x, in a row that is open. PG's load is 11.1 pF at 10 kHz (the plan's 20..30 pF was the bare
+       gate capacitance), and the start-up no longer pulls PG through a strong kick (L1)
+     - loop and startup at slow_cold with the bank kept (signoff sim, extracted core)
+     - closed with the bank kept: PM 84.5..87.5 deg, startup 33.5..36.8 us at slow_cold
    * - L6
      - the review table stood apart from ``doc/design_review.rst``, without severities, in a second
        document tree
@@ -296,9 +314,14 @@ review. The runs below were made afterwards.
        reach about 9..13 ppm/C sigma; the pair's VDS at slow_cold with W/L 60 and a strong-inversion load
        has little room
      - high
-     - P3_FIX
-     - P3_TEST
-     - P3_RESULT
+     - the pair W=480 L=5 was tried (attempt 1) and refused for PSRR; the load enlarged to W=200 L=12.5
+       (W/L 16 kept, VSG unchanged, so the pair's VDS is unchanged); the strong-inversion load was reasoned
+       out (it needs more VSG than the pair's margin leaves at 1.62 V)
+     - amp_op at slow_cold (sign-off, extracted core) and ``benches/blocks/amp_sat.sp`` (schematic,
+       slow_cold 1.62 V); the crossings (amp_op at ff 1.62 V 125 C among them, ``make crossings``); the
+       split and attempts of L2
+     - row met: least margin 136.7 mV (MN5), the pair 192 / 195 mV over VDSAT; the offset's share stays
+       the open term of L2
    * - P4
      - PSRR margin: the deep n-well estimate may be low by 1.78 x (about 40 dB); the bench held the trim
        pins quiet; the plan said the loop gain does not act at SENSE (it is the amplifier's input, so the

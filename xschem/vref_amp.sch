@@ -61,7 +61,7 @@ C {devices/lab_pin.sym} 1380 0 0 0 {name=l17 lab=D1}
 C {devices/lab_pin.sym} 1420 -30 0 0 {name=l18 lab=VDD}
 C {devices/lab_pin.sym} 1420 0 0 0 {name=l19 lab=VDD}
 T {MP3: load diode on D1, 0.75 uA, W=200 L=12.5 (nf=10): weak inversion, VSG 1.12 V at ss, -40 C, so the pair keeps
-0.18 V of VDS over VDSAT at 1.62 V (amp_op); W/L = 16 as before, so its density still matches MP5's (no systematic
+0.19 V of VDS over VDSAT at 1.62 V (amp_sat.sp); W/L = 16 as before, so its density still matches MP5's (no systematic
 offset). 2500 um2 for sigma(dVT) 0.17 mV: the load's share of the trimmed-TC spread falls by area (7.7 ppm/C
 measured with 1600 um2, doc/design/mismatch-split.md); 3600 um2 slowed the start-up to 44.6 us at slow_cold
 1.62 V for no measured gain in the yield} 1450 -10 0 0 0.2 0.2 {}
@@ -124,13 +124,13 @@ C {devices/lab_pin.sym} 2780 400 0 0 {name=l41 lab=nbp}
 C {devices/lab_pin.sym} 2820 370 0 0 {name=l42 lab=VDD}
 C {devices/lab_pin.sym} 2820 400 0 0 {name=l43 lab=VDD}
 T {MPD: diode of the limit's reference} 2850 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 0 0 0 {name=CC model=cap_mim_m3_1 W=26 L=26 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 0 0 0 {name=CC model=cap_mim_m3_1 W=26 L=26 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 4200 -30 0 0 {name=l44 lab=D2}
 C {devices/lab_pin.sym} 4200 30 0 0 {name=l45 lab=z}
-T {CC: Miller capacitor, 8 x 26 x 26 um (about 11 pF): UGB of the loop about 32 kHz at slow_cold, PM 84.5..87.5 deg and
-GM 15.7..16.9 dB with the extracted core; against 4 units, 0.8 dB more PSRR at 1 kHz (43.0 against 42.2 dB at
-slow_cold 1.62 V, code 32, benches/blocks/codes_psrr_loop.sp) and margin for the larger load's mirror pole;
-the start-up settles in 33.5..36.8 us at slow_cold (startup bench, extracted core)} 4240 -10 0 0 0.2 0.2 {}
+T {CC: Miller capacitor, 4 x 26 x 26 um (about 5.5 pF): UGB of the loop 57..66 kHz, PM 70.0..75.0 deg, GM 15.5..16.7 dB
+at slow_cold and fast_hot (benches/blocks/amp_loop.sp, schematic). 8 units gave 85 deg and 0.8 dB more PSRR, but slowed
+the start-up at ss, 125 C to 53.1 us against the 50 us row (39.3 us with 4 units, benches/blocks/startup_ramp_ss.sp;
+doc/notes/amp-cc-startup-hot.md)} 4240 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 4200 200 0 0 {name=RZ[39:0] L=18 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 4200 170 0 0 {name=l46 lab=z,rz[38:0]}
 C {devices/lab_pin.sym} 4200 230 0 0 {name=l47 lab=rz[38:0],PG}

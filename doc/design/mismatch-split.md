@@ -6,8 +6,8 @@ spread. This note gives the split on the design as it stands, three attempts at 
 controls, and what the kit's own pnp terms leave.
 
 Every figure here is from the **schematic** (xschem netlists of the six cells, kit models), through the
-block deck `benches/blocks/mm_split.sp`, not from the extracted core that the sign-off's mc bench uses. The
-signoff's vref_core is the drawn one, which still carries the earlier input pair (W=50 L=20); see section 6.
+block deck `benches/blocks/mm_split.sp`, not from the extracted core that the sign-off's mc bench uses,
+unless a figure says "extracted core". The drawn core carries the pair that was kept, W=50 L=20 (section 5).
 
 ## 1. Method
 
@@ -33,8 +33,8 @@ for a negative slope and slope + 3..8 ppm/C for a positive one (about + 4 near t
 ## 2. Split of the design as it stands
 
 Design: input pair MN1/MN2 nfet_01v8_lvt W=300 L=5 nf=15; load MP3/MP4 pfet_01v8 W=160 L=10 nf=8; CC 4 x
-26 x 26 um; RZ 40 units: this branch after merging main at 2ef0819 (main's own schematic still has the pair W=50
-L=20 nf=5). Commands (schematic, slow_cold):
+26 x 26 um; RZ 40 units: a work copy of the design at 2ef0819 with the pair W=300 L=5 in place of the landed
+W=50 L=20 nf=5. Commands (schematic, slow_cold):
 
     make mm-split MM_CORNER=slow_cold MM_SEEDS=1-50 MM_SETS="all pair load q1"
     make mm-split MM_CORNER=slow_cold MM_SEEDS=1-20 MM_SETS="q2 q3 bf"
@@ -203,46 +203,57 @@ The model checks against the runs: the q1 set alone (sigma 15.93) gives 0.960 by
   amplifier's offset, so a lower offset gain would cut it too (reasoned, not run as a split).
 
 
-## 5. Kept
+## 5. Kept, and why not attempt 1's pair
 
-The schematics carry attempt 1's pair and CC with a load between the two tried:
+Attempt 1's pair was first carried into the schematics, and the whole reference then missed its PSRR
+row: `benches/blocks/codes_psrr_loop.sp` (schematic, slow_cold 1.62 V, -40 C, code 32, trim pins carrying
+the supply's ripple) gave 37.0 dB against the 40 dB row. A sweep of one change at a time on the same deck
+(variant netlists of the six cells, code 32 unless named):
+
+| input pair (L=20 unless named) | CC | load | PSRR at 1 kHz | PM | UGB |
+|---|---|---|---|---|---|
+| W=480 L=5 (2400 um2) | 8 | W=200 L=12.5 | 37.0 dB (41.8 dB at 100 Hz) | 63.6 deg | 43 kHz |
+| W=480 L=5 | 4 | W=200 L=12.5 | 36.7 dB | 35.0 deg | 68 kHz |
+| W=480 L=5 | 8 | W=160 L=10 | 37.0 dB | 61.2 deg | 45 kHz |
+| W=240 L=10 (2400 um2) | 8 | W=200 L=12.5 | 38.7 dB | 63.3 deg | 38 kHz |
+| W=120 (2400 um2) | 8 | W=200 L=12.5 | 39.7 dB | 62.5 deg | 34 kHz |
+| W=100 (2000 um2) | 8 | W=200 L=12.5 | 40.5 dB | 68.8 deg | 34 kHz |
+| W=80 (1600 um2) | 8 | W=200 L=12.5 | 41.4 dB; 40.3 dB at code 63 | 75.3 deg | 33 kHz |
+| W=50 (1000 um2) | 8 | W=200 L=12.5 | 43.0 dB; 42.0 dB at code 63 | 85.4 deg | 32 kHz |
+| W=50 (1000 um2) | 4 | W=200 L=12.5 | 42.2 dB; 41.3 dB at code 63 | 70.0 deg | 57 kHz |
+
+The loss follows the pair's width, not its area, the load or the loop gain (CC moves it by under 1 dB),
+and it grows with frequency (4.8 dB better at 100 Hz): a capacitive path that scales with W, the gate-drain
+overlap of MN2. D2 follows VDD (MP5 holds its VSG), and MN2's overlap puts that ripple into SENSE, the
+divider's tap of about 0.18 MOhm, where it acts as an input offset and reaches VREF through the offset gain
+(about 18 mV a mV). The lvt model has no bin over L = 20 um (L = 25, 30 and 40 found no model), so area can
+be added only by width. The trimmed-TC spread and PSRR therefore trade through the pair's width in this
+input stage; a cascoded pair (drains held off VDD) or a low-impedance SENSE would break the trade, and
+both are changes of the architecture not made in this step.
+
+Kept:
 
 | device | was | now | why |
 |---|---|---|---|
-| MN1, MN2 (vref_core) | nfet_01v8_lvt W=300 L=5 nf=15 | **W=480 L=5 nf=16** | 2400 um2: the pair term, the largest the design controls, by 1/sqrt(area); nf even for the drawn quad (two halves of 8 fingers) |
-| MP3, MP4 (vref_amp) | pfet_01v8 W=160 L=10 nf=8 | **W=200 L=12.5 nf=10** | 2500 um2, W/L = 16 kept (MP5's density): a smaller load term, and with CC = 8 units gain margin at slow_cold (19.2 dB against 11.0 with 1600 um2); 3600 um2 (attempt 2) cost 9 us of start-up for no measured yield |
-| CC (vref_amp) | 4 x 26 x 26 um | **8 x 26 x 26 um** | UGB 42..45 kHz, under the SENSE pole that the larger pair lowers to 112 kHz at slow_cold |
+| MN1, MN2 (vref_core) | nfet_01v8_lvt W=50 L=20 nf=5 | **W=50 L=20 nf=4** | PSRR (above); nf = 4 is what is drawn (two halves of two fingers) |
+| MP3, MP4 (vref_amp) | pfet_01v8 W=160 L=10 nf=8 | **W=200 L=12.5 nf=10** | 2500 um2, W/L = 16 kept (MP5's density): a smaller load term by area; 3600 um2 (attempt 2) cost 9 us of start-up for no measured yield |
+| CC (vref_amp) | 4 x 26 x 26 um | **8 x 26 x 26 um** | 0.8 dB more PSRR (43.0 against 42.2 dB) and 85 deg of phase margin at slow_cold 1.62 V |
 
-Figures of the kept sizes (schematic; variant run before the schematics were edited, netlists identical
-to `make netlist` of the edited schematics, which `make mm-split MM_SETS=all` reproduces):
+Figures of the kept sizes with the extracted core (`signoff sim signoff/goolev.toml BENCH --corner
+slow_cold`): loop PM 84.5..87.5 deg, GM 15.7..16.9 dB; psrr 41.9..44.2 dB; startup 33.5..36.8 us;
+amp_saturation 136.7 mV (MN5; the pair 192 / 195 mV in `benches/blocks/amp_sat.sp`, schematic). The
+yield of the kept sizes is the sign-off mc row (README). Before these attempts, the extracted core with the
+first landing's load and CC gave 0.72 (36 of 50; median 25.2, 90th percentile 47.8, largest 73.7 ppm/C;
+`signoff sim signoff/goolev.toml mc --corner slow_cold`).
 
-- **mc_tc_yield, 50 seeds, slow_cold:** yield **0.94** (47 of 50; seeds 20, 24, 34 fail, as in the design
-  before the change), median **19.25**, 90th percentile **29.39**, largest 58.54 ppm/C; slope sigma 19.40
-  (21.15 before); offset sigma 0.176 mV (0.223 before).
-- **Loop** (amp_loop.sp): PM 63.6 / 69.7 / 67.6 / 68.3 deg, GM 19.2 / 18.1 / 19.7 / 19.4 dB, UGB 43 / 45 /
-  42 / 42 kHz (slow_cold 1.62, 1.98; fast_hot 1.62, 1.98 V).
-- **Saturation** (amp_sat.sp, slow_cold 1.62 V): least margin 112 mV (MN1; MN2 115, MT 319, MN5 141).
-- **Start-up** (startup_ramp_ss.sp): 35.6 / 38.0 / 33.2 / 36.1 us (1.62 V -40 C, 1.62 V 125 C, 1.98 V
-  -40 C, 1.98 V 125 C).
-- **PSRR at 1 kHz** (amp_psrr.sp, slow_cold 1.62 V), not a condition of the attempts but a row: **37.1 dB**
-  against 38.8 dB for the design before this change on the same deck; both are under the 40 dB row. The
-  UGB is lower (43 against 74 kHz), the likely cause; the path has not been split. The 42.2 dB of doc/design/vref_amp.md was measured on the
-  earlier pair (W=50 L=20) and CC = 4 units; what moved it to 38.8 has not been run down.
-- **Area:** the pair adds 1800 um2 of gate to the drawn core, which is already over its 200 x 200 um
-  budget; the load (+1800 um2) and CC (+2700 um2 of MIM) are in vref_amp, not drawn.
-
+The row stays open: three attempts are recorded above; the one that reaches the row (attempt 1, 0.94 on
+the schematic) costs the PSRR row, and the kit's pnp terms alone would allow 0.95 (section 4), so the
+miss is the input stage's, not the kit's.
 
 ## 6. Not run, open
 
-- **Extracted core:** the sign-off simulates the drawn vref_core, whose pair is still W=50 L=20 nf=4
-  (`layout/vref_core.tcl`, MN_W, MN_L, MN_FINGERS). Until the layout draws W=480 L=5 (two halves of 8
-  fingers of 30 um), `signoff sim` shows none of the pair's change, and the pair replica of the sign-off's
-  amp_op bench (benches/amp_op.sp, now W=480 L=5 nf=16 as the schematic) does not match the drawn pair.
-  No `signoff sim` was run for this note.
-- Not run on the kept sizes: the tt points and the crossings of the loop, saturation, start-up and PSRR
-  decks; the start-up's mismatch deck; the split by source (only `all`).
+- The split by source on the kept sizes (only the design before the attempts was split).
 - The split's small terms ran on 20 or 10 seeds, and `rest` not at all (section 2).
 - Attempt 3's sizes are not in the schematics; a larger dVEB would need the loop compensated again and the
   trim law checked (the R1 : Rd ratio changes) before it could be weighed.
-- PSRR at 1 kHz under the 40 dB row on the block deck, before and after this change (section 5).
-
+- A cascoded input pair or a low-impedance SENSE (section 5): not designed.

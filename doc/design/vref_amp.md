@@ -2,7 +2,7 @@
 
 Schematic `xschem/vref_amp.sch`, netlisted by `make build/netlist/vref_amp.spice`. Ports, in order:
 `VDD VSS D1 D2 TAIL IB PG`. The input pair (MN1: gate A, drain D1; MN2: gate SENSE, drain D2; sources
-TAIL; nfet_01v8_lvt W=480 L=5 nf=20, 2400 um2 each) is in vref_core; this cell is the rest of a two-stage Miller op-amp.
+TAIL; nfet_01v8_lvt W=50 L=20 nf=4, 1000 um2 each) is in vref_core; this cell is the rest of a two-stage Miller op-amp.
 Every figure below is from the schematic (xschem netlists of all six cells, kit models) through the
 block benches named beside it, run with the cells as they stand now (the trim cell with its switch tree at
 code 32, the start-up of `doc/design/vref_startup.md`, M4 = 8u into R4 of 29 units), or from the sign-off
@@ -41,10 +41,10 @@ benches (`signoff sim`).
 | MNL | nfet_01v8 W=16 L=4 | 0.25 uA, the reference of MP5's current limit |
 | MPD | pfet_01v8 W=2.5 L=2 | diode of that reference |
 | MPL | pfet_01v8 W=240 L=2 nf=12 | MP5's current limit, 96 x MPD: 24 uA at IB = 1 uA, in triode (10..13 mV) in operation. It scales with IB |
-| MP3, MP4 | pfet_01v8 W=200 L=12.5 nf=10 | weak inversion, W/L = 16 (MP5's density, so D2 = D1 at balance); VSG 1.12 V at ss, -40 C leaves the pair 112 mV over VDSAT at 1.62 V. 2500 um2: sigma(dVT) 0.17 mV, the load's share of the trimmed-TC spread about 6 ppm/C by area (7.7 measured with 1600 um2). With CC = 8 units the mirror pole (about 110 kHz) stays 2.5 x over the UGB and adds gain margin (19.2 dB at slow_cold 1.62 V against 11.0 with 1600 um2); 3600 um2 slowed the start-up to 44.6 us (`doc/design/mismatch-split.md`) |
+| MP3, MP4 | pfet_01v8 W=200 L=12.5 nf=10 | weak inversion, W/L = 16 (MP5's density, so D2 = D1 at balance); VSG 1.12 V at ss, -40 C leaves the pair 192 mV over VDSAT at 1.62 V (amp_sat.sp). 2500 um2: sigma(dVT) 0.17 mV, the load's share of the trimmed-TC spread falls by area (7.7 ppm/C measured with 1600 um2 and the W=300 pair); 3600 um2 slowed the start-up to 44.6 us (`doc/design/mismatch-split.md`) |
 | MP5 | pfet_01v8 W=85 L=1.25 nf=5 | weak inversion, gm 55..68 uS; short L keeps its gate at 0.4 pF. Its density matches the load's, so D2 = D1 at balance and there is no systematic offset; 85 um (not 8 x 160/10 x 1.25) is the width that centres it at every corner (section 3.2) |
 | MNC | nfet_01v8_lvt W=1 L=1 | clamp from D1 to D2, off in balance (VDS -2..-3 mV) |
-| CC | cap_mim_m3_1 8 x 26 x 26 um | about 11 pF: UGB 42..45 kHz at slow_cold and fast_hot, under the SENSE pole of the 2400 um2 input pair (112..149 kHz); PM 63.6..69.7 deg, GM 18.1..19.7 dB at those four points (`doc/design/mismatch-split.md`) |
+| CC | cap_mim_m3_1 8 x 26 x 26 um | about 11 pF: UGB about 32 kHz at slow_cold; loop PM 84.5..87.5 deg and GM 15.7..16.9 dB at slow_cold with the extracted core (signoff sim); PSRR at 1 kHz 0.8 dB over 4 units (43.0 against 42.2 dB at slow_cold 1.62 V, code 32, schematic, `benches/blocks/codes_psrr_loop.sp`) |
 | RZ | 40 units res_high_po_1p41 L=18 in series (0.18 MOhm) | left-half-plane zero 1/(2 pi CC (RZ - 1/gm5)), near 180 kHz, just under the core's SENSE pole (189..238 kHz). 40, not 36: M4 = 8u adds about 3 pF to PG and took 2 deg of phase margin (`doc/notes/loop-m4-pg-load.md`) |
 | RF | 70 units in series (0.31 MOhm) | with MN5's gates (3.9 pF) a low-pass near 130 kHz on the path PG - M5 - IB - MN5 - PG |
 | Cw1..Cw4 | 5, 10, 10, 5 fF | wire-load estimates of z, ibf, s5, nbp (ideal C) |
@@ -55,10 +55,9 @@ M4 went from 4u to 8u).
 
 ## 3. Measured (schematic)
 
-The tables of this section were run before the input pair went to W=480 L=5, the load to W=200 L=12.5
-and CC to 8 units; the figures of the present sizes at slow_cold and fast_hot (loop, saturation, start-up,
-PSRR at slow_cold 1.62 V) are in `doc/design/mismatch-split.md`, sections 3 and 5. The tt points and the
-crossings have not been run again.
+The tables of this section were run before the load went to W=200 L=12.5 and CC to 8 units (the pair is
+W=50 L=20 in both); the figures of the present sizes are in the README (sign-off run, extracted core),
+`doc/crossings.md` and `doc/design/mismatch-split.md`, section 5.
 
 ### 3.1 Loop (`benches/blocks/amp_loop.sp`)
 

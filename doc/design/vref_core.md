@@ -23,9 +23,10 @@ series strings, so each ratio is a ratio of unit counts and carries no TC.
 - PMOS bank: unit pfet_01v8 W = 40, L = 10 um (nf = 4), about 1 uA; M1 2u (A), M2 2u (B), M3 2u (E3, so Q3
   runs on a copy of I, review R13), M4 4u (VREF), M5 1u (the amplifier's IB). In weak to moderate
   inversion at slow_cold.
-- Input pair MN1 (gate A), MN2 (gate SENSE): nfet_01v8_lvt W = 480, L = 5 um (nf = 16), 2400 um2 each: 0.11
-  mV VT sigma a device, weak inversion; the size is set by the trimmed-TC spread and the SENSE pole
-  (doc/design/mismatch-split.md). The drawn core still carries W = 50, L = 20 (doc/design/vref_core_layout.md).
+- Input pair MN1 (gate A), MN2 (gate SENSE): nfet_01v8_lvt W = 50, L = 20 um (nf = 4, as drawn), 1000 um2
+  each: 0.17 mV VT sigma a device. A wider pair cuts the trimmed-TC spread but couples the supply's ripple
+  into SENSE through its gate-drain overlap, and PSRR falls under its row (W = 480, L = 5: 37.0 dB at
+  slow_cold 1.62 V); the trade is in doc/design/mismatch-split.md, section 5.
 - C1 (vref_out): cap_mim_m3_1 38 x 38 um, about 2.9 pF; with the 10 pF load, tau = R4 (C1 + 10 pF), about
   3.4 us at tt.
 - Wire-load estimates (ideal C): 10 fF on E3 in vref_comp, 20 fF on OUT in vref_out, 10..20 fF on the nets
