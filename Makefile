@@ -120,7 +120,8 @@ mm-step: netlist
 # build/crossings/; a bench that misses a row or gives no figure makes the target fail at the end, after
 # all runs. `signoff sim` prints the rows held at typical alone (tc_typ, its stretch, vref_typ) at any
 # corner it is given; at a crossing they are read against the rows for every corner (tc_corners,
-# vref_corners) and do not fail the target. The results are written up in doc/crossings.md.
+# vref_corners) and do not fail the target (signoff sim's own exit code counts only where no such row
+# missed). The results are written up in doc/crossings.md.
 CROSS_CORNERS := ss_hot ff_cold ff_hot_low ss_low_rc ff_high_rc
 CROSS_BENCHES := startup loop amp_op psrr trim tc
 # One bench's runs at every crossing (its corners one after another; `make -j3 crossings` runs three
@@ -128,7 +129,8 @@ CROSS_BENCHES := startup loop amp_op psrr trim tc
 # whether any missed a row or gave no figure, and `crossings` fails at the end if one did.
 crossings-%: netlist layout
 	@mkdir -p build/crossings; rc=0; b=$*; rm -f build/crossings/$$b.status; for c in $(CROSS_CORNERS); do \
-	  echo "== $$b at $$c"; signoff sim crossings/goolev.toml $$b --corner $$c > build/crossings/$$b.$$c.log 2>&1 || rc=1; \
+	  echo "== $$b at $$c"; signoff sim crossings/goolev.toml $$b --corner $$c > build/crossings/$$b.$$c.log 2>&1; s=$$?; \
+	  [ $$s -eq 0 ] || grep -qE '^row (tc_typ|tc_typ_stretch|vref_typ), missed' build/crossings/$$b.$$c.log || rc=1; \
 	  grep -E '^row ' build/crossings/$$b.$$c.log || { echo "   no row printed"; rc=1; }; \
 	  cp build/signoff/goolev-crossings.sim.$$b/spec/table.md build/crossings/$$b.$$c.md 2>/dev/null; \
 	  cp build/signoff/goolev-crossings.sim.$$b/spec/values.csv build/crossings/$$b.$$c.csv 2>/dev/null; \

@@ -102,17 +102,18 @@ Held on the first version of the plan, before any circuit existed, by reading an
        (``benches/blocks/amp_loop.sp``)
      - first landing: PM 64.8..69.5 deg, GM 17.4..18.8 dB; UGB 58..63 kHz; SENSE pole 189..239 kHz,
        3.0..3.8 x UGB (plan 5 x; ``doc/notes/trim-sense-pole.md``); A pole 0.97..2.2 MHz. With CC of 8 units
-       (L2; schematic, slow_cold 1.62 V and fast_hot 1.98 V): UGB 32.0 / 33.5 kHz, SENSE pole 189 / 238 kHz
-       (5.9 / 7.1 x UGB, the plan's 5 x met), A pole 1.0 / 2.3 MHz, PM 85.4 / 84.5 deg, GM 16.7 / 17.5 dB;
-       the plan's UGB of 50..100 kHz is now missed, which the start-up row absorbs (33.5..36.8 us at
-       slow_cold, extracted core). Kept open in ``signoff/pending`` for the UGB
+       (L2), tried and not kept: UGB 32.0 / 33.5 kHz, SENSE pole 189 / 238 kHz (5.9 / 7.1 x UGB) at slow_cold
+       1.62 V / fast_hot 1.98 V, but the start-up at ss, 125 C past its row. Kept sizes (CC of 4 units, load
+       W=200 L=12.5; schematic, four points): UGB 57..66 kHz, SENSE pole 189..238 kHz (3.3..3.6 x UGB),
+       PM 70.0..75.0 deg, GM 15.5..16.7 dB. Open in ``signoff/pending``
    * - R10
      - a strong-inversion bank leaves the second stage no room at ss, 1.62 V, -40 C
      - medium
      - the bank in weak or moderate inversion, degenerated; PG >= 0.3 V budgeted
      - amp_op at slow_cold with the bank's margins beside it (sign-off)
      - row met, budget open: least margin 140.8 mV (MN5); PG 0.176 V against the 0.3 V budget (first
-       landing); with the extracted core and the kept sizes 136.7 mV (signoff sim, slow_cold)
+       landing); with the extracted core and the kept sizes 136.7 mV (sign-off, slow_cold); 42.7 mV at the
+       crossing ss_hot (``doc/crossings.md``)
    * - R11
      - amp_saturation cannot use device probes once the core is extracted
      - medium
@@ -202,7 +203,8 @@ slow_cold 1.62 V with its nodes written out.
        at 1.98 V (at most 31.9 us). These figures are of the first version; after the fix of P2 (MPJ1 four
        units, MNQ W=3) the kick ends at 0.21..0.64 of nominal and startup at slow_cold gives 35.5 / 30.0 us
        at 1.62 / 1.98 V (schematic); the 200 seeds were not run again. Extracted core and crossings: see
-       ``doc/crossings.md`` and the README
+       ``doc/crossings.md``: sign-off with the extracted core 27.8..35.5 us at the six points; crossings
+       26.3..39.6 us, worst ss_hot 1.62 V
    * - L2
      - trimmed-TC yield 0.80 at slow_cold (row 0.9): a large term does not move the code (the XTI draws of
        Q1 and Q3, by estimate, beside the offset of 0.29 mV)
@@ -211,13 +213,16 @@ slow_cold 1.62 V with its nodes written out.
        W=480 L=5 with CC of 8 units (0.94 on the schematic), a larger load (0.92), a larger dVEB against
        the offset gain (0.86, loop and start-up rows missed). The first costs the PSRR row (37.0 dB; the
        pair's gate-drain overlap into SENSE, ``doc/notes/pair-width-psrr.md``), so the pair stays W=50
-       L=20; the load W=200 L=12.5 and CC of 8 units are kept. Not reached: the row stays open in
+       L=20; the load W=200 L=12.5 is kept (CC of 8 units was tried with it and slowed the start-up at
+       ss, 125 C past its row, ``doc/notes/amp-cc-startup-hot.md``). Not reached: the row stays open in
        ``signoff/pending`` with its figure
      - the split by source, 50 seeds at slow_cold (``make mm-split``, schematic); the three attempts on the
        same seeds; mc at slow_cold (sign-off, extracted core)
      - open. Split (schematic, pair W=300 L=5): slope sigma q1 15.9, pair 13.2, load 7.7, bank 7.2, resistors
        3.8, q3 3.8, BF 2.6, q2 2.4, all 21.2 ppm/C; the kit's pnp terms alone would give 0.95, so the other
-       terms must come down to 11.1 ppm/C together. Extracted core, kept sizes: YIELD_EXT
+       terms must come down to 11.1 ppm/C together. Extracted core, kept sizes: 0.78 (39 of 50; median 24.7, 90th
+       percentile 46.5, largest 67.4 ppm/C; sign-off mc). Before the attempts, 0.72 (extracted core, first
+       landing's load)
    * - L3
      - PSRR 42.4 dB at slow_cold 1.62 V (row 40 dB), line regulation 1.9 mV/V: little margin
      - medium
@@ -230,8 +235,8 @@ slow_cold 1.62 V with its nodes written out.
        path, measured worse in TC by five times (L4). The row keeps its margin; the 55 dB of the plan stays
        open in ``signoff/pending`` (psrr-target)
      - psrr and line at the six points (sign-off); the crossings (``make crossings``)
-     - row met, margin open: schematic 42.4..47.4 dB; extracted core and crossings in the README and
-       ``doc/crossings.md``
+     - row met, margin open: schematic 42.4..47.4 dB (quiet trim pins); with the extracted core and the
+       pins carrying the ripple 41.2..45.8 dB (sign-off), crossings 41.7..45.8 dB (``doc/crossings.md``)
    * - L4
      - the trim tree's isolated p-well, tied to tap 32, leaks into the divider at hot: 0.42 of a step
        at fast_hot
@@ -255,7 +260,8 @@ slow_cold 1.62 V with its nodes written out.
        area 1.41 x, in a row that is open. PG's load is 11.1 pF at 10 kHz (the plan's 20..30 pF was the bare
        gate capacitance), and the start-up no longer pulls PG through a strong kick (L1)
      - loop and startup at slow_cold with the bank kept (signoff sim, extracted core)
-     - closed with the bank kept: PM 84.5..87.5 deg, startup 33.5..36.8 us at slow_cold
+     - closed with the bank kept: loop_pm 68.4..73.7 deg and startup 27.8..35.5 us at the
+       six points (sign-off, extracted core)
    * - L6
      - the review table stood apart from ``doc/design_review.rst``, without severities, in a second
        document tree
@@ -334,8 +340,9 @@ review. The runs below were made afterwards.
        psrr-target
      - psrr with the pins driven at the six points (sign-off, extracted core); codes 0, 32, 35 and 63 at
        slow_cold and fast_hot, both supplies (``benches/blocks/codes_psrr_loop.sp``, schematic, outside CI)
-     - row met, margin small. Codes (schematic): slow_cold 1.62 V 44.5 / 42.2 / 42.0 / 41.3 dB at codes
-       0 / 32 / 35 / 63, 1.98 V 47.3 / 44.9 / 44.7 / 44.4; fast_hot 1.62 V 49.0 / 46.3 / 46.0 / 44.5, 1.98 V
+     - row met, margin small. Kept sizes (schematic), slow_cold 1.62 V: 44.5 / 42.2 / 42.0 / 41.3 dB at
+       codes 0 / 32 / 35 / 63. With the first landing's load (W=160 L=10; the same at slow_cold 1.62 V
+       to 0.05 dB): slow_cold 1.98 V 47.3 / 44.9 / 44.7 / 44.4; fast_hot 1.62 V 49.0 / 46.3 / 46.0 / 44.5, 1.98 V
        49.8 / 47.2 / 47.1 / 46.7. Extracted core: see the README
    * - P5
      - the loop's phase margin at the crossings (57.5 deg) and over the trim codes is not known; the figures
@@ -346,16 +353,18 @@ review. The runs below were made afterwards.
      - loop at codes 0, 32, 35, 63, slow_cold and fast_hot, both supplies
        (``benches/blocks/codes_psrr_loop.sp``); PG load at 10 kHz (``benches/blocks/amp_loop.sp``,
        slow_cold 1.62 V); the crossings (``make crossings``)
-     - row met. PM falls with the code (the SENSE tap's source resistance rises): slow_cold 1.62 V 72.2 /
-       65.2 / 63.3 / 60.5 deg at codes 0 / 32 / 35 / 63; 1.98 V 76.7 / 69.8 / 67.9 / 65.4; fast_hot
-       1.62 V 73.8 / 68.5 / 66.8 / 64.4; 1.98 V 74.4 / 69.2 / 67.6 / 65.2 (schematic). PG carries 11.1 pF at
+     - row met. PM falls with the code (the SENSE tap's source resistance rises). Kept sizes (schematic),
+       slow_cold 1.62 V: 76.6 / 70.0 / 68.2 / 65.5 deg at codes 0 / 32 / 35 / 63. First landing's load:
+       slow_cold 1.62 V 72.2 / 65.2 / 63.3 / 60.5 deg; 1.98 V 76.7 / 69.8 / 67.9 / 65.4; fast_hot
+       1.62 V 73.8 / 68.5 / 66.8 / 64.4; 1.98 V 74.4 / 69.2 / 67.6 / 65.2. PG carries 11.1 pF at
        10 kHz (the plan's 20..30 pF was the bare gate capacitance; the degeneration cuts the Miller share).
        Crossings: ``doc/crossings.md``
    * - P6
      - the bank change: halving the degeneration raises the bank's mismatch by 1.75 x, PG may not get
        lighter, no area estimate
      - medium
-     - not changed (L5): the split puts the bank at 6.2 ppm/C of slope sigma; half the degeneration
+     - not changed (L5): the split puts the bank at 6.2 ppm/C of slope sigma (7.2 on 10 seeds of the
+       second split); half the degeneration
        (gm Rs 5.6 to 2.8) gives 6.6 / 3.8 = 1.74 x, about 10.8 ppm/C, and half the gate area 1.41 x, in
        the term that keeps the yield row open; PG's load (11.1 pF) and start-up (row met) need no relief
      - the split of L2 (``doc/design/mismatch-split.md``)
@@ -394,8 +403,8 @@ review. The runs below were made afterwards.
        VREF is set by C1 + 10 pF and does not move (``doc/plan-changes.md``, by hand); the window: the
        benches' +-30% of 19.8 uA is 13.9..25.7 uA, the block decks' 14..27 uA a wider check of the same
        branch
-     - idd at fast_hot (signoff sim, extracted core)
-     - idd 22.0 uA at fast_hot (limit 40); .noise not run (listed)
+     - idd at fast_hot (signoff sim, extracted core, first landing's load)
+     - idd 22.0 uA at fast_hot (the row, held at tt, is 19.85 uA; limit 40); .noise not run (listed)
    * - P10
      - ``doc/plan-changes.md`` inconsistent: PGB unnamed, 15.9 against 16.4 uA, 0.0032 against 0.011 nA,
        R4 0.23 against 0.256 MOhm, PG's capacitance, SENSE outside the loop gain, a second circuit fault

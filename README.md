@@ -20,49 +20,53 @@ rests on ratios.
 
 ## Results
 
-Every figure below comes from the schematic (xschem netlists of the six cells with the kit's models, with
-the default sparse solver), from a sign-off run `signoff run signoff/goolev.toml` made before the core was
-drawn, through the bench named in each row, at the corners named; the drawn core's own figures are under
-"The drawn core" below. Corners: tt (1.8 V, 27 C), slow_cold (ss, high
-R and C, 1.62 V, -40 C), fast_hot (ff, low R and C, 1.98 V, 125 C); rows marked "both supplies" run each
-corner at 1.62 and 1.98 V.
+Every figure below comes from `signoff run signoff/goolev.toml` in `.ci/run` on a clean clone (the
+sign-off's spec check, 2284 s), with the **extracted core**: vref_core's drawn layout, extracted, in place
+of its schematic, and the schematics of the other five cells (xschem netlists with the kit's models),
+through the bench named in each row. Corners: tt (1.8 V, 27 C), slow_cold (ss, high R and C, 1.62 V,
+-40 C), fast_hot (ff, low R and C, 1.98 V, 125 C); rows marked "both supplies" run each corner at 1.62 and
+1.98 V. The crossings of these ranges (five more corners, extracted core) are in `doc/crossings.md`: every
+row is met there.
 
-| row | limit | figure | where (bench) | status |
+| row | limit | figure (extracted core) | where (bench) | status |
 |---|---|---|---|---|
-| TC at typical, trimmed | <= 15 ppm/C | 9.70 ppm/C (code 35) | tt (tc) | met |
-| TC at every corner and supply, trimmed | <= 25 ppm/C | 9.35..15.62 ppm/C, worst fast_hot 1.62 V | all, both supplies (tc) | met |
-| trimmed VREF at 27 C, typical | 0.999..1.001 V | 0.99964 V | tt (tc) | met |
-| trimmed VREF at 27 C, every corner and supply | 0.999..1.001 V | 0.99930..1.00060 V | all, both supplies (tc) | met |
+| TC at typical, trimmed | <= 15 ppm/C | 9.71 ppm/C | tt (tc) | met |
+| TC at every corner and supply, trimmed | <= 25 ppm/C | 9.37..15.69 ppm/C, worst fast_hot 1.62 V | all, both supplies (tc) | met |
+| trimmed VREF at 27 C, typical | 0.999..1.001 V | 0.99963 V | tt (tc) | met |
+| trimmed VREF at 27 C, every corner and supply | 0.999..1.001 V | 0.99928..1.00060 V | all, both supplies (tc) | met |
 | every mismatch sample starts at -40 C | 1 | 1 in all 50 samples | slow_cold, 50 seeds (mc) | met |
-| share of samples with trimmed TC <= 35 ppm/C | >= 0.9 | **0.80** (40 of 50) | slow_cold, 50 seeds (mc) | missed, pending |
-| untrimmed VREF at 27 C, mean +-3 sigma | 0.96..1.04 V | 0.9749..1.0113 V | tt, 50 seeds (spread) | met |
-| PSRR at 1 kHz | >= 40 dB | 42.4..47.4 dB, worst slow_cold 1.62 V | all, both supplies (psrr) | met |
-| start-up to 0.1% from a 10 us ramp | <= 50 us | 26.2..32.5 us, worst slow_cold 1.62 V | all, both supplies (startup) | met |
-| supply current | <= 40 uA | 19.8 uA | tt (idd) | met |
-| trim span up (code 63 over 32) | >= 5% | 5.31..5.33% | all, at 27 C (trim) | met |
-| trim span down (code 0 under 32) | >= 5% | 5.48..5.49% | all, at 27 C (trim) | met |
+| share of samples with trimmed TC <= 35 ppm/C | >= 0.9 | **0.78** (39 of 50) | slow_cold, 50 seeds (mc) | missed, pending |
+| untrimmed VREF at 27 C, mean +-3 sigma | 0.96..1.04 V | 0.9751..1.0145 V | tt, 50 seeds (spread) | met |
+| PSRR at 1 kHz, trim pins carrying the ripple | >= 40 dB | 41.21..45.85 dB, worst slow_cold 1.62 V | all, both supplies (psrr) | met |
+| start-up to 0.1% from a 10 us ramp | <= 50 us | 27.8..35.5 us, worst slow_cold 1.62 V | all, both supplies (startup) | met |
+| supply current | <= 40 uA | 19.85 uA | tt (idd) | met |
+| trim span up (code 63 over 32) | >= 5% | 5.311..5.328% | all, at 27 C (trim) | met |
+| trim span down (code 0 under 32) | >= 5% | 5.478..5.491% | all, at 27 C (trim) | met |
 | largest trim step | <= 0.2% | 0.1751..0.1756% | all, at 27 C (trim) | met |
-| loop phase margin | >= 45 deg | 65.0..69.7 deg | all, both supplies (loop) | met |
-| loop gain margin | >= 10 dB | 17.4..18.8 dB | all, both supplies (loop) | met |
-| amplifier saturation margin | >= 0 mV | 140.8 mV (MN5) | slow_cold (amp_op) | met |
+| loop phase margin | >= 45 deg | 68.4..73.7 deg, worst slow_cold 1.62 V | all, both supplies (loop) | met |
+| loop gain margin | >= 10 dB | 15.6..16.8 dB | all, both supplies (loop) | met |
+| amplifier saturation margin | >= 0 mV | 136.7 mV | slow_cold (amp_op) | met |
 | model against transistors | <= 0.5 mV | not built (step 3) | | pending |
-| stretch: TC at typical | <= 8 ppm/C | 9.67 ppm/C | tt (tc) | missed (stretch) |
-| stretch: line regulation | <= 1 mV/V | 1.47..1.90 mV/V | all (line) | missed (stretch) |
+| stretch: TC at typical | <= 8 ppm/C | 9.71 ppm/C | tt (tc) | missed (stretch) |
+| stretch: line regulation | <= 1 mV/V | 1.47..1.91 mV/V | all (line) | missed (stretch) |
+
+**The drawn core** (`signoff run signoff/vref_core.toml`, same CI run): DRC clean in the kit's KLayout deck
+and in Magic, LVS 973 devices and 13 ports matched, 3694 fF of extracted wiring, 194.8 x 342.3 um
+(66,693 um2, over the plan's 200 x 200 um, in `signoff/pending`); its row core_loop_pm, the loop with the
+extracted core, 68.4..73.7 deg at its three corners (met; the check stays open because the other five
+cells are not drawn). Both planted faults were caught: a Q2 emitter wired to A, Q1's emitter, instead of E2 (lvs) and the
+start-up's kick driven from the wrong phase (spec:startup, 6 of 6 runs gave no value).
 
 **The principal risk, measured.** The trimmed TC over mismatch at slow_cold (mc, 50 fixed seeds,
-schematic): median 18.4 ppm/C, mean 23.8, standard deviation 12.4, 90th percentile 39.2, largest 62.3;
-40 of the 50 samples are within 35 ppm/C. The chosen codes run from 27 to 43 (the nominal slow_cold part
-trims to code 35). The plan's budget expected a sigma of about 20 ppm/C; the yield row stays open in
+extracted core): median 24.7 ppm/C, mean 26.8, standard deviation 14.0, 90th percentile 46.5, largest
+67.4; 39 of the 50 samples are within 35 ppm/C, with codes 26 to 42. A split by source
+(`doc/design/mismatch-split.md`, schematic) puts Q1's IS/XTI draw first (15.9 ppm/C of slope sigma) and
+the amplifier's input pair second (13.2); the kit's pnp terms alone would allow 0.95. Of three recorded
+attempts, the pair that reaches 0.94 (W=480 L=5) costs the PSRR row through its gate-drain overlap into
+SENSE (37.0 dB), so the row stays open in `signoff/pending` with this figure.
+
+The sign-off's verdict is SIGNOFF OPEN for both configurations: every failing item stands in
 `signoff/pending`.
-
-The sign-off's verdict for this state is SIGNOFF OPEN: every failing item stands in `signoff/pending`.
-
-The rows startup, psrr, idd, trim, loop, amp_saturation and line above were run again one bench at a
-time (`signoff sim`, schematic) after the start-up was replaced, M4 went from 4u to 8u and RZ from 36 to 40
-units (`doc/plan-changes.md`); the tc rows were run with the first version of the new start-up and RZ of
-36 units (RZ does not act at DC, and the two start-up versions differ in VREF by under 1 uV from -40 to
-125 C at tt, `benches/blocks/startup_dctemp.sp`); the mismatch rows (mc, spread)
-were not run again, and their figures are those of the earlier `make test`.
 
 ## Commands
 
@@ -76,7 +80,10 @@ command: `make psrr CORNER=slow_cold` (benches tc mc spread psrr startup idd tri
 layout-png` redraws the layout's picture, `doc/vref_core_layout.png`. Design runs outside CI: `make veb`
 (VEB(T) of the pnp candidates and the fitted XTI), `make core-sizing` (the ratios with an ideal amplifier
 and mirror), `make tc-codes` (TC and VREF of chosen codes at tt), `make crossings` (each block's shortest bench at
-the crossings of the specification's ranges, `crossings/goolev.toml`).
+the crossings of the specification's ranges, `crossings/goolev.toml`; results in `doc/crossings.md`; `make
+-j3 crossings` runs three benches side by side), `make mm-split` (the trimmed-TC spread split by source on
+the mc seeds, `doc/design/mismatch-split.md`). Block decks under `benches/blocks/` run in plain ngspice after
+`make netlist kit`; each names its command in its first lines.
 
 ## Tools this project needs
 
@@ -86,7 +93,8 @@ the crossings of the specification's ranges, `crossings/goolev.toml`).
 - ngspice (45), xschem (3.4) and the SKY130 kit under `$PDK_ROOT` (sky130A: device models, xschem symbols,
   Magic's device generators and technology).
 - Magic (8.3), for `make layout`; `$PYTHON_EXE` with KLayout's Python module for `make layout-png`.
-- Python 3 with NumPy and pytest, for the project's own measurement script and its tests.
+- Python 3 with NumPy and pytest, for the project's own measurement scripts (VEB fit, mismatch split) and
+  their tests, and the known-answer checks of the block decks' figure lines (`tests/test_block_checks.py`).
 
 The specification asks for no logic: the trim pins drive the switch tree through six transistor
 inverters inside `vref_trim`. The check's logic items (a self-checking bench around the model, a reset
@@ -135,19 +143,13 @@ from a 10 us supply ramp), and the supply current within +-30% of nominal; start
 and mc trim at 27 C by a binary search on the pins (set with `alter`), then sweep -40..125 C.
 
 **The drawn core.** `make layout` draws `vref_core` in Magic from `layout/vref_core.tcl` (the kit's
-devices, straight wires; the counts and sizes of the schematic are variables at its top) into
-`build/layout/vref_core.gds`; `signoff/vref_core.toml` judges it (kind analog: DRC in the kit's KLayout
-deck and in Magic, LVS, extraction, and its row core_loop_pm, the loop bench on the whole reference with
-the extracted core), and `signoff/goolev.toml` names its layout, so every row above simulates the
-extracted core from the next full run on. The table above is still the schematic run. Floor plan,
-matching and results: `doc/design/vref_core_layout.md`; picture: `doc/vref_core_layout.png`.
-`signoff run signoff/vref_core.toml --only drc,lvs,pex`: no DRC violation in either deck, 789 devices
-and 13 ports match, 2985 fF of wiring; 189.99 x 295.43 um (56,118 um2), 40% over the plan's 200 x 200 um.
-Run on the extracted core against the schematic, each `signoff sim` at one corner: loop at tt 66.87 deg
-and 18.30 dB (schematic 68.31 deg, 18.13 dB); tc at tt 9.692 ppm/C, code 35, 0.999637 V (schematic
-9.674 ppm/C, code 35, 0.999643 V); amp_op at slow_cold 136.72 mV (schematic 140.81 mV). All sign-off
-runs solve with KLU (the extracted core's coupling capacitors made the default solver about 8 times
-slower, doc/notes/layout-extracted-solver-time.md).
+devices, straight wires; the counts and sizes of the schematic are variables at its top, and the drawn
+finger counts equal the schematic's nf) into `build/layout/vref_core.gds`; `signoff/vref_core.toml` judges
+it (kind analog: DRC in the kit's KLayout deck and in Magic, LVS, extraction, and its row core_loop_pm), and
+`signoff/goolev.toml` names its layout, so every row above simulates the extracted core. Floor plan and
+matching: `doc/design/vref_core_layout.md`; picture: `doc/vref_core_layout.png` (`make layout-png`). All
+sign-off runs solve with KLU (the extracted core's coupling capacitors made the default solver about 8
+times slower, doc/notes/layout-extracted-solver-time.md).
 
 ## Layout of the project
 
@@ -159,6 +161,6 @@ slower, doc/notes/layout-extracted-solver-time.md).
 | `benches/*.sp` | the sign-off benches, plain ngspice decks; `benches/include/` what they share |
 | `benches/blocks/` | block decks run outside CI (plain ngspice with `build/kit/` headers) |
 | `signoff/goolev.toml` | the sign-off configuration; `goolev.limits.toml` is the locked copy; `pending` the open items |
-| `scripts/`, `tests/` | the project's own measurement script (VEB fit) and its tests; `scripts/layout_png.py` draws `doc/vref_core_layout.png` (`make layout-png`); `tests/faults/` the planted faults |
+| `scripts/`, `tests/` | the project's own measurement scripts (VEB fit, mismatch split: `mm_switch.py`, `mm_split.py`) and their tests; `scripts/layout_png.py` draws `doc/vref_core_layout.png` (`make layout-png`); `tests/faults/` the planted faults |
 | `doc/design_review.rst` | the review table: one row a finding, with its severity, fix and the run that covers it |
 | `doc/design/` | design notes of the blocks; `doc/notes/` one note a design failure met |

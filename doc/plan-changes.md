@@ -84,7 +84,8 @@ The split run again on the pair W=300 L=5, and three attempts (pair area with CC
 dVEB against the offset gain), are in `doc/design/mismatch-split.md` (schematic, 50 seeds at slow_cold): the
 pair W=480 L=5 (2400 um2) with CC 8 units reached 0.94 on the schematic but put PSRR at 37.0 dB, under its
 row (the pair's gate-drain overlap couples the supply into SENSE). The design keeps the pair W=50 L=20 and
-takes the load W=200 L=12.5 and CC 8 units; the yield row stays open. With the kit's pnp terms alone the
+CC of 4 units (8 units slowed the start-up at ss, 125 C past its row) and takes the load W=200 L=12.5; the
+yield row stays open. With the kit's pnp terms alone the
 split gives 0.95, and the row needs the other terms under 11 ppm/C of slope sigma together.
 
 ## 4. Benches, corners and CI

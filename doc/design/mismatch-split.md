@@ -237,14 +237,15 @@ Kept:
 |---|---|---|---|
 | MN1, MN2 (vref_core) | nfet_01v8_lvt W=50 L=20 nf=5 | **W=50 L=20 nf=4** | PSRR (above); nf = 4 is what is drawn (two halves of two fingers) |
 | MP3, MP4 (vref_amp) | pfet_01v8 W=160 L=10 nf=8 | **W=200 L=12.5 nf=10** | 2500 um2, W/L = 16 kept (MP5's density): a smaller load term by area; 3600 um2 (attempt 2) cost 9 us of start-up for no measured yield |
-| CC (vref_amp) | 4 x 26 x 26 um | **8 x 26 x 26 um** | 0.8 dB more PSRR (43.0 against 42.2 dB) and 85 deg of phase margin at slow_cold 1.62 V |
+| CC (vref_amp) | 4 x 26 x 26 um | **4 x 26 x 26 um** | 8 units gave 0.8 dB more PSRR and 85 deg of phase margin, but slowed the start-up at ss, 125 C to 53.1 us, past its row (`doc/notes/amp-cc-startup-hot.md`) |
 
-Figures of the kept sizes with the extracted core (`signoff sim signoff/goolev.toml BENCH --corner
-slow_cold`): loop PM 84.5..87.5 deg, GM 15.7..16.9 dB; psrr 41.9..44.2 dB; startup 33.5..36.8 us;
-amp_saturation 136.7 mV (MN5; the pair 192 / 195 mV in `benches/blocks/amp_sat.sp`, schematic). The
-yield of the kept sizes is the sign-off mc row (README). Before these attempts, the extracted core with the
-first landing's load and CC gave 0.72 (36 of 50; median 25.2, 90th percentile 47.8, largest 73.7 ppm/C;
-`signoff sim signoff/goolev.toml mc --corner slow_cold`).
+Figures of the kept sizes, schematic (block decks): loop PM 70.0..75.0 deg, GM 15.5..16.7 dB, UGB 57..66 kHz
+at slow_cold and fast_hot, both supplies (`benches/blocks/amp_loop.sp`); start-up 35.7 / 39.3 / 30.7 /
+35.3 us at 1.62 V -40 C, 1.62 V 125 C, 1.98 V -40 C, 1.98 V 125 C (`benches/blocks/startup_ramp_ss.sp`);
+the pair 192 / 195 mV over VDSAT at slow_cold 1.62 V (`benches/blocks/amp_sat.sp`). The sign-off figures
+with the extracted core, the mc row's yield among them, are in the README. Before these attempts, the
+extracted core with the first landing's load and CC gave 0.72 (36 of 50; median 25.2, 90th percentile
+47.8, largest 73.7 ppm/C; `signoff sim signoff/goolev.toml mc --corner slow_cold`).
 
 The row stays open: three attempts are recorded above; the one that reaches the row (attempt 1, 0.94 on
 the schematic) costs the PSRR row, and the kit's pnp terms alone would allow 0.95 (section 4), so the

@@ -44,7 +44,7 @@ benches (`signoff sim`).
 | MP3, MP4 | pfet_01v8 W=200 L=12.5 nf=10 | weak inversion, W/L = 16 (MP5's density, so D2 = D1 at balance); VSG 1.12 V at ss, -40 C leaves the pair 192 mV over VDSAT at 1.62 V (amp_sat.sp). 2500 um2: sigma(dVT) 0.17 mV, the load's share of the trimmed-TC spread falls by area (7.7 ppm/C measured with 1600 um2 and the W=300 pair); 3600 um2 slowed the start-up to 44.6 us (`doc/design/mismatch-split.md`) |
 | MP5 | pfet_01v8 W=85 L=1.25 nf=5 | weak inversion, gm 55..68 uS; short L keeps its gate at 0.4 pF. Its density matches the load's, so D2 = D1 at balance and there is no systematic offset; 85 um (not 8 x 160/10 x 1.25) is the width that centres it at every corner (section 3.2) |
 | MNC | nfet_01v8_lvt W=1 L=1 | clamp from D1 to D2, off in balance (VDS -2..-3 mV) |
-| CC | cap_mim_m3_1 8 x 26 x 26 um | about 11 pF: UGB about 32 kHz at slow_cold; loop PM 84.5..87.5 deg and GM 15.7..16.9 dB at slow_cold with the extracted core (signoff sim); PSRR at 1 kHz 0.8 dB over 4 units (43.0 against 42.2 dB at slow_cold 1.62 V, code 32, schematic, `benches/blocks/codes_psrr_loop.sp`) |
+| CC | cap_mim_m3_1 4 x 26 x 26 um | about 5.5 pF: UGB 57..66 kHz, PM 70.0..75.0 deg, GM 15.5..16.7 dB at slow_cold and fast_hot (`benches/blocks/amp_loop.sp`, schematic, with the load W=200 L=12.5); 8 units slowed the start-up at ss, 125 C past the row (`doc/notes/amp-cc-startup-hot.md`) |
 | RZ | 40 units res_high_po_1p41 L=18 in series (0.18 MOhm) | left-half-plane zero 1/(2 pi CC (RZ - 1/gm5)), near 180 kHz, just under the core's SENSE pole (189..238 kHz). 40, not 36: M4 = 8u adds about 3 pF to PG and took 2 deg of phase margin (`doc/notes/loop-m4-pg-load.md`) |
 | RF | 70 units in series (0.31 MOhm) | with MN5's gates (3.9 pF) a low-pass near 130 kHz on the path PG - M5 - IB - MN5 - PG |
 | Cw1..Cw4 | 5, 10, 10, 5 fF | wire-load estimates of z, ibf, s5, nbp (ideal C) |
@@ -55,8 +55,8 @@ M4 went from 4u to 8u).
 
 ## 3. Measured (schematic)
 
-The tables of this section were run before the load went to W=200 L=12.5 and CC to 8 units (the pair is
-W=50 L=20 in both); the figures of the present sizes are in the README (sign-off run, extracted core),
+The tables of this section were run before the load went to W=200 L=12.5 (the pair W=50 L=20 and CC of 4
+units in both); the figures of the present sizes are in the README (sign-off run, extracted core),
 `doc/crossings.md` and `doc/design/mismatch-split.md`, section 5.
 
 ### 3.1 Loop (`benches/blocks/amp_loop.sp`)

@@ -10,6 +10,6 @@ Cause: a capacitive path that grows with the pair's width: 43.0, 41.4, 40.5, 39.
 load move it by under 1 dB. D2 follows VDD, and MN2's gate-drain overlap couples it into SENSE, a 0.18 MOhm
 tap, where it counts as an input offset.
 
-Fix: the pair stays W=50 L=20 (nf=4, as drawn); the load (W=200 L=12.5) and CC (8 units) of the attempts
-stay. PSRR with the extracted core: 41.9..44.2 dB at slow_cold. The yield row stays open until the input
+Fix: the pair stays W=50 L=20 (nf=4, as drawn) and CC 4 units (`doc/notes/amp-cc-startup-hot.md`); the
+load of the attempts (W=200 L=12.5) stays. PSRR with the extracted core: see the README. The yield row stays open until the input
 stage is cascoded or SENSE is made low-impedance.
