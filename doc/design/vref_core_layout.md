@@ -18,7 +18,7 @@ of `xschem/vref_core.sch` is a change of a few numbers there:
 |---|---|---|
 | `N_M4` | 4 | M4 units, and with them M4's degeneration strings and its place in the bank row |
 | `PB_W`, `PB_L` | 40, 10 | the PMOS bank unit, pfet_01v8 W and L (um) |
-| `PB_FINGERS` | 1 | fingers drawn a bank unit (W/PB_FINGERS each); see "Open" for the schematic's nf = 4 |
+| `PB_FINGERS` | 1 | fingers drawn a bank unit (W/PB_FINGERS each); the schematic's nf is 1 too |
 | `PB_DUMMIES` | 1 | dummy units at each end of the bank row |
 | `N_DEG` | 45 | unit resistors in one degeneration string |
 | `DEG_PER_DEV` | 1 | degeneration strings a bank transistor (M1, M2, M3 have two, M4 four, M5 one) |
@@ -62,7 +62,7 @@ were drawn in scratch copies outside CI, each with the schematic edited to match
   42), joined through the edge bus; the lanes swap from row to row.
 - **Edge buses**: one met3 run a net on each side of the field, from its lowest row terminal up to its
   bank track or down to its channel track.
-- **PMOS bank**: 13 pfet_01v8 units (W 40, L 10, one finger) that share their n-tap rings, in one row above
+- **PMOS bank**: 17 pfet_01v8 units (W 40, L 10, one finger) that share their n-tap rings, in one row above
   the field; 11 tracks on met2 (VDD, the five source nodes, A, B, E3, OUT, IB) over the units, each
   source/drain strip dropping a via1 on its own track; gate lines (PG) on met1 along the top and bottom.
 - **Input pair**: four halves of nfet_01v8_lvt (W 25 in two fingers of 12.5, L 20) in a 2 x 2 quad with
@@ -71,10 +71,11 @@ were drawn in scratch copies outside CI, each with the schematic edited to match
 - **pnp**: 25 kit cells at the kit's 6.44 um step; Q1 in the centre, the eight Q2 around it, 16 dummies
   around those. The eight Q2 emitters share a square met2 ring (E2); Q1 leaves on met3 (A).
 
-**Area.** 189.99 x 295.43 um, 56,118 um2 (`vref_core.area_um2` of the sign-off run below), against the
-plan's 200 x 200 um (40,000 um2): 40% over. The resistor units decide it. At the present counts the
-field holds 828 units (767 of the schematic's, 61 dummies) of 1.89 x 23.46 um each, with their share of
-the jumpers: 36,700 um2, 92% of the plan's whole core. The bank takes 149 x 42 um, the quad 84 x 28 um,
+**Area.** 194.84 x 342.35 um, 66,693 um2 (`vref_core.area_um2` of the sign-off run in CI), against the
+plan's 200 x 200 um (40,000 um2): 67% over (56,118 um2 before M4 went from 4u to 8u). The resistor units
+decide it. The field holds 11 rows of 92 columns, 1012 units (947 of the schematic's, 65 dummies) of 1.89 x
+23.46 um each with their share of the jumpers, about 44,900 um2, more than the plan's whole core. The
+figures below of the bank, quad and pnp array are of the first drawing (13 bank units). The bank takes 149 x 42 um, the quad 84 x 28 um,
 the pnp array 32.5 x 32.5 um. By estimate, with this floor plan a 200 x 200 um core leaves about 112 um of
 height to the field: 4 rows of about 95 units, about 380 units. R1, R2a and R2b (272) would leave about
 108 for the eleven degeneration strings, about 10 units a string (44 kOhm in place of 0.2 MOhm), which
@@ -97,7 +98,7 @@ budget's to set; this layout draws what the schematic holds.
 - **Input pair**: each of MN1, MN2 is drawn as two halves on the diagonals of a 2 x 2 quad (MN1 upper
   left and lower right). The right column is drawn mirrored (source and drain strips swapped), so each
   device has one half of each orientation.
-- **PMOS bank**: one row, order D M1 M2 M3 M4 M4 M5 M4 M4 M3 M2 M1 D: every group is symmetric about the
+- **PMOS bank**: one row, order D M1 M2 M3 M4 M4 M4 M4 M5 M4 M4 M4 M4 M3 M2 M1 D: every group is symmetric about the
   middle unit (M5). Units right of the middle are mirrored (source strip on the other side). The two
   dummies have gate, source and drain on VDD.
 
@@ -112,15 +113,16 @@ Run on this layout (commit of this file), from the project's root:
 |---|---|
 | DRC, the kit's KLayout deck (sky130A_mr.drc, FEOL and BEOL, one thread) | no violation |
 | DRC, Magic's full rules (drc(full)) | no error |
-| LVS (Magic extraction, netgen against build/netlist/vref_core.spice) | 789 devices and 13 ports match |
-| pex (capacitance only) | 2985 fF of wiring, in 3570 capacitors |
+| LVS (Magic extraction, netgen against build/netlist/vref_core.spice) | 973 devices and 13 ports match (789 before M4 = 8u) |
+| pex (capacitance only) | 3694 fF of wiring (2985 fF before M4 = 8u) |
 
 Antenna rules are not run by the sign-off (it says so); the layout has no density fill.
 
 ## Extracted figures beside the schematic's
 
 Each run below is `signoff sim` at one corner, once with the extracted core (the other cells from their
-schematics) and once with `--schematic`. The schematic no longer carries the wire-load estimates of the
+schematics) and once with `--schematic`, on the first drawing (M4 = 4u, the first start-up and load); the
+figures of the present design with the extracted core are the README's sign-off run. The schematic no longer carries the wire-load estimates of the
 core (ideal capacitors fail LVS), so its figures differ slightly from the README's earlier ones.
 
 | bench, corner | figure | extracted core | schematic |
@@ -146,9 +148,8 @@ every other goolev row on the extracted core, were not run here; they run in CI.
 
 ## Open
 
-- The bank unit is drawn as one finger of 40 um; the schematic has nf = 4 (10 um fingers). LVS compares
-  the total width, and the extracted netlist simulates what is drawn (one 40 um finger, which the kit's
-  model bins by its own width). Four fingers a unit would make the row about 560 um long.
-- The input pair's halves are drawn in two fingers of 12.5 um; the schematic has nf = 5 (10 um fingers).
-- 40% over the plan's area (above).
+- 67% over the plan's area (above).
+- Closed: the bank unit and the pair's halves are drawn with the schematic's finger counts (bank nf = 1,
+  one 40 um finger, since four fingers a unit would make the row about 560 um long; pair nf = 4, two
+  halves of two 12.5 um fingers).
 - Antenna rules and density fill are not checked.
