@@ -44,8 +44,12 @@ Held on the first version of the plan, before any circuit existed, by reading an
      - mc at slow_cold printing each sample's code and TC (sign-off); a +0.5% width step on M2 in the tc
        bench (block run)
      - open with L2: the offset's gain measured on the schematic, 51 ppm/C of trimmed slope a mV at
-       slow_cold (0.34 mV in series with MN2's gate, ``doc/design/mismatch-split.md``); the +0.5% step on M2
-       was not run
+       slow_cold (0.34 mV in series with MN2's gate, ``doc/design/mismatch-split.md``); ``make mm-step`` (tt,
+       schematic, every mismatch off, the mm_split deck): M2 0.5% wider moves VREF at code 32 by -0.17%,
+       the code from 35 to 36 and the trimmed slope by +2.1 ppm/C (TC 9.71 to 11.26 ppm/C); M2's
+       degeneration 0.5% shorter moves VREF by -0.61%, the code to 39 and the slope by +24.4 ppm/C (TC 30.4
+       ppm/C). A step of M2's width acts 3.6 times less than the same step of its degeneration, and an
+       error constant in T costs about 40 ppm/C of trimmed slope a percent of VREF
    * - R3
      - the kit ties XTI to the IS draw: about 13 ppm/C sigma of trimmed TC from Q1 that the trim cannot touch
      - high
