@@ -41,8 +41,11 @@ corner's own temperature does not enter. The least margins: amp_saturation_cross
 psrr 41.7 dB at ff_cold 1.62 V.
 
 `signoff sim` also prints tc_typ, tc_typ_stretch and vref_typ at a crossing; the specification holds them
-at typical alone, so the crossings read tc against tc_corners and VREF against vref_corners
-(`doc/notes/crossings-typ-row-exit.md`).
+at typical alone, so the crossings read tc against tc_corners and VREF against vref_corners. The first
+`make -j3 crossings` still failed the tc bench on signoff sim's exit code for tc_typ at ff_cold and
+ff_hot_low (15.69 ppm/C against the typical 15); after the target was mended
+(`doc/notes/crossings-typ-row-exit.md`), `make crossings-tc` ran the five tc crossings again with the same
+figures, and every bench's status is a pass.
 
 Mended on the way: with CC of 8 units (from the mismatch attempts) startup at ss_hot gave 51.5..52.5 us,
 over the row; CC went back to 4 units (`doc/notes/amp-cc-startup-hot.md`), and the table above is the run
