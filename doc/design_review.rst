@@ -88,7 +88,9 @@ Held on the first version of the plan, before any circuit existed, by reading an
        nominal and the injection into A on the core-tracking threshold at 0.635..0.908 of the nominal core,
        over the twelve points; off state into PG at most 0.011 nA; 200 fixed seeds at slow_cold, -40 C
        (``benches/blocks/startup_mc.sp``, outside CI): 200 of 200 started at 1.62 V and 200 of 200 at
-       1.98 V, with the first version of the cell; after P2's fix, 20 of 20 seeds at each supply (P7)
+       1.98 V, with the first version of the cell; on the design as it stands (after P2's fix and L2's
+       load), the same 200 seeds: 200 of 200 at 1.62 V (t_settle at most 36.3 us) and 200 of 200 at
+       1.98 V (at most 31.3 us)
    * - R8
      - benches can pass on a wrong branch (zero state, false region)
      - high
@@ -206,7 +208,7 @@ slow_cold 1.62 V with its nodes written out.
        after start at most 0.0032 nA; 200 of 200 seeds started at 1.62 V (at most 36.9 us) and 200 of 200
        at 1.98 V (at most 31.9 us). These figures are of the first version; after the fix of P2 (MPJ1 four
        units, MNQ W=3) the kick ends at 0.21..0.64 of nominal and startup at slow_cold gives 35.5 / 30.0 us
-       at 1.62 / 1.98 V (schematic); the 200 seeds were not run again. Extracted core and crossings: see
+       at 1.62 / 1.98 V (schematic); the 200 seeds again 200 of 200 at each supply (R7). Extracted core and crossings: see
        ``doc/crossings.md``: sign-off with the extracted core 27.8..35.5 us at the six points; crossings
        26.3..39.6 us, worst ss_hot 1.62 V
    * - L2

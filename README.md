@@ -20,8 +20,8 @@ rests on ratios.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/goolev.toml` in `.ci/run` on a clean clone (the
-sign-off's spec check, 2284 s), with the **extracted core**: vref_core's drawn layout, extracted, in place
+Every figure below comes from `signoff run signoff/goolev.toml` in `.ci/run` on a clean clone with an
+empty HOME (30 min 47 s in all, 1781 s of it the spec check, 8 cores), with the **extracted core**: vref_core's drawn layout, extracted, in place
 of its schematic, and the schematics of the other five cells (xschem netlists with the kit's models),
 through the bench named in each row. Corners: tt (1.8 V, 27 C), slow_cold (ss, high R and C, 1.62 V,
 -40 C), fast_hot (ff, low R and C, 1.98 V, 125 C); rows marked "both supplies" run each corner at 1.62 and

@@ -186,7 +186,12 @@ seeds 1..200, one run at each supply, run once outside CI): every sample started
 the .op 0.9725..1.0144 V (sigma 7.0 mV, untrimmed) at 1.62 V, 0.9731..1.0152 V at 1.98 V. The kick ended
 at 14.8..15.1 us with the core at 1.30..1.45 of the sample's nominal current (1.62 V), at 11.7..11.8 us and
 2.16..2.40 (1.98 V); the injection into A ended 0.07 us later. t_settle 32.2..36.9 us, median 32.6
-(1.62 V); 24.8..31.9 us, median 26.5 (1.98 V).
+(1.62 V); 24.8..31.9 us, median 26.5 (1.98 V). Those figures are of the cell before the review-case change.
+Run again on the design as it stands (MPJ1 four units, MNQ W=3, the amplifier's load W=200 L=12.5, CC of
+4 units; same deck and seeds): 200 of 200 started at 1.62 V and 200 of 200 at 1.98 V; VREF of the .op
+0.9728..1.0119 V and 0.9735..1.0126 V; the kick ended with the core at 1.34..1.51 (1.62 V) and 2.26..2.36
+(1.98 V) of the sample's nominal current; t_settle 34.4..36.3 us, median 35.7 (1.62 V), and 30.1..31.3
+us, median 30.7 (1.98 V).
 
 **A planted fault** (`tests/faults/startup_kick_phase.patch`, not in signoff/goolev.toml): MNK driven from
 QB instead of QK. In a copy with the patch applied, the start-up bench gives no figure at tt and
@@ -292,5 +297,5 @@ comes from MNDK's leakage into D1.
   us after the ramp's end (case 7); with W=4, a 10 ms ramp there stalled
   (`doc/notes/startup-slow-ramp-stall.md`).
 - Not run again after the change: the ramp table, codes 0 and 63 on the sign-off bench, the static and
-  off-state table, and the 200 seeds. Not run at all: `benches/blocks/startup_codes_tc.sp`, the injection
+  off-state table (the 200 seeds were run again, section "Mismatch" above). Not run at all: `benches/blocks/startup_codes_tc.sp`, the injection
   at every code over -40..125 C.
