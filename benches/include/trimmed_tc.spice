@@ -1,21 +1,9 @@
-* benches/include/trimmed_tc.spice: one-point trim at 27 C, then VREF over -40..125 C (included by the
-* tc and mc decks, after include/dut.spice).
-* Trim: a binary search on VREF at 27 C, MSB first: a bit stays set while VREF at the trial code is at
-* or below 1.000 V; then the code or the one above it, whichever is nearer 1.000 V. Each VREF is the
-* mean over 90..100 us of a transient from a 10 us supply ramp (a real start-up at each code), and
-* counts only on the right branch: settled (peak-to-peak under 0.5 mV), the supply current within
-* idd_lo..idd_hi, and VREF within 1.0 V +-12% for a trial code (the trim's +-5.5% on top of the +-6%
-* window of the untrimmed part) and +-6% for the chosen one. Any reading off the right branch voids the
-* figures.
-* Box TC: (max - min) of VREF over a .dc temp -40..125 C sweep and VREF at 27 C, divided by VREF at
-* 27 C and 165 C; every swept point must lie within 1.0 V +-6% too, and the sweep must pass within 1 mV
-* of the transient's VREF at 27 C.
-* (Vectors that outlive an analysis are made before the first one, in ngspice's const plot.)
+* one-point trim at 27 C, then VREF over -40..125 C
 .csparam tcmax={tc_max_ppm}
 .control
 set num_threads=1
 option temp=27
-* back to the const plot, so that the vectors below outlive the analyses (a deck may have run some)
+* vectors in the const plot outlive the analyses
 setplot const
 compose pw values 1 2 4 8 16 32
 let nbad = 0
@@ -32,6 +20,9 @@ let vmin = 0
 let tc = 0
 let tcok = 0
 let vdc27 = 0
+let vup = 0
+let upcode = -1
+* binary search, MSB first: a bit stays set while VREF <= 1.000 V
 while bit ge 1
   let trial = code + bit
   foreach k 0 1 2 3 4 5
@@ -39,10 +30,12 @@ while bit ge 1
     let vb = b*vhigh
     alter vt$k dc = $&vb
   end
+  * a real start-up at each code; the mean over 90..100 us
   tran 0.2u 100u
   meas tran vt avg v(vref) from=90u to=100u
   meas tran vpp pp v(vref) from=90u to=100u
   meas tran it avg i(vsup) from=90u to=100u
+  * right branch: settled, idd_lo..idd_hi, 1.0 V +-12% (trim span on top of +-6%)
   if (vt lt 0.88) or (vt gt 1.12) or (vpp gt 0.5m) or (-it lt idd_lo) or (-it gt idd_hi)
     let nbad = nbad + 1
     echo off-branch reading at code $&trial: vref $&vt pp $&vpp idd $&it
@@ -50,6 +43,9 @@ while bit ge 1
   if vt le 1.0
     let code = trial
     let vcode = vt
+  else
+    let vup = vt
+    let upcode = trial
   end
   let bit = floor(bit/2)
 end
@@ -60,11 +56,24 @@ if code eq 0
   end
   tran 0.2u 100u
   meas tran vt avg v(vref) from=90u to=100u
+  meas tran vpp pp v(vref) from=90u to=100u
+  meas tran it avg i(vsup) from=90u to=100u
+  if (vt lt 0.88) or (vt gt 1.12) or (vpp gt 0.5m) or (-it lt idd_lo) or (-it gt idd_hi)
+    let nbad = nbad + 1
+    echo off-branch reading at code 0: vref $&vt pp $&vpp idd $&it
+  end
   let vcode = vt
 end
-* the code one above the search's result, where there is one: the nearer of the two to 1.000 V
+* the nearer to 1.000 V of the code and the one above (read already when the last trial was refused)
 let best = code
-if code lt 63
+let v27 = vcode
+if (code lt 63) and (upcode eq code + 1)
+  if abs(vup - 1.0) lt abs(vcode - 1.0)
+    let best = upcode
+    let v27 = vup
+  end
+end
+if (code lt 63) and (upcode ne code + 1)
   let trial = code + 1
   foreach k 0 1 2 3 4 5
     let b = floor(trial/pw[$k]) - 2*floor(trial/(2*pw[$k]))
@@ -81,25 +90,18 @@ if code lt 63
   end
   if abs(vt - 1.0) lt abs(vcode - 1.0)
     let best = trial
+    let v27 = vt
   end
 end
-* the trimmed part: the chosen code becomes the deck's tcode (alterparam, then reset, which reloads the
-* circuit and keeps the run's mismatch), VREF at 27 C once more, then the temperature sweep, after one more
-* reset (a .dc right after a transient in the same circuit was seen to start from a false solution)
+* the chosen code as the deck's tcode; reset keeps the run's mismatch, and a .dc straight after a
+* transient was seen to start from a false solution
 alterparam tcode = $&best
 reset
-* a reset reloads the deck's own temperature (the corner's): back to 27 C
-option temp=27
-tran 0.2u 100u
-meas tran vt avg v(vref) from=90u to=100u
-meas tran vpp pp v(vref) from=90u to=100u
-meas tran it avg i(vsup) from=90u to=100u
-let v27 = vt
-if (vt lt 0.94) or (vt gt 1.06) or (vpp gt 0.5m) or (-it lt idd_lo) or (-it gt idd_hi)
+if (v27 lt 0.94) or (v27 gt 1.06)
   let nbad = nbad + 1
-  echo off-branch reading at the trimmed code $&best: vref $&vt pp $&vpp idd $&it
+  echo off-branch reading at the trimmed code $&best: vref $&v27
 end
-reset
+* box TC over the sweep and the 27 C reading, every point within 1.0 V +-6%
 dc temp -40 125 5
 let vmax = vecmax(v(vref))
 * the sweep must pass through the transient's VREF at 27 C (between its 25 and 30 C points)
