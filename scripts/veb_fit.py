@@ -44,7 +44,8 @@ def read_wrdata(path):
 
 
 def fit_veb(temp_c, veb):
-    """Least-squares fit of VEB(T) = a + b T + c T ln T; returns dict with xti, vg0, v27, residual."""
+    """Least-squares fit of VEB(T) = a + b T + c T ln T; returns dict with xti, vg0, v27 (read), v27_fit
+    (the fitted law at 27 C), residual."""
     t = np.asarray(temp_c, dtype=float) + 273.15
     v = np.asarray(veb, dtype=float)
     m = np.column_stack([np.ones_like(t), t, t * np.log(t)])
@@ -54,6 +55,7 @@ def fit_veb(temp_c, veb):
         "xti": -c / K_OVER_Q,
         "vg0": a,
         "v27": float(np.interp(27.0, temp_c, v)),
+        "v27_fit": float(a + b * 300.15 + c * 300.15 * np.log(300.15)),
         "residual": float(np.max(np.abs(res))),
     }
 
