@@ -18,7 +18,7 @@ PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/vref_core.gds
 
-.PHONY: netlist kit layout layout-png sim test clean veb tc-codes core-sizing pytest signoff crossings mm-split mm-step $(BENCHES)
+.PHONY: netlist kit layout layout-png sim test clean veb tc-codes core-sizing pytest signoff crossings mm-split mm-step noise $(BENCHES)
 
 netlist: $(NETLISTS)
 
@@ -140,6 +140,15 @@ crossings-%: netlist layout
 crossings: $(addprefix crossings-,$(CROSS_BENCHES))
 	@rc=0; for b in $(CROSS_BENCHES); do s=$$(cat build/crossings/$$b.status 2>/dev/null); \
 	  [ "$$s" = 0 ] || { echo "crossings: $$b missed a row, gave no figure or did not run"; rc=1; }; done; exit $$rc
+
+# Output noise of the whole IP, outside CI (doc/design/noise.md): the .noise of the whole IP with the extracted
+# core and the model's block runs, through signoff sim on noise/goolev.toml (three ngspice runs at a time),
+# then scripts/noise.py writes build/noise/ (CORNER.csv, summary.json with the model's sum, contributions.json).
+NOISE_BENCHES := noise noise_units noise_bank noise_pnp noise_amp
+noise: netlist layout
+	@rm -f build/noise/*.csv build/noise/*.json
+	signoff sim noise/goolev.toml $(NOISE_BENCHES) --corner tt,slow_cold,fast_hot -j 3 --out build/noise/sim
+	$(PYTHON) scripts/noise.py build/noise/sim build/noise
 
 pytest:
 	$(PYTHON) -m pytest -q tests
