@@ -18,7 +18,8 @@ PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/vref_core.gds
 
-.PHONY: netlist kit layout layout-png sim test clean veb tc-codes core-sizing pytest signoff crossings mm-split mm-step $(BENCHES)
+.PHONY: netlist kit layout layout-png sim test clean veb tc-codes core-sizing pytest signoff crossings mm-split mm-step $(BENCHES) \
+  plots plots-transistors plots-model plots-mc-sim
 
 netlist: $(NETLISTS)
 
@@ -140,6 +141,106 @@ crossings-%: netlist layout
 crossings: $(addprefix crossings-,$(CROSS_BENCHES))
 	@rc=0; for b in $(CROSS_BENCHES); do s=$$(cat build/crossings/$$b.status 2>/dev/null); \
 	  [ "$$s" = 0 ] || { echo "crossings: $$b missed a row, gave no figure or did not run"; rc=1; }; done; exit $$rc
+
+# Datasheet plots, outside CI; runs in build/plots/
+# A stamp (.done) needs a run.log; a missing or garbled one fails its plot. signoff sim's exit code also
+# counts rows held at typical alone (tc_typ at another corner), so the plots read the logs instead.
+PLOT_DIR := doc/plots
+PR := build/plots
+PLOT_CORNERS := tt slow_cold fast_hot
+PLOT_CONFIG := plots/goolev.toml
+LIMITS := signoff/goolev.limits.toml
+STARTUP_CORNER ?= slow_cold
+MODEL_DIR ?= build/signoff/goolev.sim.model/spec/model
+MODEL_JSON := $(PLOT_CORNERS:%=$(MODEL_DIR)/%/model.json)
+YIELD_JSON ?= build/model/yield_slow_cold.json
+NOISE_DIR ?= build/noise
+NOISE_CSV := $(PLOT_CORNERS:%=$(NOISE_DIR)/%.csv)
+NOISE_NETLIST ?= extracted core
+MC_LOGS ?= build/signoff/goolev/spec/mc/*/run.log
+MC_SAMPLES ?= 50
+comma := ,
+empty :=
+space := $(empty) $(empty)
+
+plots: plots-transistors plots-model
+plots-transistors: $(addprefix $(PLOT_DIR)/,vref_temp.png psrr_freq.png startup.png vref_core_layout.png)
+plots-model: $(addprefix $(PLOT_DIR)/,model_codes.png mc_tc_hist.png noise_density.png)
+
+# one signoff sim into $(PR)/NAME: $(call plot_sim,NAME,ARGS)
+define plot_sim
+@mkdir -p $(PR); rm -rf $(PR)/$(1); echo "== signoff sim $(2) --out $(PR)/$(1)"; \
+  signoff sim $(2) --out $(PR)/$(1) > $(PR)/$(1).log 2>&1; echo "signoff sim exit $$?" >> $(PR)/$(1).log; \
+  grep -E '^(row |signoff sim exit)' $(PR)/$(1).log; \
+  ls $(PR)/$(1)/spec/*/*/run.log > /dev/null 2>&1 || { echo "no run.log in $(PR)/$(1)"; tail -20 $(PR)/$(1).log; exit 1; }
+endef
+corner_vdd = $$($(PYTHON) scripts/plots.py corner-vdd $(LIMITS) $(1))
+
+# tc at each corner's own supply
+$(PR)/tc.%.done: | $(NETLISTS) $(LAYOUT)
+	$(call plot_sim,tc.$*,$(CONFIG) tc --corner $* --at vdd=$(call corner_vdd,$*))
+	@touch $@
+
+$(PLOT_DIR)/vref_temp.png: $(PLOT_CORNERS:%=$(PR)/tc.%.done) scripts/plots.py
+	$(PYTHON) scripts/plots.py vref-temp $@ $(PLOT_CORNERS:%=$(PR)/tc.%/spec/tc)
+
+# psrr at the sign-off's points and at typical's own supply; the sweep at typical and the worst
+$(PR)/psrr.done: | $(NETLISTS) $(LAYOUT)
+	$(call plot_sim,psrr,$(CONFIG) psrr --corner $(subst $(space),$(comma),$(PLOT_CORNERS)) -j3)
+	@touch $@
+$(PR)/psrr.tt.done: | $(NETLISTS) $(LAYOUT)
+	$(call plot_sim,psrr.tt,$(CONFIG) psrr --corner tt --at vdd=$(call corner_vdd,tt))
+	@touch $@
+$(PR)/psrr_sweep.tt.done: | $(NETLISTS) $(LAYOUT)
+	$(call plot_sim,psrr_sweep.tt,$(PLOT_CONFIG) psrr_sweep --corner tt --at vdd=$(call corner_vdd,tt))
+	@touch $@
+$(PR)/psrr_sweep.worst.done: $(PR)/psrr.done
+	@w=$$($(PYTHON) scripts/plots.py worst-psrr $(PR)/psrr/spec/psrr) || exit 1; echo "worst PSRR at $$w" > $(PR)/worst.txt
+	$(call plot_sim,psrr_sweep.worst,$(PLOT_CONFIG) psrr_sweep $$(awk '{print "--corner " $$4 " --at vdd=" $$5}' $(PR)/worst.txt))
+	@touch $@
+
+$(PLOT_DIR)/psrr_freq.png: $(addprefix $(PR)/,psrr.done psrr.tt.done psrr_sweep.tt.done psrr_sweep.worst.done) scripts/plots.py
+	$(PYTHON) scripts/plots.py psrr-freq $@ --sweep $(PR)/psrr_sweep.tt/spec/psrr_sweep \
+	  --sweep $(PR)/psrr_sweep.worst/spec/psrr_sweep --bench $(PR)/psrr.tt/spec/psrr --bench $(PR)/psrr/spec/psrr
+
+# startup at both supplies of STARTUP_CORNER; the waveform at the slower
+$(PR)/startup.done: | $(NETLISTS) $(LAYOUT)
+	$(call plot_sim,startup,$(CONFIG) startup --corner $(STARTUP_CORNER) -j2)
+	@touch $@
+$(PR)/startup_wave.done: $(PR)/startup.done
+	@w=$$($(PYTHON) scripts/plots.py slowest-startup $(PR)/startup/spec/startup) || exit 1; echo "slowest start-up at $$w" > $(PR)/slowest.txt
+	$(call plot_sim,startup_wave,$(PLOT_CONFIG) startup_wave $$(awk '{print "--corner " $$4 " --at vdd=" $$5}' $(PR)/slowest.txt))
+	@touch $@
+
+$(PLOT_DIR)/startup.png: $(PR)/startup.done $(PR)/startup_wave.done scripts/plots.py
+	$(PYTHON) scripts/plots.py startup $@ --wave $(PR)/startup_wave/spec/startup_wave --bench $(PR)/startup/spec/startup
+
+$(PLOT_DIR)/vref_core_layout.png: $(LAYOUT) scripts/layout_png.py scripts/plots.py
+	@mkdir -p $(PR)
+	$(PYTHON_EXE) scripts/layout_png.py $(LAYOUT) vref_core $(PR)/vref_core_layout_raw.png 600 > $(PR)/vref_core_layout.txt
+	$(PYTHON) scripts/plots.py layout $@ $(PR)/vref_core_layout_raw.png $(PR)/vref_core_layout.txt $(LAYOUT)
+
+# inputs made by the model's and the noise's own targets
+$(MODEL_JSON) &: | $(NETLISTS) $(LAYOUT)
+	signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(PLOT_CORNERS)) -j3
+$(YIELD_JSON):
+	$(MAKE) model-yield
+$(NOISE_CSV) &:
+	$(MAKE) noise
+
+$(PLOT_DIR)/model_codes.png: $(MODEL_JSON) scripts/plots.py
+	$(PYTHON) scripts/plots.py model-codes $@ $(MODEL_JSON)
+
+# MC_LOGS: the samples of a sign-off run (make test), or of make plots-mc-sim
+$(PLOT_DIR)/mc_tc_hist.png: $(YIELD_JSON) scripts/plots.py
+	$(PYTHON) scripts/plots.py mc-hist $@ --mc '$(MC_LOGS)' --yield $(YIELD_JSON) --samples $(MC_SAMPLES)
+
+$(PLOT_DIR)/noise_density.png: $(NOISE_CSV) scripts/plots.py
+	$(PYTHON) scripts/plots.py noise $@ --netlist '$(NOISE_NETLIST)' $(NOISE_CSV)
+
+plots-mc-sim: | $(NETLISTS) $(LAYOUT)
+	$(call plot_sim,mc,$(CONFIG) mc --corner slow_cold -j3)
+	@echo "plot with: make $(PLOT_DIR)/mc_tc_hist.png MC_LOGS='$(PR)/mc/spec/mc/*/run.log'"
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,4 @@
+* synthetic test case, written by tests/cases/plots/synthetic.py
+* vref_core, extracted by Magic
+.subckt vref_core VDD VSS
+.ends
