@@ -18,7 +18,7 @@ PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/vref_core.gds
 
-.PHONY: netlist kit layout layout-png sim test clean veb tc-codes core-sizing pytest signoff crossings mm-split mm-step noise \
+.PHONY: netlist kit layout layout-png sim test clean veb tc-codes core-sizing pytest signoff crossings mm-split mm-step noise model-yield \
   $(BENCHES) plots plots-transistors plots-model plots-mc-sim
 
 netlist: $(NETLISTS)
@@ -232,8 +232,12 @@ $(PLOT_DIR)/vref_core_layout.png: $(LAYOUT) scripts/layout_png.py scripts/plots.
 # inputs made by the model's and the noise's own targets
 $(MODEL_JSON) &: | $(NETLISTS) $(LAYOUT)
 	signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(PLOT_CORNERS)) -j3
-$(YIELD_JSON):
-	$(MAKE) model-yield
+$(YIELD_JSON): $(MODEL_DIR)/slow_cold/model.json model/yield_mc.py model/core.py
+	@mkdir -p $(dir $@)
+	$(PYTHON) -m model.yield_mc $< $@
+
+# trimmed-TC yield of 10,000 draws at slow_cold: the model's curve and the split's sigmas
+model-yield: $(YIELD_JSON)
 $(NOISE_CSV) &:
 	$(MAKE) noise
 

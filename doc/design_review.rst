@@ -167,8 +167,12 @@ Found by reading the plan and the specification; nothing was simulated in that r
      - model_match compares codes 0, 16, 32, 48 and 63 over -40..125 C; the code that the model picks
        from one code-32 reading at 27 C must bring the transistors within 0.1% of 1.0 V at each corner and
        sample
-     - the model's command bench (not built yet)
-     - open: the model is a later part; listed in ``signoff/pending`` as ``model-code-choice``
+     - the model's command bench (bench ``model``): rows model_match and model_code at tt, slow_cold and
+       fast_hot; the same bench on 10 mismatch samples at slow_cold (``signoff sim signoff/goolev.toml
+       model --corner slow_cold --samples 10 -j 3``, extracted core)
+     - closed: model_match 0.019..0.033 mV; the picked codes 35, 35, 36 bring VREF within 0.030..0.055%
+       of 1.0 V (the binary search's codes); on the 10 samples the picks (codes 32..39) are within
+       0.008..0.082% of 1.0 V (doc/design/model.md)
 
 Review of the first landing (L1..L6)
 ------------------------------------

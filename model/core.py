@@ -133,6 +133,7 @@ class Model:
         self.vos = vos or constant(0.0, "vos")
         self.trim = trim or NoTrimErrors()
         self.isu = isu or constant(0.0, "isu")
+        self._last = None
 
     def tap(self, code):
         if not 0 <= code <= 63 or int(code) != code:
@@ -168,11 +169,13 @@ class Model:
                 vref - k4 * r4 * i1,
             ])
 
-        x = np.array(guess if guess is not None else [2.0, 0.6, 0.66, 0.58, 0.58, 1.0], dtype=float)
-        for _ in range(60):
-            fx = f(x)
-            if fx is None:
-                raise ValueError(f"the solve left the forward region at {temp_c} C, code {code}")
+        if guess is None:
+            guess = self._last if self._last is not None else [2.0, 0.6, 0.66, 0.58, 0.58, 1.0]
+        x = np.array(guess, dtype=float)
+        fx = f(x)
+        if fx is None:
+            raise ValueError(f"the first guess lies outside the forward region at {temp_c} C, code {code}")
+        for _ in range(100):
             if np.max(np.abs(fx)) < 1e-11:
                 break
             jac = np.zeros((6, 6))
@@ -184,9 +187,19 @@ class Model:
                     raise ValueError(f"the solve left the forward region at {temp_c} C, code {code}")
                 jac[:, j] = (fj - fx) / 1e-7
             step = np.linalg.solve(jac, -fx)
-            x = x + np.clip(step, -0.05, 0.05)
+            step *= min(1.0, 0.05 / np.max(np.abs(step)))
+            # halve the step until the residual falls
+            for _ in range(30):
+                fn = f(x + step)
+                if fn is not None and np.linalg.norm(fn) < np.linalg.norm(fx):
+                    break
+                step = step / 2
+            else:
+                raise ValueError(f"no step lowers the residual at {temp_c} C, code {code}")
+            x, fx = x + step, fn
         else:
             raise ValueError(f"no solution at {temp_c} C, code {code}")
+        self._last = x
         return {"i1": x[0] * 1e-6, "va": x[1], "vb": x[2], "ve2": x[3], "ve3": x[4], "vref": x[5], "x": x}
 
     def vref(self, code, temps_c=TEMPS_C):

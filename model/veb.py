@@ -4,7 +4,8 @@ At each current the fit of scripts/veb_fit.py gives VG0, eta and the 27 C value:
 
     VEB(T) = VG0 - (VG0 - V27) T/T27 - eta VT ln(T/T27),   VT = kT/q
 
-Between the currents, VEB is quadratic in ln IE (exactly VT ln IE for an ideal junction).
+Between the currents, VEB is a cubic in ln IE fitted to the laws at the currents run (VT ln IE for an
+ideal junction).
 """
 import numpy as np
 
@@ -29,6 +30,7 @@ class VebFamily:
             raise ValueError("one fit a current")
         self.ie = ie
         self.fits = [dict(f) for f in fits]
+        self._poly = {}
 
     @classmethod
     def from_sweep(cls, temp_c, ie, columns):
@@ -42,21 +44,16 @@ class VebFamily:
         """VEB at temperature temp_c (C) and emitter current ie (A); scalar arguments."""
         if ie <= 0:
             raise ValueError(f"emitter current {ie} A is not positive")
-        x = np.log(ie)
-        xs = np.log(self.ie)
-        k = int(np.clip(np.searchsorted(xs, x) - 1, 0, len(xs) - 3))
+        x = np.log(ie / self.ie[len(self.ie) // 2])
+        xs = np.log(self.ie / self.ie[len(self.ie) // 2])
         if x < xs[0] - 1.0 or x > xs[-1] + 1.0:
             raise ValueError(f"emitter current {ie:.3g} A is far outside the fitted {self.ie[0]:.3g}.."
                              f"{self.ie[-1]:.3g} A")
-        pts = [(xs[j], float(law(temp_c, **_law_args(self.fits[j])))) for j in range(k, k + 3)]
-        total = 0.0
-        for i, (xi, yi) in enumerate(pts):
-            term = yi
-            for j, (xj, _) in enumerate(pts):
-                if j != i:
-                    term *= (x - xj) / (xi - xj)
-            total += term
-        return total
+        key = float(temp_c)
+        if key not in self._poly:
+            ys = [float(law(temp_c, **_law_args(f))) for f in self.fits]
+            self._poly[key] = np.polyfit(xs, ys, min(3, len(xs) - 1))
+        return float(np.polyval(self._poly[key], x))
 
 
 def _law_args(f):
