@@ -1,19 +1,9 @@
-* amp_op: saturation of the error amplifier at its operating point (row amp_saturation, slow_cold).
-* sat_margin_mv = the least |VDS| - |VDSAT| over the amplifier's transistors, in mV.
-* - The devices of vref_amp (schematic): |vds| and |vdsat| from their device probes: MB, MT, MN5, MNL,
-*   MP3, MP4, MP5, MPD. Two devices are not amplifying devices and are printed, not judged: MPL, the
-*   current limit of the second stage, runs in triode by design (a source resistor for MP5), and MNC, the
-*   clamp that turns MP5 off while the amplifier has no bias, is off in normal operation.
-* - The input pair MN1/MN2 sits in vref_core, which is drawn: it is measured from the port nodes A, SENSE,
-*   D1, D2, TAIL alone, so the figure means the same on the extracted core. Its VDS is read from the
-*   ports; its VDSAT is that of a replica in this bench (same device as MN1, MN2: W=50 L=20 nf=4) held at the pair's
-*   own VGS, VBS and VDS by controlled sources.
-* The operating point is a transient from a 10 us supply ramp, on the right branch (VREF within 1.0 V +-6%,
-* settled, supply current within idd_lo..idd_hi); the .op that the probes read must agree within 1 mV.
+* amp_op: saturation margin of the error amplifier (row amp_saturation)
 .include $ROOT/cells/goolev_vref.spice
 Vsup vsrc 0 dc {vdd} pwl(0 0 10u {vdd})
 .include $ROOT/benches/include/dut.spice
 Xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 trim5 goolev_vref
+* input pair (drawn core): VDS from the ports, VDSAT from replicas at its VGS, VDS, VBS
 * replicas of MN1 (gate A, drain D1) and MN2 (gate SENSE, drain D2), sources at 0
 Eg1 g1 0 xdut.xvref.a xdut.xvref.tail 1
 Ed1 d1r 0 xdut.xvref.d1 xdut.xvref.tail 1
@@ -38,11 +28,12 @@ let vpr = vpp
 let itr = it
 op
 let ok = (vtr gt 0.94) & (vtr lt 1.06) & (vpr lt 0.5m) & (-itr gt idd_lo) & (-itr lt idd_hi)
+* the probes' .op must be the transient's branch
 let ok = ok & (abs(v(vref) - vtr) lt 1m)
 * input pair, from the ports and the replicas (mV)
 let m_mn1 = 1e3*((v(xdut.xvref.d1) - v(xdut.xvref.tail)) - @m.xrep1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 let m_mn2 = 1e3*((v(xdut.xvref.d2) - v(xdut.xvref.tail)) - @m.xrep2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-* the devices of vref_amp, from their probes (mV)
+* vref_amp devices, from their probes (mV)
 let m_mb  = 1e3*(abs(@m.xdut.xvref.xamp.xmb.msky130_fd_pr__nfet_01v8[vds])  - abs(@m.xdut.xvref.xamp.xmb.msky130_fd_pr__nfet_01v8[vdsat]))
 let m_mt  = 1e3*(abs(@m.xdut.xvref.xamp.xmt.msky130_fd_pr__nfet_01v8[vds])  - abs(@m.xdut.xvref.xamp.xmt.msky130_fd_pr__nfet_01v8[vdsat]))
 let m_mn5 = 1e3*(abs(@m.xdut.xvref.xamp.xmn5.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xvref.xamp.xmn5.msky130_fd_pr__nfet_01v8[vdsat]))
@@ -51,6 +42,7 @@ let m_mp3 = 1e3*(abs(@m.xdut.xvref.xamp.xmp3.msky130_fd_pr__pfet_01v8[vds]) - ab
 let m_mp4 = 1e3*(abs(@m.xdut.xvref.xamp.xmp4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xvref.xamp.xmp4.msky130_fd_pr__pfet_01v8[vdsat]))
 let m_mp5 = 1e3*(abs(@m.xdut.xvref.xamp.xmp5.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xvref.xamp.xmp5.msky130_fd_pr__pfet_01v8[vdsat]))
 let m_mpd = 1e3*(abs(@m.xdut.xvref.xamp.xmpd.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xvref.xamp.xmpd.msky130_fd_pr__pfet_01v8[vdsat]))
+* not judged: MPL, the current limit, runs in triode by design; MNC, the zero-bias clamp, is off
 let vds_mpl_mv = 1e3*abs(@m.xdut.xvref.xamp.xmpl.msky130_fd_pr__pfet_01v8[vds])
 let vds_mnc_mv = 1e3*@m.xdut.xvref.xamp.xmnc.msky130_fd_pr__nfet_01v8_lvt[vds]
 compose margins values $&m_mn1 $&m_mn2 $&m_mb $&m_mt $&m_mn5 $&m_mnl $&m_mp3 $&m_mp4 $&m_mp5 $&m_mpd
@@ -58,7 +50,7 @@ let margin = vecmin(margins)
 echo margins (mV): MN1 $&m_mn1 MN2 $&m_mn2 MB $&m_mb MT $&m_mt MN5 $&m_mn5 MNL $&m_mnl
 echo margins (mV): MP3 $&m_mp3 MP4 $&m_mp4 MP5 $&m_mp5 MPD $&m_mpd
 echo not judged: MPL (triode current limit) VDS $&vds_mpl_mv mV, MNC (off clamp) VDS $&vds_mnc_mv mV
-* the bank's headroom beside it (review R10): PG, and what M4 has left above VREF
+* bank headroom (review R10): PG, VDD - VREF
 let pg = v(xdut.pg)
 let m4room = v(vdd) - v(vref)
 echo bank: PG $&pg V, VDD - VREF $&m4room V

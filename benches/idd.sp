@@ -1,6 +1,4 @@
-* idd: supply current of the whole IP at code 32, the mean over 90..100 us of a transient from a
-* 10 us supply ramp (row idd). The figure counts only on the right branch (VREF within 1.0 V +-6% and
-* settled, supply current within idd_lo..idd_hi of include/dut.spice).
+* idd: supply current at code 32 (row idd)
 .include $ROOT/cells/goolev_vref.spice
 Vsup vsrc 0 dc {vdd} pwl(0 0 10u {vdd})
 .include $ROOT/benches/include/dut.spice

@@ -1,6 +1,4 @@
-* line: line regulation over 1.62..1.98 V at code 32 (stretch row line_stretch). VREF is read at both
-* supply ends from transients from a 10 us ramp (the mean over 90..100 us), each on the right branch.
-* line_mv_per_v = |VREF(1.98 V) - VREF(1.62 V)| / 0.36 V, in mV/V.
+* line: line regulation over 1.62..1.98 V at code 32 (row line_stretch)
 .include $ROOT/cells/goolev_vref.spice
 .param vlow=1.62 vhigh_sup=1.98
 Vsup vsrc 0 dc {vlow} pwl(0 0 10u {vlow})

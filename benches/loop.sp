@@ -1,15 +1,9 @@
-* loop: phase and gain margin of the reference loop, broken at the error amplifier's output (rows loop_pm,
-* loop_gm). The top cell's open form goolev_vref_open has the gate line split into PGA (driven by the
-* amplifier) and PGB (the PMOS bank and the start-up); Vi joins them, so the circuit is the closed
-* reference at DC. Tian's method: two .ac runs, a voltage injected by Vi, then a current by Ii, give the
-* loop gain T = -1/(1 - 1/(2 (i1 v2 - v1 i2) + v1 + i2)), v = v(pga), i = i(Vi) of each run.
-* The operating point is checked first: a transient from a 10 us ramp reaches the right branch (VREF
-* within 1.0 V +-6%, settled, supply current within idd_lo..idd_hi) and the .op agrees with it within 1 mV;
-* and T must be a negative-feedback loop gain (over 20 dB, phase within 45 deg of 0 at 1 Hz).
+* loop: phase and gain margin, Tian's method at the amplifier's output (rows loop_pm, loop_gm)
 .include $ROOT/cells/goolev_vref.spice
 Vsup vsrc 0 dc {vdd} pwl(0 0 10u {vdd})
 .include $ROOT/benches/include/dut.spice
 Xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 trim5 pga pgb goolev_vref_open
+* Vi joins PGA and PGB: the closed reference at DC
 Vi pga pgb dc 0 ac 1
 Ii 0 pga dc 0 ac 0
 .control
@@ -46,7 +40,9 @@ meas ac t180 find tdb at=f180
 let pm = 180 + phu
 let gm = -t180
 let ok = (vtr gt 0.94) & (vtr lt 1.06) & (vpr lt 0.5m) & (-itr gt idd_lo) & (-itr lt idd_hi)
+* the .op that .ac linearises about must be the transient's branch
 let ok = ok & (abs(vop - vtr) lt 1m) & (-iop gt idd_lo) & (-iop lt idd_hi)
+* negative feedback: over 20 dB, phase within 45 deg of 0 at 1 Hz
 let ok = ok & (tdb[0] gt 20) & (abs(tph[0]) lt 45)
 let fuk = fu/1e3
 let t1hz = tdb[0]

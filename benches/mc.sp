@@ -1,8 +1,4 @@
-* mc: one mismatch sample at slow_cold (rows mc_start, mc_tc_yield). First the sample starts from a
-* 10 us supply ramp at the corner's temperature (-40 C): started = 1 when, 100 us after the ramp began,
-* VREF sits within 1.0 V +-6% and is settled, and the supply current is on the right branch. Then the
-* one-point trim at 27 C and the TC sweep of the tc bench; tc_ok = 1 where the trimmed TC is at most
-* tc_max_ppm (the row's parameter). Each sample prints its code and TC.
+* mc: start at -40 C and trimmed TC of one mismatch sample (rows mc_start, mc_tc_yield)
 .include $ROOT/cells/goolev_vref.spice
 Vsup vsrc 0 dc {vdd} pwl(0 0 10u {vdd})
 .include $ROOT/benches/include/dut.spice

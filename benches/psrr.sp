@@ -1,13 +1,8 @@
-* psrr: supply rejection at 1 kHz (row psrr). The operating point that .ac linearises about is checked
-* first: a transient from a 10 us supply ramp must reach the right branch (VREF within 1.0 V +-6%,
-* settled, supply current within idd_lo..idd_hi), and the .op must agree with it within 1 mV, or the
-* figure is not printed. psrr_db = -20 log10 |v(vref)/v(vsrc)| with 1 V of AC on the supply source.
-* A trim pin that is high is driven, in the product, by a CMOS output on the same supply: each high pin's
-* source (bit k of tcode, from benches/include/dut.spice) carries the same 1 V of AC (trim_ac = 1, set after
-* that file, which sets 0), so the supply's ripple reaches the trim cell through its pins as through VDD.
+* psrr: supply rejection at 1 kHz (row psrr)
 .include $ROOT/cells/goolev_vref.spice
 Vsup vsrc 0 dc {vdd} pwl(0 0 10u {vdd}) ac 1
 .include $ROOT/benches/include/dut.spice
+* high trim pins carry the ripple too, as CMOS outputs on VDD (dut.spice sets 0)
 .param trim_ac=1
 Xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 trim5 goolev_vref
 .control
@@ -31,6 +26,7 @@ let iop = i(vsup)
 ac lin 1 1k 1k
 let psrr = -db(v(vref)/v(vsrc))
 let ok = (vtr gt 0.94) & (vtr lt 1.06) & (vpr lt 0.5m) & (-itr gt idd_lo) & (-itr lt idd_hi)
+* the .op that .ac linearises about must be the transient's branch
 let ok = ok & (abs(vop - vtr) lt 1m) & (-iop gt idd_lo) & (-iop lt idd_hi)
 if ok
   echo psrr_db = $&psrr

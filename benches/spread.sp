@@ -1,5 +1,4 @@
-* spread: untrimmed VREF at 27 C, code 32, one mismatch sample (row spread: mean +-3 sigma over samples).
-* VREF is the mean over 90..100 us of a transient from a 10 us supply ramp, on the right branch only.
+* spread: untrimmed VREF at 27 C, code 32, one mismatch sample (row spread)
 .include $ROOT/cells/goolev_vref.spice
 Vsup vsrc 0 dc {vdd} pwl(0 0 10u {vdd})
 .include $ROOT/benches/include/dut.spice

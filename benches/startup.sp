@@ -1,8 +1,4 @@
-* startup: time from the start of a 10 us supply ramp until VREF stays within 0.1% of its expected value
-* (row startup). The expected value is the .op of the same circuit at full supply, which must itself be
-* on the right branch (VREF within 1.0 V +-6%, supply current within idd_lo..idd_hi); the transient must
-* end within 0.1% of it (a start-up that settles on a false point gives no figure).
-* t_settle_us is the last time at which |VREF - expected| exceeds 0.1%.
+* startup: settling to 0.1% from a 10 us supply ramp (row startup)
 .include $ROOT/cells/goolev_vref.spice
 Vsup vsrc 0 dc {vdd} pwl(0 0 10u {vdd})
 .include $ROOT/benches/include/dut.spice
@@ -21,6 +17,7 @@ let outside = err gt (1m*vexp)
 let tlast = vecmax(time*outside)
 meas tran vend avg v(vref) from=90u to=100u
 let ok = (vexp gt 0.94) & (vexp lt 1.06) & (-iop gt idd_lo) & (-iop lt idd_hi)
+* the run must end at the .op value: a start-up that settles on a false point gives no figure
 let ok = ok & (abs(vend - vexp) lt 1m*vexp)
 let tus = tlast*1e6
 echo expected $&vexp V, end of transient $&vend V, last outside 0.1% at $&tus us

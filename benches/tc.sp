@@ -1,5 +1,4 @@
-* tc: trimmed VREF over -40..125 C and its box-method TC (rows tc_typ, tc_corners, tc_typ_stretch,
-* vref_typ, vref_corners). Trim at 27 C by a binary search on the trim pins, then a .dc temp sweep.
+* tc: trimmed VREF over -40..125 C and box TC (rows tc_*, vref_typ, vref_corners)
 .include $ROOT/cells/goolev_vref.spice
 .param tc_max_ppm=35
 Vsup vsrc 0 dc {vdd} pwl(0 0 10u {vdd})

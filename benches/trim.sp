@@ -1,9 +1,4 @@
-* trim: VREF of all 64 codes at 27 C (rows trim_up, trim_down, trim_step). Code 32 is first read from a
-* transient from a 10 us supply ramp (right branch: VREF within 1.0 V +-6%, settled, supply current within
-* idd_lo..idd_hi); each code is then an .op with the pins set by alter, which must agree with the
-* transient at code 32 within 1 mV and give every code a right-branch current and a VREF within 1.0 V
-* +-12% (the trim's +-5.5% on top of the +-6% window of the untrimmed part).
-* up_pct = (V63 - V32)/V32, down_pct = (V32 - V0)/V32, max_step_pct = max |V(c+1) - V(c)|/V32, in %.
+* trim: VREF of all 64 codes at 27 C (rows trim_up, trim_down, trim_step)
 .include $ROOT/cells/goolev_vref.spice
 Vsup vsrc 0 dc {vdd} pwl(0 0 10u {vdd})
 .include $ROOT/benches/include/dut.spice
@@ -35,6 +30,7 @@ while c lt 64
   end
   op
   let vc[c] = v(vref)
+* +-12%: the trim's +-5.5% on top of the untrimmed part's +-6%
   if (v(vref) lt 0.88) or (v(vref) gt 1.12) or (-i(vsup) lt idd_lo) or (-i(vsup) gt idd_hi)
     let nbad = nbad + 1
     echo off-branch operating point at code $&c

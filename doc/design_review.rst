@@ -1,18 +1,6 @@
 Goolev design review table
 ==========================
 
-One row a finding: the failing case, its severity, the fix (or the reason for none), the test or run that
-covers it, and what that run gave. Figures come from the schematic (xschem netlists of the six cells with
-the kit's models) unless a row says "extracted core"; each names the bench or deck and the corner that
-made it. A row whose test has not been run says so.
-
-Severity: **high**, a binding row of the specification missed, or a judged figure possible on a wrong
-branch; **medium**, a row met with too little margin for extraction, mismatch or the crossings, or a plan
-budget missed; **low**, a documentation or bookkeeping fault, or an effect under 1 ppm/C.
-
-Runs named "sign-off" are ``signoff run signoff/goolev.toml`` from ``make test``; "signoff sim" names one
-bench at one corner (``signoff sim signoff/goolev.toml BENCH --corner C``).
-
 Review of the plan (R1..R13)
 ----------------------------
 
@@ -421,3 +409,18 @@ review. The runs below were made afterwards.
        amplifier's input; the second circuit fault comes with the model
      - this reading of the file
      - closed
+
+Key
+---
+
+One row a finding: the failing case, its severity, the fix (or the reason for none), the test or run that
+covers it, and what that run gave. Figures come from the schematic (xschem netlists of the six cells with
+the kit's models) unless a row says "extracted core"; each names the bench or deck and the corner that
+made it. A row whose test has not been run says so.
+
+Severity: **high**, a binding row of the specification missed, or a judged figure possible on a wrong
+branch; **medium**, a row met with too little margin for extraction, mismatch or the crossings, or a plan
+budget missed; **low**, a documentation or bookkeeping fault, or an effect under 1 ppm/C.
+
+Runs named "sign-off" are ``signoff run signoff/goolev.toml`` from ``make test``; "signoff sim" names one
+bench at one corner (``signoff sim signoff/goolev.toml BENCH --corner C``).

@@ -4,9 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {vref_comp: the VT lnT compensation junction. Q3 runs on M3's copy of the leg current (2u, nearly
-constant in T); R3a and R3b return the difference VEB(PTAT-biased Q1) - VEB(Q3), close to VT ln(T/T0),
-into both amplifier inputs, where it cancels the concave -(XTI-1) VT ln(T/T0)/R2 of the CTAT current.} -420 -380 0 0 0.3 0.3 {}
+T {VT lnT compensation junction} -420 -380 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -220 0 0 {name=p1 lab=VSS}
 C {devices/iopin.sym} -400 -190 0 0 {name=p2 lab=A}
 C {devices/iopin.sym} -400 -160 0 0 {name=p3 lab=B}
@@ -15,8 +13,8 @@ C {sky130_fd_pr/pnp_05v5.sym} 0 0 0 0 {name=Q3 model=pnp_05v5_W3p40L3p40 m=1 spi
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=E3}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=VSS}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=VSS}
-T {Q3: W3p40 like Q1 and Q2 (IS sigma 0.22% a device, XTI 5); one device, fed by M3 = 2u so its
-emitter resistance 2VT/IQ3 stays small against R3 (review R13)} 60 -20 0 0 0.2 0.2 {}
+T {Q3: W3p40 as Q1, Q2 (IS sigma 0.22%, XTI 5); fed by M3 = 2u:
+2VT/IQ3 small against R3 (review R13)} 60 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 200 0 0 0 {name=R3a[17:0] L=18 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 -30 0 0 {name=l4 lab=A,r3a[16:0]}
 C {devices/lab_pin.sym} 200 30 0 0 {name=l5 lab=r3a[16:0],E3}
@@ -25,10 +23,10 @@ C {sky130_fd_pr/res_high_po_1p41.sym} 400 0 0 0 {name=R3b[17:0] L=18 model=res_h
 C {devices/lab_pin.sym} 400 -30 0 0 {name=l7 lab=B,r3b[16:0]}
 C {devices/lab_pin.sym} 400 30 0 0 {name=l8 lab=r3b[16:0],E3}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l9 lab=VSS}
-T {R3a, R3b: 18 units each (80 kOhm, R3/R2 = 18/126): the trimmed-TC floor of the core sizing run
-(ideal amplifier, tt) is flat at 5.3..5.8 ppm/C for R3 = 60..90 kOhm; 18 units sits in that floor.
-Every resistor is the one res_high_po_1p41 L=18 unit, so the ratios carry no TC (review R4)} 160 60 0 0 0.2 0.2 {}
+T {R3a, R3b: 18 units each (80 kOhm, R3/R2 = 18/126): inside the flat TC floor of the core
+sizing run, 5.3..5.8 ppm/C for R3 = 60..90 kOhm (ideal amplifier, tt).
+One L=18 unit throughout: ratios TC-free (review R4)} 160 60 0 0 0.2 0.2 {}
 C {devices/capa.sym} 600 0 0 0 {name=Cw1 value=10f m=1}
 C {devices/lab_pin.sym} 600 -30 0 0 {name=l10 lab=E3}
 C {devices/lab_pin.sym} 600 30 0 0 {name=l11 lab=VSS}
-T {Cw1: wire-load estimate of net E3 (ideal C)} 620 -10 0 0 0.2 0.2 {}
+T {Cw1: E3 wire load (ideal C)} 620 -10 0 0 0.2 0.2 {}

@@ -4,11 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {vref_core: the matched heart of the reference, cut where the layout cuts. The error amplifier holds
-A (Q1's emitter) equal to SENSE, a tap of the Kelvin divider across R1 above E2 (eight Q2), so the leg
-current is I = VA/R2 + (dVEB/a)/R1' + (VA - VE3)/R3, dVEB = VT ln(8 IQ1/IQ2). The PMOS bank copies I:
-M1 2u to A, M2 2u to B, M3 2u to E3 (Q3, vref_comp), M4 8u to OUT (R4, vref_out), M5 1u to IB
-(amplifier bias). The input pair MN1/MN2 of the amplifier lives here so it can be drawn common-centroid.} -420 -560 0 0 0.3 0.3 {}
+T {matched core (drawn): PTAT core, PMOS bank, amplifier input pair
+(the pair sits here to be drawn common-centroid)} -420 -560 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -380 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -400 -350 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} -400 -320 0 0 {name=p3 lab=PG}
@@ -23,11 +20,10 @@ C {devices/iopin.sym} -400 -80 0 0 {name=p11 lab=E3}
 C {devices/iopin.sym} -400 -50 0 0 {name=p12 lab=OUT}
 C {devices/iopin.sym} -400 -20 0 0 {name=p13 lab=IB}
 
-T {PMOS bank. Unit u: pfet_01v8 W=40 L=10, one finger as drawn, about 1 uA. WL = 400 um2 gives a VT sigma of
-0.29 mV a unit (kit: 5.86 mV um); it runs in weak or moderate inversion at slow_cold so PG keeps
->= 0.3 V for the second stage (review R10). Each unit has its own source degeneration of 45 units
-(0.2 MOhm, 0.2 V): gm Rs of about 5.6 divides the VT mismatch by 6.6, so M2/M1 is about 0.12%
-sigma (review R2); L = 10 um also gives the output resistance that sets line and PSRR.} -420 40 0 0 0.2 0.2 {}
+T {PMOS bank, unit u: W=40 L=10, one finger, about 1 uA. 400 um2: VT sigma 0.29 mV a unit (kit 5.86 mV um).
+Weak or moderate inversion at slow_cold: PG >= 0.3 V for the second stage (review R10).
+45-unit degeneration a unit (0.2 MOhm, 0.2 V): gm Rs 5.6 divides VT mismatch by 6.6,
+M2/M1 0.12% sigma (review R2). L=10 also sets the output resistance for line and PSRR.} -420 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MP1[1:0] L=10 W=40 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -65,7 +61,7 @@ C {devices/lab_pin.sym} 620 170 0 0 {name=l301 lab=s3}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l302 lab=PG}
 C {devices/lab_pin.sym} 620 230 0 0 {name=l303 lab=E3}
 C {devices/lab_pin.sym} 620 200 0 0 {name=l304 lab=VDD}
-T {M3: 2u into E3 = M1, so Q3 runs on a copy of I and its emitter resistance stays small (review R13)} 640 190 0 0 0.2 0.2 {}
+T {M3: 2u into E3, = M1: Q3 on a copy of I, small emitter resistance (review R13)} 640 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 600 100 0 0 {name=RS3[89:0] L=18 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 70 0 0 {name=l305 lab=VDD,rs3a[43:0],VDD,rs3b[43:0]}
 C {devices/lab_pin.sym} 600 130 0 0 {name=l306 lab=rs3a[43:0],s3,rs3b[43:0],s3}
@@ -79,7 +75,7 @@ C {devices/lab_pin.sym} 920 170 0 0 {name=l401 lab=s4}
 C {devices/lab_pin.sym} 880 200 0 0 {name=l402 lab=PG}
 C {devices/lab_pin.sym} 920 230 0 0 {name=l403 lab=OUT}
 C {devices/lab_pin.sym} 920 200 0 0 {name=l404 lab=VDD}
-T {M4: 8u into OUT: VREF = 4 R4 I, so R4 is a quarter of what M4 = 2u would need and the output pole R4 (C1 + 10 pF) is half of that with 4u: 1.6..2.0 us, so 0.1% settles in about 12 us of the 50 us start-up row (review R6, L1); 4 uA more supply current} 940 190 0 0 0.2 0.2 {}
+T {M4: 8u into OUT: VREF = 4 R4 I, R4 a quarter of what M4 = 2u needs; output pole R4 (C1 + 10 pF) half that with 4u, 1.6..2.0 us: 0.1% in about 12 us of the 50 us start-up row (review R6, L1); costs 4 uA} 940 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 900 100 0 0 {name=RS4[359:0] L=18 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 70 0 0 {name=l405 lab=VDD,rs4a[43:0],VDD,rs4b[43:0],VDD,rs4c[43:0],VDD,rs4d[43:0],VDD,rs4e[43:0],VDD,rs4f[43:0],VDD,rs4g[43:0],VDD,rs4h[43:0]}
 C {devices/lab_pin.sym} 900 130 0 0 {name=l406 lab=rs4a[43:0],s4,rs4b[43:0],s4,rs4c[43:0],s4,rs4d[43:0],s4,rs4e[43:0],s4,rs4f[43:0],s4,rs4g[43:0],s4,rs4h[43:0],s4}
@@ -93,14 +89,14 @@ C {devices/lab_pin.sym} 1220 170 0 0 {name=l501 lab=s5}
 C {devices/lab_pin.sym} 1180 200 0 0 {name=l502 lab=PG}
 C {devices/lab_pin.sym} 1220 230 0 0 {name=l503 lab=IB}
 C {devices/lab_pin.sym} 1220 200 0 0 {name=l504 lab=VDD}
-T {M5: 1u, the amplifier's bias, tracking the core current} 1240 190 0 0 0.2 0.2 {}
+T {M5: 1u, amplifier bias IB (tracks the core)} 1240 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 1200 100 0 0 {name=RS5[44:0] L=18 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 70 0 0 {name=l505 lab=VDD,rs5a[43:0]}
 C {devices/lab_pin.sym} 1200 130 0 0 {name=l506 lab=rs5a[43:0],s5}
 C {devices/lab_pin.sym} 1180 100 0 0 {name=l507 lab=VSS}
 
-T {PTAT core. Q1, Q2: pnp_05v5_W3p40L3p40 (IS sigma 0.22% a device against 1.7% for W0p68; XTI 5),
-one Q1 and eight Q2 as separate instances so each draws its own mismatch (drawn 3 x 3 common-centroid).} -420 340 0 0 0.2 0.2 {}
+T {PTAT core. Q1, Q2: W3p40 (IS sigma 0.22% against 1.7% for W0p68; XTI 5).
+Eight separate Q2: each draws its own mismatch (drawn 3 x 3 common-centroid).} -420 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pnp_05v5.sym} 0 500 0 0 {name=Q1 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 20 470 0 0 {name=l601 lab=A}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l602 lab=VSS}
@@ -113,8 +109,8 @@ C {sky130_fd_pr/res_high_po_1p41.sym} 600 500 0 0 {name=R1[19:0] L=18 model=res_
 C {devices/lab_pin.sym} 600 470 0 0 {name=l607 lab=B,r1[18:0]}
 C {devices/lab_pin.sym} 600 530 0 0 {name=l608 lab=r1[18:0],E2}
 C {devices/lab_pin.sym} 580 500 0 0 {name=l609 lab=VSS}
-T {R1: 20 units (88 kOhm), in parallel with the trim divider Rd (about 226 units): R1' about 80 kOhm
-puts the zero-TC point of the core sizing run (tt, R3 = 18 units) at tap a = 0.88, near code 32} 640 490 0 0 0.2 0.2 {}
+T {R1: 20 units (88 kOhm); with the trim divider Rd (about 226 units) across it, R1' about 80 kOhm:
+zero TC of the core sizing run (tt, R3 = 18 units) at tap a = 0.88, near code 32} 640 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 0 700 0 0 {name=R2a[125:0] L=18 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 670 0 0 {name=l610 lab=A,r2a[124:0]}
 C {devices/lab_pin.sym} 0 730 0 0 {name=l611 lab=r2a[124:0],VSS}
@@ -123,16 +119,15 @@ C {sky130_fd_pr/res_high_po_1p41.sym} 300 700 0 0 {name=R2b[125:0] L=18 model=re
 C {devices/lab_pin.sym} 300 670 0 0 {name=l613 lab=B,r2b[124:0]}
 C {devices/lab_pin.sym} 300 730 0 0 {name=l614 lab=r2b[124:0],VSS}
 C {devices/lab_pin.sym} 280 700 0 0 {name=l615 lab=VSS}
-T {R2a, R2b: 126 units (0.56 MOhm): VA/R2 is the CTAT half of the 2 uA leg current (about 1.2 uA)} 340 690 0 0 0.2 0.2 {}
+T {R2a, R2b: 126 units (0.56 MOhm): VA/R2, about 1.2 uA, the CTAT part of the 2 uA leg} 340 690 0 0 0.2 0.2 {}
 
-T {Amplifier input pair: nfet_01v8_lvt W=50 L=20 (nf=4, drawn as two halves of two 12.5 um fingers in the
-cross-coupled quad), 1000 um2 each: VT sigma 0.17 mV a device. A wider pair cuts its share of the trimmed-TC
-spread (W=480 L=5: yield 0.94 against 0.80..0.84, doc/design/mismatch-split.md) but its gate-drain overlap
-couples the supply's ripple (D2 follows VDD) into SENSE, a 0.18 MOhm tap: PSRR at 1 kHz, slow_cold 1.62 V,
-code 32, 43.0 dB at W=50, 41.4 at W=80, 39.7 at W=120 (L=20), 37.0 at W=480 L=5 against the 40 dB row
-(benches/blocks/codes_psrr_loop.sp); L = 20 is the lvt model's longest bin. lvt keeps TAIL above the tail's
-VDSAT with VA down to 0.45 V at fast_hot. MN1 senses A, MN2 senses SENSE; the load mirror's diode is on D1,
-so PG follows +(SENSE - A) and the loop through the core is negative.} -420 840 0 0 0.2 0.2 {}
+T {Input pair: nfet_01v8_lvt W=50 L=20 nf=4 (two halves of two 12.5 um fingers, cross-coupled quad),
+1000 um2 each: VT sigma 0.17 mV. Wider cuts its share of the TC spread (W=480 L=5: yield 0.94 against 0.80..0.84,
+doc/design/mismatch-split.md), but its gate-drain overlap couples supply ripple (D2 follows VDD) into SENSE,
+a 0.18 MOhm tap: PSRR at 1 kHz, slow_cold 1.62 V, code 32: 43.0 dB at W=50, 41.4 at W=80, 39.7 at W=120 (L=20),
+37.0 at W=480 L=5, row 40 dB (benches/blocks/codes_psrr_loop.sp). L=20: the lvt model's longest bin.
+lvt: TAIL above the tail's VDSAT with VA down to 0.45 V at fast_hot.
+Load diode on D1: PG follows +(SENSE - A), the loop through the core is negative.} -420 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1000 0 0 {name=MN1 L=20 W=50 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

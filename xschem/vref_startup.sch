@@ -4,16 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {vref_startup: start-up of the Goolev core. It acts on the error amplifier, not against it, in two parts.
-(1) Zero-state kick, released on the core current itself: Q compares a copy of the amplifier's bias IB (IB/16, MNQ)
-with Ib/4 (MPQ). While IB is under about 5.3 Ib (the core off or just starting), QK is high and three devices act:
-MNK pulls PG (the bank's gates) low, MNDK pulls D1, the gate line of the amplifier's load mirror, down to where the
-mirror conducts, and MNSW ties D2 to D1, so the second stage MP5 sits at its balanced bias, limited by MPL, instead
-of being wound up. IB follows the bank current at once, so the kick ends within about 1 us of the core starting,
-with the mirror biased and D2 balanced: the amplifier takes the loop from there.
-(2) Core-tracking release of the false region: a comparator sets VREF (4 R4 I) against VA + n VT ln(48/2); while the
-core is below it (X high), MPJ injects Ib into A, which lifts A over SENSE by 2.2..3.0 mV when Q1 is off (false region),
-above the amplifier's offset, so the amplifier drives the core out of the false region itself.
+T {start-up: (1) zero-state kick on PG, D1, D2, released on IB (follows the core: ends within about 1 us);
+(2) injection into A while VREF is under VA + n VT ln 24 (false region)
 Released, every device on PG, D1, D2 and A is off (VGS = 0 or below).} -420 -640 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -380 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -400 -350 0 0 {name=p2 lab=VSS}
@@ -23,7 +15,7 @@ C {devices/iopin.sym} -400 -260 0 0 {name=p5 lab=VREF}
 C {devices/iopin.sym} -400 -230 0 0 {name=p6 lab=IB}
 C {devices/iopin.sym} -400 -200 0 0 {name=p7 lab=D1}
 C {devices/iopin.sym} -400 -170 0 0 {name=p8 lab=D2}
-T {Bias. Every current of the cell is a ratio of Ib, the current of the MPB stack.} -420 -120 0 0 0.2 0.2 {}
+T {bias: every current a ratio of Ib (MPB stack)} -420 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -40 0 0 {name=MPB[11:0] L=16 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -32,7 +24,7 @@ C {devices/lab_pin.sym} 20 -70 0 0 {name=l1 lab=VDD,nb[10:0]}
 C {devices/lab_pin.sym} 20 -10 0 0 {name=l2 lab=nb[10:0],NB}
 C {devices/lab_pin.sym} -20 -40 0 0 {name=l3 lab=VSS}
 C {devices/lab_pin.sym} 20 -40 0 0 {name=l4 lab=VDD}
-T {MPB: 12 in series, W=0.42 L=16, gate at VSS: the triode device; Ib = 32..97 nA over corners, supplies and temperatures at rest. L=16, not 20: the kit's ss card gives pclm < 0 for W=0.42 L=20 (doc/notes/startup-pfet-l20-ss.md)} 40 -50 0 0 0.2 0.2 {}
+T {MPB: triode bias, 12 in series W=0.42 L=16, gate at VSS: Ib 32..97 nA over corners, supplies and temperatures. L=16, not 20: the ss card gives pclm < 0 at W=0.42 L=20 (doc/notes/startup-pfet-l20-ss.md)} 40 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MND L=8 W=1 nf=1 mult=4 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -41,7 +33,7 @@ C {devices/lab_pin.sym} 20 70 0 0 {name=l5 lab=NB}
 C {devices/lab_pin.sym} 20 130 0 0 {name=l6 lab=VSS}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l7 lab=NB}
 C {devices/lab_pin.sym} 20 100 0 0 {name=l8 lab=VSS}
-T {MND: 4 units W=1 L=8, the diode of Ib; L=8 for matching (sigma Vt 1.2 mV a unit)} 40 90 0 0 0.2 0.2 {}
+T {MND: Ib diode, 4 units W=1 L=8; L=8 for matching (sigma Vt 1.2 mV a unit)} 40 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MNP L=8 W=1 nf=1 mult=4 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -50,7 +42,7 @@ C {devices/lab_pin.sym} 20 170 0 0 {name=l9 lab=PP}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l10 lab=VSS}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l11 lab=NB}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l12 lab=VSS}
-T {MNP: 4 units, Ib into MPP: the mirror line PP settles from VDD within about 2 us of Ib (with Ib/4 into four W=2 L=8 gates it took 10 us, and the pull-ups of Q and X came late: doc/notes/startup-pp-slew.md)} 40 190 0 0 0.2 0.2 {}
+T {MNP: 4 units, Ib into MPP: PP settles within about 2 us (Ib/4 into four W=2 L=8 gates took 10 us and made the Q and X pull-ups late: doc/notes/startup-pp-slew.md)} 40 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MPP L=4 W=1 nf=1 mult=4 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -59,7 +51,7 @@ C {devices/lab_pin.sym} 20 270 0 0 {name=l13 lab=VDD}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l14 lab=PP}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l15 lab=PP}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l16 lab=VDD}
-T {MPP: diode of the PMOS mirror, 4 units W=1 L=4 (Ib); every PMOS unit below, W=1 L=4 (sigma Vt 2.9 mV), carries Ib/4: small gates on PP} 40 290 0 0 0.2 0.2 {}
+T {MPP: PMOS mirror diode, 4 units W=1 L=4 (Ib). Each PMOS unit below: W=1 L=4 (sigma Vt 2.9 mV), Ib/4; small gates on PP} 40 290 0 0 0.2 0.2 {}
 T {Zero-state kick (1): Q high while IB < 4 Ib} -420 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 500 0 0 {name=MPQ L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -69,7 +61,7 @@ C {devices/lab_pin.sym} 20 470 0 0 {name=l17 lab=VDD}
 C {devices/lab_pin.sym} 20 530 0 0 {name=l18 lab=Q}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l19 lab=PP}
 C {devices/lab_pin.sym} 20 500 0 0 {name=l20 lab=VDD}
-T {MPQ: W=1 L=4, pull-up of Q, Ib/4 (8..25 nA)} 40 490 0 0 0.2 0.2 {}
+T {MPQ: Q pull-up, W=1 L=4, Ib/4 (8..25 nA)} 40 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MNQ L=4 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -78,11 +70,11 @@ C {devices/lab_pin.sym} 20 570 0 0 {name=l21 lab=Q}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l22 lab=VSS}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l23 lab=IB}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l24 lab=VSS}
-T {MNQ: W=3 L=4, gate on IB: IB/21 of the amplifier's bias diode MB (2 x W=32 L=4), so Q falls once IB passes 5.3 Ib: 0.21..0.64 of nominal at DC (startup_release_*.sp), 1.57 times or more under it at rest. W=4 (0.15..0.43) ended the kick on a 10 ms ramp at 1.62 V, slow_cold, where the amplifier's input pair does not yet conduct, and the core stayed there (doc/notes/startup-slow-ramp-stall.md)} 40 590 0 0 0.2 0.2 {}
+T {MNQ: W=3 L=4, gate on IB: IB/21 of MB (2 x W=32 L=4), so Q falls once IB passes 5.3 Ib: 0.21..0.64 of nominal at DC (startup_release_*.sp), 1.57 times or more under it at rest. W=4 (0.15..0.43) ended the kick on a 10 ms ramp at slow_cold 1.62 V before the input pair conducted, and the core stayed there (doc/notes/startup-slow-ramp-stall.md)} 40 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 700 0 0 {name=CQ model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 670 0 0 {name=l25 lab=Q}
 C {devices/lab_pin.sym} 0 730 0 0 {name=l26 lab=VDD}
-T {CQ: cap_mim 5 x 5 um (about 50 fF) from Q to VDD: Q rides the supply ramp, so the kick acts from the start of the ramp, before Ib exists} 40 690 0 0 0.2 0.2 {}
+T {CQ: MIM 5 x 5 um (about 50 fF), Q to VDD: Q rides the ramp, so the kick acts before Ib exists} 40 690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MPI5 L=1 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -108,7 +100,7 @@ C {devices/lab_pin.sym} 20 970 0 0 {name=l35 lab=VDD}
 C {devices/lab_pin.sym} 20 1030 0 0 {name=l36 lab=QK}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l37 lab=QB}
 C {devices/lab_pin.sym} 20 1000 0 0 {name=l38 lab=VDD}
-T {MPI6, MNI6: inverter QB to QK: full swing, so each kick device is either on or at VGS = 0} 40 990 0 0 0.2 0.2 {}
+T {MPI6, MNI6: inverter QB to QK; full swing: each kick device on or at VGS = 0} 40 990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1100 0 0 {name=MNI6 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -134,7 +126,7 @@ C {devices/lab_pin.sym} 20 1270 0 0 {name=l47 lab=D1}
 C {devices/lab_pin.sym} 20 1330 0 0 {name=l48 lab=VSS}
 C {devices/lab_pin.sym} -20 1300 0 0 {name=l49 lab=QK}
 C {devices/lab_pin.sym} 20 1300 0 0 {name=l50 lab=VSS}
-T {MNDK: W=1 L=2, pulls D1 (the gates of MP3/MP4, about 25 pF) from near VDD down to where the mirror conducts in under 1 us; the tail alone would slew it for 10..20 us and hold MP5 fully on meanwhile} 40 1290 0 0 0.2 0.2 {}
+T {MNDK: W=1 L=2, pulls D1 (MP3/MP4 gates, about 25 pF) from near VDD to conduction in under 1 us; the tail alone would take 10..20 us, with MP5 fully on} 40 1290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1400 0 0 {name=MNSW L=0.5 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -143,7 +135,7 @@ C {devices/lab_pin.sym} 20 1370 0 0 {name=l51 lab=D2}
 C {devices/lab_pin.sym} 20 1430 0 0 {name=l52 lab=D1}
 C {devices/lab_pin.sym} -20 1400 0 0 {name=l53 lab=QK}
 C {devices/lab_pin.sym} 20 1400 0 0 {name=l54 lab=VSS}
-T {MNSW: nfet_01v8_lvt W=2 L=0.5, ties D2 to D1 while the kick is on, so MP5 sits at its balanced VSG and D2 is not wound up at the release; off: VGS = -D1} 40 1390 0 0 0.2 0.2 {}
+T {MNSW: lvt W=2 L=0.5, ties D2 to D1 during the kick: MP5 at its balanced VSG, no wind-up at the release; off: VGS = -D1} 40 1390 0 0 0.2 0.2 {}
 T {Core-tracking release (2): VREF against VA + n VT ln(N/(G-1)), N = 48, G = 3} 1380 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -40 0 0 {name=MNT L=8 W=1 nf=1 mult=3 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -216,7 +208,7 @@ C {devices/lab_pin.sym} 1420 630 0 0 {name=l83 lab=VDD}
 C {devices/lab_pin.sym} 1420 690 0 0 {name=l84 lab=X}
 C {devices/lab_pin.sym} 1380 660 0 0 {name=l85 lab=PP}
 C {devices/lab_pin.sym} 1420 660 0 0 {name=l86 lab=VDD}
-T {MPU: W=1 L=4, pull-up of X, Ib/4 = It/3; the ratio G = It/Ipu = 3 enters the threshold as ln(48/(G-1)); 8% sigma of G moves the threshold by about 0.5%} 1440 650 0 0 0.2 0.2 {}
+T {MPU: X pull-up, W=1 L=4, Ib/4 = It/3: G = It/Ipu = 3 in ln(48/(G-1)); 8% sigma of G moves the threshold about 0.5%} 1440 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 760 0 0 {name=MPI1 L=1 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -242,7 +234,7 @@ C {devices/lab_pin.sym} 1420 930 0 0 {name=l95 lab=VDD}
 C {devices/lab_pin.sym} 1420 990 0 0 {name=l96 lab=jn}
 C {devices/lab_pin.sym} 1380 960 0 0 {name=l97 lab=PP}
 C {devices/lab_pin.sym} 1420 960 0 0 {name=l98 lab=VDD}
-T {MPJ1: 4 units W=1 L=4, injection current Ib, 32..97 nA: one unit (Ib/4) lifted A over SENSE by only 0.5..0.9 mV in the false region, under the amplifier's offset of some samples (doc/notes/startup-slow-ramp-stall.md)} 1440 950 0 0 0.2 0.2 {}
+T {MPJ1: injection Ib (32..97 nA), 4 units W=1 L=4: one unit lifted A over SENSE by only 0.5..0.9 mV in the false region, under some samples' offset (doc/notes/startup-slow-ramp-stall.md)} 1440 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 1060 0 0 {name=MPJ2 L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -251,8 +243,8 @@ C {devices/lab_pin.sym} 1420 1030 0 0 {name=l99 lab=jn}
 C {devices/lab_pin.sym} 1420 1090 0 0 {name=l100 lab=A}
 C {devices/lab_pin.sym} 1380 1060 0 0 {name=l101 lab=XB}
 C {devices/lab_pin.sym} 1420 1060 0 0 {name=l102 lab=VDD}
-T {MPJ2: switch, on while X is high: with Ib into A, A - SENSE rises 2.2..3.0 mV in the false region (Q1 off; slow_cold, -40 C, 1.62 V, benches/blocks/startup_lift.sp), against bad-sign offsets of up to 0.77 mV in 50 samples; off: 9 pA at 125 C} 1440 1050 0 0 0.2 0.2 {}
-T {Wire-load estimates (ideal C) of the nets inside the cell, about 40 x 80 um} -420 1520 0 0 0.2 0.2 {}
+T {MPJ2: injection switch, on while X is high: A - SENSE up 2.2..3.0 mV in the false region (Q1 off; slow_cold, -40 C, 1.62 V, benches/blocks/startup_lift.sp), against bad-sign offsets up to 0.77 mV in 50 samples; off: 9 pA at 125 C} 1440 1050 0 0 0.2 0.2 {}
+T {wire loads (ideal C), cell about 40 x 80 um} -420 1520 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 1600 0 0 {name=Cw1 value=5f m=1}
 C {devices/lab_pin.sym} 0 1570 0 0 {name=l103 lab=NB}
 C {devices/lab_pin.sym} 0 1630 0 0 {name=l104 lab=VSS}
@@ -286,4 +278,4 @@ C {devices/lab_pin.sym} 900 1630 0 0 {name=l122 lab=VSS}
 C {devices/capa.sym} 1000 1600 0 0 {name=Cw11 value=3f m=1}
 C {devices/lab_pin.sym} 1000 1570 0 0 {name=l123 lab=jn}
 C {devices/lab_pin.sym} 1000 1630 0 0 {name=l124 lab=VSS}
-T {Cw1..Cw11: wire-load estimate (ideal C)} -420 1660 0 0 0.2 0.2 {}
+T {Cw1..Cw11: wire loads} -420 1660 0 0 0.2 0.2 {}

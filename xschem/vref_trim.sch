@@ -15,76 +15,76 @@ C {devices/iopin.sym} -400 -320 0 0 {name=p8 lab=T2}
 C {devices/iopin.sym} -400 -280 0 0 {name=p9 lab=T3}
 C {devices/iopin.sym} -400 -240 0 0 {name=p10 lab=T4}
 C {devices/iopin.sym} -400 -200 0 0 {name=p11 lab=T5}
-T {vref_trim: 6-bit trim of the PTAT weight. Kelvin divider Rd (E2 to B) of 300 unit res_high_po (L=18, W=1.41),} -400 -1000 0 0 0.3 0.3 {}
-T {Rd = 229.385 units; 64 taps tp[0] (E2 side, code 63) .. tp[63] (B side, code 0); a = R(E2..tap)/Rd.} -400 -970 0 0 0.3 0.3 {}
-T {Tree: 6 levels of nfet_01v8_lvt pass switches, code = T5..T0, SENSE drives a gate only (no DC current in the tree).} -400 -940 0 0 0.3 0.3 {}
-T {Tree bodies: one isolated p-well (deep n-well tied to VDD), p-well tied to the mid tap tp[32]: every junction is biased} -400 -910 0 0 0.3 0.3 {}
-T {within a few mV, so the tree's junction leakage (125 C) neither pulls the taps nor raises Vth (no body effect).} -400 -880 0 0 0.3 0.3 {}
+T {Kelvin divider Rd, E2 to B: 300 unit res_high_po (L=18, W=1.41), Rd = 229.385 units} -400 -1000 0 0 0.3 0.3 {}
+T {taps tp[0] (E2 side, code 63) .. tp[63] (B side, code 0); a = R(E2..tap)/Rd} -400 -970 0 0 0.3 0.3 {}
+T {tap tree: 6 levels of lvt switches, code T5..T0; SENSE drives a gate only (no DC current)} -400 -940 0 0 0.3 0.3 {}
+T {tree bodies: isolated p-well on the mid tap tp[32], deep n-well on VDD: every junction within a few mV,} -400 -910 0 0 0.3 0.3 {}
+T {so junction leakage at 125 C neither pulls the taps nor raises Vth} -400 -880 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 0 -600 0 0 {name=RU[17:0] L=18 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -630 0 0 {name=l1 lab=B,nu[16:0]}
 C {devices/lab_pin.sym} 0 -570 0 0 {name=l2 lab=nu[16:0],tp[63]}
 C {devices/lab_pin.sym} -20 -600 0 0 {name=l3 lab=VSS}
-T {upper fixed part, 18 units: puts a(0) = 0.9215 (code 0, VREF -5.5%)} 30 -625 0 0 0.25 0.25 {}
+T {upper fixed part, 18 units: a(0) = 0.9215 (code 0, VREF -5.5%)} 30 -625 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 0 -420 0 0 {name=RF5[10:0] L=18 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -450 0 0 {name=l4 lab=tp[63:53]}
 C {devices/lab_pin.sym} 0 -390 0 0 {name=l5 lab=tp[62:52]}
 C {devices/lab_pin.sym} -20 -420 0 0 {name=l6 lab=VSS}
 T {group 5, taps 52..63 (codes 11..0): 11 series units = 11 segments,} 30 -445 0 0 0.25 0.25 {}
-T {each bypassed by RB5: segment = 5/(11+5) = 0.3125 unit, graded to the law's local slope} 30 -420 0 0 0.25 0.25 {}
+T {each bypassed by RB5: segment 5/(11+5) = 0.3125 unit, graded to the law's slope} 30 -420 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 600 -420 0 0 {name=RB5[4:0] L=18 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 -450 0 0 {name=l7 lab=tp[63],b5[3:0]}
 C {devices/lab_pin.sym} 600 -390 0 0 {name=l8 lab=b5[3:0],tp[52]}
 C {devices/lab_pin.sym} 580 -420 0 0 {name=l9 lab=VSS}
-T {bypass of group 5: 5 series units (whole units keep the ratio TC-free)} 630 -445 0 0 0.25 0.25 {}
+T {RB5: 5 series units (whole units: TC-free)} 630 -445 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 0 -270 0 0 {name=RF4[8:0] L=18 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -300 0 0 {name=l10 lab=tp[52:44]}
 C {devices/lab_pin.sym} 0 -240 0 0 {name=l11 lab=tp[51:43]}
 C {devices/lab_pin.sym} -20 -270 0 0 {name=l12 lab=VSS}
 T {group 4, taps 43..52 (codes 20..11): 9 series units = 9 segments,} 30 -295 0 0 0.25 0.25 {}
-T {each bypassed by RB4: segment = 4/(9+4) = 0.3077 unit, graded to the law's local slope} 30 -270 0 0 0.25 0.25 {}
+T {each bypassed by RB4: segment 4/(9+4) = 0.3077 unit, graded to the law's slope} 30 -270 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 600 -270 0 0 {name=RB4[3:0] L=18 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 -300 0 0 {name=l13 lab=tp[52],b4[2:0]}
 C {devices/lab_pin.sym} 600 -240 0 0 {name=l14 lab=b4[2:0],tp[43]}
 C {devices/lab_pin.sym} 580 -270 0 0 {name=l15 lab=VSS}
-T {bypass of group 4: 4 series units (whole units keep the ratio TC-free)} 630 -295 0 0 0.25 0.25 {}
+T {RB4: 4 series units (whole units: TC-free)} 630 -295 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 0 -120 0 0 {name=RF3[11:0] L=18 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -150 0 0 {name=l16 lab=tp[43:32]}
 C {devices/lab_pin.sym} 0 -90 0 0 {name=l17 lab=tp[42:31]}
 C {devices/lab_pin.sym} -20 -120 0 0 {name=l18 lab=VSS}
 T {group 3, taps 31..43 (codes 32..20): 12 series units = 12 segments,} 30 -145 0 0 0.25 0.25 {}
-T {each bypassed by RB3: segment = 5/(12+5) = 0.2941 unit, graded to the law's local slope} 30 -120 0 0 0.25 0.25 {}
+T {each bypassed by RB3: segment 5/(12+5) = 0.2941 unit, graded to the law's slope} 30 -120 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 600 -120 0 0 {name=RB3[4:0] L=18 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 -150 0 0 {name=l19 lab=tp[43],b3[3:0]}
 C {devices/lab_pin.sym} 600 -90 0 0 {name=l20 lab=b3[3:0],tp[31]}
 C {devices/lab_pin.sym} 580 -120 0 0 {name=l21 lab=VSS}
-T {bypass of group 3: 5 series units (whole units keep the ratio TC-free)} 630 -145 0 0 0.25 0.25 {}
+T {RB3: 5 series units (whole units: TC-free)} 630 -145 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 0 30 0 0 {name=RF2[14:0] L=18 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 0 0 0 {name=l22 lab=tp[31:17]}
 C {devices/lab_pin.sym} 0 60 0 0 {name=l23 lab=tp[30:16]}
 C {devices/lab_pin.sym} -20 30 0 0 {name=l24 lab=VSS}
 T {group 2, taps 16..31 (codes 47..32): 15 series units = 15 segments,} 30 5 0 0 0.25 0.25 {}
-T {each bypassed by RB2: segment = 6/(15+6) = 0.2857 unit, graded to the law's local slope} 30 30 0 0 0.25 0.25 {}
+T {each bypassed by RB2: segment 6/(15+6) = 0.2857 unit, graded to the law's slope} 30 30 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 600 30 0 0 {name=RB2[5:0] L=18 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 0 0 0 {name=l25 lab=tp[31],b2[4:0]}
 C {devices/lab_pin.sym} 600 60 0 0 {name=l26 lab=b2[4:0],tp[16]}
 C {devices/lab_pin.sym} 580 30 0 0 {name=l27 lab=VSS}
-T {bypass of group 2: 6 series units (whole units keep the ratio TC-free)} 630 5 0 0 0.25 0.25 {}
+T {RB2: 6 series units (whole units: TC-free)} 630 5 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 0 180 0 0 {name=RF1[15:0] L=18 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 150 0 0 {name=l28 lab=tp[16:1]}
 C {devices/lab_pin.sym} 0 210 0 0 {name=l29 lab=tp[15:0]}
 C {devices/lab_pin.sym} -20 180 0 0 {name=l30 lab=VSS}
 T {group 1, taps 0..16 (codes 63..47): 16 series units = 16 segments,} 30 155 0 0 0.25 0.25 {}
-T {each bypassed by RB1: segment = 6/(16+6) = 0.2727 unit, graded to the law's local slope} 30 180 0 0 0.25 0.25 {}
+T {each bypassed by RB1: segment 6/(16+6) = 0.2727 unit, graded to the law's slope} 30 180 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 600 180 0 0 {name=RB1[5:0] L=18 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 150 0 0 {name=l31 lab=tp[16],b1[4:0]}
 C {devices/lab_pin.sym} 600 210 0 0 {name=l32 lab=b1[4:0],tp[0]}
 C {devices/lab_pin.sym} 580 180 0 0 {name=l33 lab=VSS}
-T {bypass of group 1: 6 series units (whole units keep the ratio TC-free)} 630 155 0 0 0.25 0.25 {}
+T {RB1: 6 series units (whole units: TC-free)} 630 155 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 0 330 0 0 {name=RL[192:0] L=18 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 300 0 0 {name=l34 lab=tp[0],nl[191:0]}
 C {devices/lab_pin.sym} 0 360 0 0 {name=l35 lab=nl[191:0],E2}
 C {devices/lab_pin.sym} -20 330 0 0 {name=l36 lab=VSS}
-T {lower fixed part, 193 units: puts a(63) = 0.8414 (code 63, VREF +5.3%)} 30 305 0 0 0.25 0.25 {}
+T {lower fixed part, 193 units: a(63) = 0.8414 (code 63, VREF +5.3%)} 30 305 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 -600 0 0 {name=MA1[31:0] L=0.15 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -630 0 0 {name=l37 lab=n1[31:0]}
 C {devices/lab_pin.sym} 1520 -570 0 0 {name=l38 lab=tp[62:0:2]}
@@ -104,7 +104,7 @@ C {devices/lab_pin.sym} 1520 -370 0 0 {name=l46 lab=n1[30:0:2]}
 C {devices/lab_pin.sym} 1480 -400 0 0 {name=l47 lab=T1}
 C {devices/lab_pin.sym} 1520 -400 0 0 {name=l48 lab=tp[32]}
 T {level 2, even side (T1=1): 32 switches: as level 1} 1550 -425 0 0 0.25 0.25 {}
-T {L=0.15: lvt minimum, the gate sees only VDD - 0.8 V of drive at -40 C; body tp[32] (isolated p-well)} 1550 -400 0 0 0.25 0.25 {}
+T {L=0.15 as level 1} 1550 -400 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 -310 0 0 {name=MB2[15:0] L=0.15 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -340 0 0 {name=l49 lab=n2[15:0]}
 C {devices/lab_pin.sym} 1520 -280 0 0 {name=l50 lab=n1[31:1:2]}
@@ -117,7 +117,7 @@ C {devices/lab_pin.sym} 1520 -170 0 0 {name=l54 lab=n2[14:0:2]}
 C {devices/lab_pin.sym} 1480 -200 0 0 {name=l55 lab=T2}
 C {devices/lab_pin.sym} 1520 -200 0 0 {name=l56 lab=tp[32]}
 T {level 3, even side (T2=1): 16 switches: W=2, Ron 2.7k; few devices, so width costs little junction} 1550 -225 0 0 0.25 0.25 {}
-T {L=0.15: lvt minimum, the gate sees only VDD - 0.8 V of drive at -40 C; body tp[32] (isolated p-well)} 1550 -200 0 0 0.25 0.25 {}
+T {L=0.15 as level 1} 1550 -200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 -110 0 0 {name=MB3[7:0] L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -140 0 0 {name=l57 lab=n3[7:0]}
 C {devices/lab_pin.sym} 1520 -80 0 0 {name=l58 lab=n2[15:1:2]}
@@ -130,7 +130,7 @@ C {devices/lab_pin.sym} 1520 30 0 0 {name=l62 lab=n3[6:0:2]}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l63 lab=T3}
 C {devices/lab_pin.sym} 1520 0 0 0 {name=l64 lab=tp[32]}
 T {level 4, even side (T3=1): 8 switches: as level 3} 1550 -25 0 0 0.25 0.25 {}
-T {L=0.15: lvt minimum, the gate sees only VDD - 0.8 V of drive at -40 C; body tp[32] (isolated p-well)} 1550 0 0 0 0.25 0.25 {}
+T {L=0.15 as level 1} 1550 0 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 90 0 0 {name=MB4[3:0] L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1520 60 0 0 {name=l65 lab=n4[3:0]}
 C {devices/lab_pin.sym} 1520 120 0 0 {name=l66 lab=n3[7:1:2]}
@@ -143,7 +143,7 @@ C {devices/lab_pin.sym} 1520 230 0 0 {name=l70 lab=n4[2:0:2]}
 C {devices/lab_pin.sym} 1480 200 0 0 {name=l71 lab=T4}
 C {devices/lab_pin.sym} 1520 200 0 0 {name=l72 lab=tp[32]}
 T {level 5, even side (T4=1): 4 switches: W=4, Ron 1.1k on the shared path} 1550 175 0 0 0.25 0.25 {}
-T {L=0.15: lvt minimum, the gate sees only VDD - 0.8 V of drive at -40 C; body tp[32] (isolated p-well)} 1550 200 0 0 0.25 0.25 {}
+T {L=0.15 as level 1} 1550 200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 290 0 0 {name=MB5[1:0] L=0.15 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1520 260 0 0 {name=l73 lab=n5[1:0]}
 C {devices/lab_pin.sym} 1520 320 0 0 {name=l74 lab=n4[3:1:2]}
@@ -156,7 +156,7 @@ C {devices/lab_pin.sym} 1520 430 0 0 {name=l78 lab=n5[0]}
 C {devices/lab_pin.sym} 1480 400 0 0 {name=l79 lab=T5}
 C {devices/lab_pin.sym} 1520 400 0 0 {name=l80 lab=tp[32]}
 T {level 6, even side (T5=1): 2 switches into SENSE: as level 5} 1550 375 0 0 0.25 0.25 {}
-T {L=0.15: lvt minimum, the gate sees only VDD - 0.8 V of drive at -40 C; body tp[32] (isolated p-well)} 1550 400 0 0 0.25 0.25 {}
+T {L=0.15 as level 1} 1550 400 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 490 0 0 {name=MB6 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1520 460 0 0 {name=l81 lab=SENSE}
 C {devices/lab_pin.sym} 1520 520 0 0 {name=l82 lab=n5[1]}
@@ -168,8 +168,8 @@ C {devices/lab_pin.sym} 3020 -570 0 0 {name=l85 lab=T5_N,T4_N,T3_N,T2_N,T1_N,T0_
 C {devices/lab_pin.sym} 3020 -630 0 0 {name=l86 lab=VDD}
 C {devices/lab_pin.sym} 2980 -600 0 0 {name=l87 lab=T5,T4,T3,T2,T1,T0}
 C {devices/lab_pin.sym} 3020 -600 0 0 {name=l88 lab=VDD}
-T {complement inverters (static, gates only): W=0.84 L=0.5, twice the n width for a mid-rail trip;} 3050 -625 0 0 0.25 0.25 {}
-T {L=0.5 cuts off-state leakage at ff/125 C; speed is irrelevant (pins are static)} 3050 -600 0 0 0.25 0.25 {}
+T {complement inverters (static, gates only): W=0.84 L=0.5, twice the n width: mid-rail trip} 3050 -625 0 0 0.25 0.25 {}
+T {L=0.5: less off-state leakage at ff, 125 C; static pins, speed irrelevant} 3050 -600 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 -450 0 0 {name=MIN[5:0] L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3020 -480 0 0 {name=l89 lab=T5_N,T4_N,T3_N,T2_N,T1_N,T0_N}
 C {devices/lab_pin.sym} 3020 -420 0 0 {name=l90 lab=VSS}

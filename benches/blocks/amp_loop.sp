@@ -1,16 +1,6 @@
-* amp_loop: loop gain of the reference, broken at the error amplifier's output PG (vref_amp block bench).
-* Plain ngspice, run from the project root with the corner in the environment, for example
-*   AMP_KIT=build/kit/slow_cold.spice amp_vdd=1.62 amp_temp=-40 ngspice -b benches/blocks/amp_loop.sp
-* The six cells are wired as the top cell is, through its open form goolev_vref_open (PGA from the
-* amplifier, PGB to the PMOS bank and the start-up); the supply comes through 1 Ohm, VREF carries 10 pF, the
-* trim pins sit at code 32 behind 1 kOhm. Vi (PGB - PGA) joins the two halves, so at DC the loop is closed.
-* Loop gain by double injection (Middlebrook): run 1 injects a voltage with Vi, run 2 a current with Ii into
-* PGA; Tv = -v(pga)/v(pgb) of run 1, Ti = -(1 + i(Vi))/i(Vi) of run 2, T = (Tv Ti - 1)/(Tv + Ti + 2).
-* The same lines are checked against a circuit with a known return ratio in amp_loop_check.sp.
-* Poles (review R9): a third run opens the loop at AC only (Lb, Cb) and drives PGB; the SENSE and A poles
-* are where v(sense)/v(pgb) and v(a)/v(pgb) fall 3 dB under their value at 10 Hz; the bank's capacitance
-* on PG is i(Vdrv)/(2 pi f v) at 10 kHz. The operating point is checked first (VREF within 1.0 V +-6%,
-* supply current 14..27 uA, the nominal 19.8 uA at tt +-30%); otherwise no figure is printed.
+* amp_loop: loop gain broken at the amplifier's output PG; SENSE, A poles and PG load
+* run: AMP_KIT=build/kit/slow_cold.spice amp_vdd=1.62 amp_temp=-40 ngspice -b benches/blocks/amp_loop.sp
+* double injection (Middlebrook); the same lines are checked in amp_loop_check.sp
 .include $AMP_KIT
 .include build/netlist/vref_core.spice
 .include build/netlist/vref_amp.spice
@@ -29,6 +19,7 @@ Rt2 t2 0 1k
 Rt3 t3 0 1k
 Rt4 t4 0 1k
 Rt5 t5 vdd 1k
+* Vi joins PGB and PGA: loop closed at DC
 Vi pgb pgx dc 0 ac 1
 Ii 0 pga dc 0 ac 0
 * the AC-only break of run 3: Lb joins pgx to pga at DC; in run 3 it is made 1 MH and Cb 1 F, so that
@@ -57,6 +48,7 @@ option temp=$amp_temp
 op
 let vop = v(vref)
 let iop = -i(vsup)
+* right branch: supply current 14..27 uA, the nominal 19.8 uA at tt +-30%
 let ok = (vop gt 0.94) & (vop lt 1.06) & (iop gt 14u) & (iop lt 27u)
 echo operating point: VREF $&vop V, supply current $&iop A
 * run 1 (voltage injection) and run 2 (current injection), loop closed at DC through Lb's short
@@ -78,7 +70,8 @@ let gm_db = -t180
 let ugb_khz = fu/1e3
 let t10_db = tdb[0]
 let ph10 = tph[0]
-* run 3: loop open at AC, PGB driven through Cb
+* run 3: loop open at AC, PGB driven through Cb; SENSE and A poles 3 dB under their 10 Hz value,
+* PG's load from i(Vdrv) at 10 kHz (review R9)
 alter ii acmag=0
 alter vi acmag=0
 alter vdrv acmag=1

@@ -1,11 +1,5 @@
-* amp_loop_check: the loop-gain lines of amp_loop.sp on a circuit whose return ratio is known.
-* Plain ngspice: ngspice -b benches/blocks/amp_loop_check.sp (no kit needed).
-* Two stages of transconductance: y -> m (g1 into R1 || C1) and m -> x (inverting g2). The loads at the break
-* are Ro || Co on the x side and Ry || Cy on the y side, so the return ratio with x and y joined is
-*   T = g1 Z1 g2 (Zo || Zy).
-* The injection is wired as in amp_loop.sp (Vi from y to x, Ii into x) and T is computed with the same
-* lines. Printed: the largest relative error of T over 1 kHz..1 GHz (expected under 1e-6), and, as a
-* check that the figure can fail, the error when the two runs are swapped (expected of order 1).
+* amp_loop_check: amp_loop.sp's loop-gain lines on a known return ratio
+* run: ngspice -b benches/blocks/amp_loop_check.sp (no kit)
 .param g1=1m r1=100k c1=1p g2=1m ro=1meg co=1p ry=2meg cy=5p
 Ry y 0 {ry}
 Cy y 0 {cy}
@@ -26,7 +20,7 @@ ac dec 20 1k 1g
 let tv = -ac1.v(x)/ac1.v(y)
 let ti = -(1 + ac2.i(vi))/ac2.i(vi)
 let tl = (tv*ti - 1)/(tv + ti + 2)
-* the known return ratio
+* the known return ratio, T = g1 Z1 g2 (Zo || Zy)
 let s = 2*pi*real(ac1.frequency)*j(1)
 let zo = 1/(1/1meg + s*1p)
 let zy = 1/(1/2meg + s*5p)

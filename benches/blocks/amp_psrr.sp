@@ -1,10 +1,5 @@
-* amp_psrr: supply rejection of VREF with vref_amp in the loop (vref_amp block bench). Plain ngspice, run
-* from the project root with the corner in the environment, for example
-*   AMP_KIT=build/kit/tt.spice amp_vdd=1.8 amp_temp=27 ngspice -b benches/blocks/amp_psrr.sp
-* 1 V of AC on the supply source (through 1 Ohm), VREF loaded with 10 pF, trim pins at code 32 behind 1 kOhm
-* and tied to the supply as the top cell's bench ties them. psrr_1k_db = -20 log10 |v(vref)/v(vs)| at 1 kHz;
-* also at 10 Hz and 100 kHz. The .op must be on the right branch (VREF within 1.0 V +-6%, supply current
-* 14..27 uA, the nominal 19.8 uA at tt +-30%), or no figure is printed.
+* amp_psrr: PSRR of VREF with vref_amp in the loop
+* run: AMP_KIT=build/kit/tt.spice amp_vdd=1.8 amp_temp=27 ngspice -b benches/blocks/amp_psrr.sp
 .include $AMP_KIT
 .include build/netlist/vref_core.spice
 .include build/netlist/vref_amp.spice
@@ -17,6 +12,7 @@ Vsup vs 0 dc 1.8 ac 1
 Rsup vs vdd 1
 Xdut vdd 0 vref t0 t1 t2 t3 t4 t5 goolev_vref
 Cl vref 0 10p
+* trim pins at code 32, the high pin on the supply as in the benches
 Rt0 t0 0 1k
 Rt1 t1 0 1k
 Rt2 t2 0 1k
@@ -37,6 +33,7 @@ option temp=$amp_temp
 op
 let vop = v(vref)
 let iop = -i(vsup)
+* right branch: supply current 14..27 uA, the nominal 19.8 uA at tt +-30%
 let ok = (vop gt 0.94) & (vop lt 1.06) & (iop gt 14u) & (iop lt 27u)
 echo operating point: VREF $&vop V, supply current $&iop A
 ac dec 20 1 10meg

@@ -1,17 +1,5 @@
-* amp_sat: operating point of vref_amp in the closed reference (vref_amp block bench): saturation margins,
-* branch currents, systematic offset. Plain ngspice, run from the project root with the corner in the
-* environment, for example
-*   AMP_KIT=build/kit/slow_cold.spice amp_vdd=1.62 amp_temp=-40 ngspice -b benches/blocks/amp_sat.sp
-* Margin of a device = |VDS| - |VDSAT| from its probes, for the devices of vref_amp in the signal path and
-* bias (MB, MT, MN5, MP3, MP4, MP5, MNL, MPD). MPL (MP5's current limit) runs in triode by design and
-* MNC (the D1-D2 clamp) is off in balance; their VDS is printed, not judged.
-* The input pair MN1/MN2 sits in vref_core: its VDS comes from the port nodes D1, D2, TAIL, and its VDSAT
-* from a replica in this bench (same device as MN1, MN2: W=50 L=20 nf=4) held by controlled sources at the pair's VGS,
-* VDS and VBS, so the figure means the same with the core extracted (review R11).
-* Printed: sat_margin_mv (least margin over the judged devices and the pair), the margins one by one,
-* amp_current_ua (IB + tail + MN5 + MNL), sys_offset_mv = v(SENSE) - v(A), and gm and capacitances for the
-* pole at PG. The operating point must be on the right branch (VREF within 1.0 V +-6%, supply current
-* 14..27 uA, the nominal 19.8 uA at tt +-30%), or no figure is printed.
+* amp_sat: vref_amp's operating point in the closed reference: margins, currents, offset
+* run: AMP_KIT=build/kit/slow_cold.spice amp_vdd=1.62 amp_temp=-40 ngspice -b benches/blocks/amp_sat.sp
 .include $AMP_KIT
 .include build/netlist/vref_core.spice
 .include build/netlist/vref_amp.spice
@@ -30,6 +18,8 @@ Rt2 t2 0 1k
 Rt3 t3 0 1k
 Rt4 t4 0 1k
 Rt5 t5 vdd 1k
+* input pair (drawn core): VDS from the ports, VDSAT from replicas at its VGS, VDS, VBS,
+* so the figure holds with the core extracted (review R11)
 * replicas of MN1 (gate A, drain D1) and MN2 (gate SENSE, drain D2), sources at 0
 Eg1 g1 0 xdut.xvref.a xdut.xvref.tail 1
 Ed1 d1r 0 xdut.xvref.d1 xdut.xvref.tail 1
@@ -49,6 +39,7 @@ option temp=$amp_temp
 op
 let vop = v(vref)
 let iop = -i(vsup)
+* right branch: supply current 14..27 uA, the nominal 19.8 uA at tt +-30%
 let ok = (vop gt 0.94) & (vop lt 1.06) & (iop gt 14u) & (iop lt 27u)
 echo operating point: VREF $&vop V, supply current $&iop A
 let m_mn1 = 1e3*((v(xdut.xvref.d1) - v(xdut.xvref.tail)) - @m.xrep1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
@@ -61,6 +52,7 @@ let m_mp3 = 1e3*(abs(@m.xdut.xvref.xamp.xmp3.msky130_fd_pr__pfet_01v8[vds]) - ab
 let m_mp4 = 1e3*(abs(@m.xdut.xvref.xamp.xmp4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xvref.xamp.xmp4.msky130_fd_pr__pfet_01v8[vdsat]))
 let m_mp5 = 1e3*(abs(@m.xdut.xvref.xamp.xmp5.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xvref.xamp.xmp5.msky130_fd_pr__pfet_01v8[vdsat]))
 let m_mpd = 1e3*(abs(@m.xdut.xvref.xamp.xmpd.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xvref.xamp.xmpd.msky130_fd_pr__pfet_01v8[vdsat]))
+* not judged: MPL, the current limit, runs in triode by design; MNC, the D1-D2 clamp, is off in balance
 let vds_mpl_mv = 1e3*abs(@m.xdut.xvref.xamp.xmpl.msky130_fd_pr__pfet_01v8[vds])
 let vds_mnc_mv = 1e3*@m.xdut.xvref.xamp.xmnc.msky130_fd_pr__nfet_01v8_lvt[vds]
 compose margins values m_mn1 m_mn2 m_mb m_mt m_mn5 m_mnl m_mp3 m_mp4 m_mp5 m_mpd

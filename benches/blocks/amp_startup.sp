@@ -1,11 +1,5 @@
-* amp_startup: the reference from a 10 us supply ramp, with vref_amp and the start-up as they are (vref_amp
-* block bench). Plain ngspice, run from the project root with the corner in the environment, for example
-*   AMP_KIT=build/kit/slow_cold.spice amp_vdd=1.62 amp_temp=-40 ngspice -b benches/blocks/amp_startup.sp
-* Supply through 1 Ohm, VREF loaded with 10 pF, trim pins at code 32 behind 1 kOhm. The run lasts 150 us;
-* the final value is the mean of VREF over 140..150 us, which must agree with the .op of the same circuit
-* within 1 mV and lie within 1.0 V +-6%, with the supply current within 14..27 uA, the nominal 19.8 uA at tt +-30% (the right branch).
-* Printed: t_settle_us, the time after which VREF stays within 0.1% of the final value; vref_peak_v; and
-* pp_tail_mv, the peak-to-peak of VREF over the last 20 us (a relaxation or a ringing loop shows there).
+* amp_startup: the reference from a 10 us supply ramp, 150 us
+* run: AMP_KIT=build/kit/slow_cold.spice amp_vdd=1.62 amp_temp=-40 ngspice -b benches/blocks/amp_startup.sp
 .include $AMP_KIT
 .include build/netlist/vref_core.spice
 .include build/netlist/vref_amp.spice
@@ -43,6 +37,7 @@ tran 0.05u 150u
 meas tran vf avg v(vref) from=140u to=150u
 meas tran ifn avg i(vsup) from=140u to=150u
 meas tran vpk max v(vref)
+* last 20 us: a relaxation or a ringing loop shows here
 meas tran vpp pp v(vref) from=130u to=150u
 let vfin = vf
 let ifin = -ifn
@@ -63,6 +58,7 @@ if k eq n - 1
   let t_settle_us = 1e6*time[k]
 end
 op
+* right branch: supply current 14..27 uA, the nominal 19.8 uA at tt +-30%
 let ok = (abs(v(vref) - vfin) lt 1m) & (vfin gt 0.94) & (vfin lt 1.06) & (ifin gt 14u) & (ifin lt 27u)
 echo final VREF $&vfin V, supply current $&ifin A
 if ok

@@ -1,9 +1,7 @@
-* codes_psrr_loop: supply rejection at 1 kHz and the loop's phase margin at one trim code (whole IP)
-* Plain ngspice from the project root after `make netlist kit`, schematic netlists; corner, supply,
-* temperature and code from the environment, for example
+* codes_psrr_loop: PSRR at 1 kHz and loop phase margin at one trim code
+* run, after `make netlist kit` (schematic netlists):
 *   CP_KIT=build/kit/slow_cold.spice cp_vdd=1.62 cp_temp=-40 cp_code=0 ngspice -b benches/blocks/codes_psrr_loop.sp
-* As benches/psrr.sp (1 V of AC on the supply and on every high trim pin) and benches/loop.sp (Tian's
-* double injection at the break PGA/PGB of goolev_vref_open), after the same right-branch check.
+* figure lines as benches/psrr.sp and benches/loop.sp; checked in codes_psrr_loop_check.sp
 .include $CP_KIT
 .include build/netlist/vref_core.spice
 .include build/netlist/vref_amp.spice
@@ -47,6 +45,7 @@ let itr = it
 op
 let vop = v(vref)
 let iop = i(vsup)
+* +-12%: the trim's +-5.5% on top of the untrimmed +-6%
 let ok = (vtr gt 0.88) & (vtr lt 1.12) & (vpr lt 0.5m) & (-itr gt idd_lo) & (-itr lt idd_hi)
 let ok = ok & (abs(vop - vtr) lt 1m) & (-iop gt idd_lo) & (-iop lt idd_hi)
 ac lin 1 1k 1k

@@ -1,9 +1,5 @@
-* codes_psrr_loop_check: the figure lines of codes_psrr_loop.sp on circuits with known answers
-* Plain ngspice: ngspice -b benches/blocks/codes_psrr_loop_check.sp (no kit needed).
-* Loop: y (Ry || Cy) -> g1 into R1 || C1 -> inverting g2 into x (Ro || Co), broken by Vi from x to y and
-* Ii into x as in codes_psrr_loop.sp; T = g1 R1 g2 (Ro || Ry) / ((1 + s R1 C1)(1 + s (Ro || Ry)(Co + Cy))),
-* a phase margin of 63.37 deg at 1.406 MHz (numpy, 4e6 points from 10 kHz to 100 MHz).
-* Rejection: a divider of 1 : 100 from the driven node vsrc to vref, 40.00 dB.
+* codes_psrr_loop_check: codes_psrr_loop.sp's figure lines on known answers
+* run: ngspice -b benches/blocks/codes_psrr_loop_check.sp (no kit)
 .param g1=1m r1=10k c1=6p g2=10u ro=1meg co=4p ry=1meg cy=6p
 Ry y 0 {ry}
 Cy y 0 {cy}
@@ -38,6 +34,8 @@ let tph = 180/pi*cph(tl)
 meas ac fux when tdb=0 fall=1
 meas ac phu find tph at=fux
 let pm = 180 + phu
+* known: T = g1 R1 g2 (Ro || Ry) / ((1 + s R1 C1)(1 + s (Ro || Ry)(Co + Cy))), PM 63.37 deg at 1.406 MHz
+* (numpy, 4e6 points, 10 kHz..100 MHz); divider 1:100, 40.00 dB
 let pm_err = abs(pm - 63.373)
 let psrr_err = abs(pr - 40.0)
 echo pm_deg = $&pm expected 63.373, error $&pm_err

@@ -1,21 +1,14 @@
-* core_sizing: the sizing calculation of the core's ratios (block deck, plain ngspice, run by
-* `make core-sizing`; design-review R1 and R13). Not the product: the amplifier is an ideal high-gain
-* element with a floor that keeps it off the zero-current state, and the PMOS bank ideal current copies
-* (legs I, I, I and 2I into A, B, E3 and OUT), so that only the pnps and the res_high_po ratios act. Each
-* resistor is one kit device of the unit's width (w = 1.41 um) whose length gives the resistance (the
-* product builds them of L = 18 um units; here the heads are not split). The divider's tap sits at
-* a = 0.88 of Rd = 1.0 MOhm.
-* For each R3 it sweeps R1 and prints the box TC of VREF = 2 R4 I over -40..125 C and VREF at 27 C, and
-* the least TC found for that R3: the TC floor that the VT lnT term leaves. It also prints IQ3(T) for the
-* chosen sizes (R3 = 80 kOhm, R1 = 88.5 kOhm, M3 = a copy of I).
+* core_sizing: the core's ratios, ideal amplifier and bank (make core-sizing; review R1, R13)
 .include build/kit/tt.spice
 .param r2v=557k r3v=80k r1v=88.5k rdv=1000k av=0.88 r4v=256k
 .param kl=0.00412
 * length of a w = 1.41 um res_high_po per ohm of resistance at tt, 27 C (4423 Ohm per 18.247 um)
 Vdd vdd 0 1.8
+* not the product: ideal amplifier, with a floor that keeps it off the zero-current state
 Bamp ctl 0 v = max(1.3, min(6, 1e4*(v(a)-v(sense))+2))
 Rc ctl ctl2 1k
 Cc ctl2 0 1n
+* ideal bank: I, I, I, 2I into A, B, E3, OUT
 G1 vdd a ctl2 0 1u
 G2 vdd b ctl2 0 1u
 G3 vdd e3 ctl2 0 1u
@@ -24,6 +17,7 @@ XQ1 0 0 a sky130_fd_pr__pnp_05v5_W3p40L3p40 m=1 mult=1
 XQ2 0 0 e2 sky130_fd_pr__pnp_05v5_W3p40L3p40 m=8 mult=8
 XQ3 0 0 e3q sky130_fd_pr__pnp_05v5_W3p40L3p40 m=1 mult=1
 Viq3 e3 e3q 0
+* one kit resistor a value, w = 1.41 um, L from the value (heads not split as in the L=18 units); tap a = 0.88 of Rd
 XR2a a 0 0 sky130_fd_pr__res_high_po w=1.41 l={kl*r2v-0.247}
 XR2b b 0 0 sky130_fd_pr__res_high_po w=1.41 l={kl*r2v-0.247}
 XR3a a e3 0 sky130_fd_pr__res_high_po w=1.41 l={kl*r3v-0.247}

@@ -1,15 +1,6 @@
-* mm_split: one mismatch sample of the whole reference with a chosen set of device groups' mismatch on (block
-* deck, outside CI). Included by the run decks that scripts/mm_split.py writes after the switched kit header
-* (scripts/mm_switch.py), the seed (.option seed, as the sign-off's mc), the group switches sw_<group> and the
-* switched cells. It is the mc bench's trim and TC made fast: every VREF is an .op at 27 C in place of a
-* transient start-up, and each .op counts only on the right branch (VREF within 1.0 V +-12% for a trial code
-* and +-6% for the chosen one, the supply current within idd_lo..idd_hi); the search is the mc bench's
-* (binary, MSB first, a bit stays while VREF <= 1.000 V, then the nearer of the code and the one above it).
-* Box TC as the mc bench: a .dc temp sweep -40..125 C in 5 C steps plus VREF at 27 C, every point within
-* 1.0 V +-6%, and the sweep within 1 mV of the .op at 27 C.
-* Printed: mmsplit v32 (VREF at code 32, 27 C, untrimmed), vos (v(A) - v(SENSE) at code 32, the loop's
-* residual offset), code, v27, tc_ppm, slope_ppm (signed end-point slope (VREF(125) - VREF(-40))/(VREF(27) 165 C),
-* which adds by source where the box TC does not), nbad (readings off the right branch; figures count only at 0).
+* mm_split: one mismatch sample with chosen device groups' mismatch on (make mm-split)
+* included by the decks scripts/mm_split.py writes: switched kit, seed, sw_<group>, switched cells
+* the mc bench's trim and TC, with an .op at 27 C in place of each transient start-up
 .include cells/goolev_vref.spice
 Vsup vsrc 0 dc {vdd}
 .include benches/include/dut.spice
@@ -124,6 +115,7 @@ if v27 lt vmin
   let vmin = v27
 end
 let tc = (vmax - vmin)/(v27*165)*1e6
+* signed end-point slope: adds by source where the box TC does not
 let slope = (v(vref)[33] - v(vref)[0])/(v27*165)*1e6
 echo mmsplit v32 $&v32 vos $&vos code $&best v27 $&v27 tc_ppm $&tc slope_ppm $&slope nbad $&nbad
 .endc

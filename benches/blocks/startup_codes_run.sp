@@ -1,10 +1,4 @@
-* startup_codes_run: the control part of startup_codes_{ss,tt}.sp (an include, not a deck). Is the injection
-* into A off after start at every trim code? An .op of the whole IP, start-up in place, at 1.62 and 1.98 V,
-* -40 and 27 C, codes 0..63. Per code and temperature: VREF, X (the injection is on while X is high),
-* inj_nA, MPJ2's channel current into A, and ia_nA, all the cell puts into A (the observer Xsu, junctions and
-* gmin included; positive: into A). A point is on the right branch when VREF lies within 0.92..1.08 V
-* (codes 0 and 63 move VREF by about -5.3% and +4.9%). The last line gives the largest of each over every
-* code and temperature, and the number of points off the right branch.
+* startup_codes_run: control part of startup_codes_{ss,tt}.sp (an include, not a deck)
 .control
 set num_threads=1
 let injmax = 0
@@ -23,6 +17,7 @@ let ab = 0
 let offa = 0
 let offb = 0
 let cd = 0
+* X high: injection on; inj: MPJ2 into A; ia: all the cell puts into A (observer Xsu, junctions and gmin; positive into A)
 echo "vdd code | -40C: vref x_V inj_nA ia_nA | 27C: vref x_V inj_nA ia_nA"
 foreach vv 1.62 1.98
   alterparam vdd=$vv
@@ -43,6 +38,7 @@ foreach vv 1.62 1.98
     let xb = v(xdut.xvref.xstart.x)
     let jb = abs(@m.xdut.xvref.xstart.xmpj2.msky130_fd_pr__pfet_01v8[id])*1e9
     let ab = i(ea)*1e9
+* 0.92..1.08: codes 0 and 63 move VREF by about -5.3% and +4.9%
     let offa = (va lt 0.92) | (va gt 1.08)
     let offb = (vb lt 0.92) | (vb gt 1.08)
     let noff = noff + offa + offb

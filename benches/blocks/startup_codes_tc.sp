@@ -1,10 +1,5 @@
-* startup_codes_tc: the injection into A over temperature at every trim code. Whole IP at slow_cold (ss fets,
-* high res and cap), 1.62 and 1.98 V, trim codes 0..63: a .dc temp sweep -40..125 C in 5 C steps (the tc
-* bench's sweep) with the start-up in place. Per code: inj_max_nA, the largest current MPJ2 feeds into A
-* over the sweep, and the temperature where it occurs; x_max_V, the highest X (the injection is on while X
-* is high); VREF's range over the sweep; off, the number of points off the right branch (VREF outside
-* 0.88..1.12 V). The last line gives the largest injection over every code, supply and temperature.
-* Run from the repository root: ngspice -b benches/blocks/startup_codes_tc.sp
+* startup_codes_tc: injection into A over -40..125 C at every trim code, slow_cold kit
+* run: ngspice -b benches/blocks/startup_codes_tc.sp
 .include build/kit/slow_cold.spice
 .include benches/blocks/startup_dut.sp
 .control

@@ -1,9 +1,5 @@
-* startup_dctemp: does the released start-up move VREF? VREF at -40..125 C in 5 C steps at tt, 1.8 V,
-* code 32, first with the start-up in place, then with it removed (startup_nostart.sp); prints the largest
-* difference. Each point is its own .op with tight tolerances (reltol 1e-6): at the default reltol of 1e-3
-* the loop's .op (and a .dc temp sweep) scatter VREF by up to 1 mV, a thousand times the effect sought. Every point of both runs must lie on the right
-* branch (VREF within 1.0 V +-6%), else no figure. Run from the repository root:
-* ngspice -b benches/blocks/startup_dctemp.sp
+* startup_dctemp: VREF(T) with and without the released start-up, tt, 1.8 V, code 32
+* run: ngspice -b benches/blocks/startup_dctemp.sp
 .include build/kit/tt.spice
 .include build/netlist/vref_core.spice
 .include build/netlist/vref_amp.spice
@@ -18,6 +14,8 @@ Vsup vsrc 0 dc {vdd}
 Xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 trim5 goolev_vref
 .control
 set num_threads=1
+* one .op a point at reltol 1e-6: at 1e-3 the .op and a .dc temp scatter VREF by up to 1 mV,
+* a thousand times the effect sought
 option reltol=1e-6 vntol=1e-10
 let n = 34
 let vw = vector(34)*0

@@ -1,10 +1,4 @@
-* startup_dut: the whole IP as the start-up benches drive it (an include, not a deck: each deck includes its
-* kit header first, then this file). The six cells from build/netlist, the top cell, the project's fixture
-* (benches/include/dut.spice: supply through 1 Ohm, 10 pF on VREF, trim code 32 behind 1 kOhm) and a supply
-* that ramps from 0 to vdd in 10 us (its dc value serves the .op), with an optional brown-out.
-* Xsu is a second vref_startup, an observer: its PG, A, VREF, IB, D1 and D2 are copies (E sources, no load on
-* the IP) of the IP's nodes and it has its own supply Vsu, so i(Vsu) is the start-up's static current and the
-* currents into the copies are what the start-up puts into those nodes at the IP's own operating point.
+* startup_dut: the whole IP as the start-up decks drive it (an include, after the kit header)
 .include build/netlist/vref_core.spice
 .include build/netlist/vref_amp.spice
 .include build/netlist/vref_startup.spice
@@ -14,11 +8,12 @@
 .include cells/goolev_vref.spice
 .param vdd=1.8
 .include benches/include/dut.spice
-* The supply: a ramp from 0 to vdd in tramp (10 us unless a deck changes it), then, at tbo, a brown-out: down
-* to vbo in 10 us, held for tlow, back up to vdd in 10 us (tbo = 1 s by default: none within any run).
+* supply: ramp to vdd in tramp; brown-out at tbo to vbo, held tlow, 10 us edges (tbo = 1 s: none in a run)
 .param tramp=10u tbo=1 vbo={vdd} tlow=1u
 Vsup vsrc 0 dc {vdd} pwl(0 0 {tramp} {vdd} {tbo} {vdd} {tbo+10u} {vbo} {tbo+10u+tlow} {vbo} {tbo+20u+tlow} {vdd})
 Xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 trim5 goolev_vref
+* observer Xsu: a second start-up on copies of the IP's nodes (no load), own supply Vsu: i(Vsu) is its
+* static current, the copies' currents what it puts into those nodes
 Vsu vsu 0 dc {vdd}
 Eapg spg 0 xdut.pg 0 1
 Ea sa 0 xdut.xvref.a 0 1

@@ -1,7 +1,4 @@
-* startup_leak_nostart_ss: the IP at kit corner slow_cold with the start-up removed (its cell replaced by an empty
-* one), for the comparison in startup_leak_ss.sp, which sources this file (a netlist, no control part).
-* Without a start-up the zero state is a valid operating point, so the .op is steered to the running one by
-* .nodeset; the comparing deck checks that VREF lies on the right branch before it compares.
+* startup_leak_nostart_ss: the IP without its start-up, slow_cold kit (sourced by startup_leak_ss.sp)
 .include build/kit/slow_cold.spice
 .include build/netlist/vref_core.spice
 .include build/netlist/vref_amp.spice
@@ -15,5 +12,6 @@
 .include benches/include/dut.spice
 Vsup vsrc 0 dc {vdd}
 Xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 trim5 goolev_vref
+* no start-up: the zero state is a valid .op; .nodeset steers it to the running one (the caller checks the branch)
 .nodeset v(xdut.pg)=0.9 v(xdut.xvref.a)=0.45 v(xdut.xvref.sense)=0.45 v(xdut.xvref.b)=0.46 v(vref)=1.0
 .end

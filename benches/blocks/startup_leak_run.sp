@@ -1,9 +1,4 @@
-* startup_leak_run: the control part of startup_leak_{ss,ff}.sp (an include, not a deck). At 1.98 V, 125 C:
-*  1. with the kit's mismatch on, fixed seeds 1..nseed (environment): the .op's VREF, and from the observer
-*     Xsu (a second start-up at the IP's node voltages, with its own draw) the currents the released
-*     start-up takes from PG, D1, D2 and A (positive: drawn from the node) and its static current;
-*  2. mismatch off, reltol 1e-6: VREF with the start-up in place and with it removed (the deck's nostart netlist, sourced; the .op is
-*     steered to the running point by .nodeset, and must lie on the right branch, 1.0 V +-6%, in both).
+* startup_leak_run: control part of startup_leak_{ss,ff}.sp (an include, not a deck)
 .control
 set num_threads=1
 setcs ns = $nseed
@@ -20,6 +15,7 @@ let md1 = 0
 let md2 = 0
 let ma = 0
 let v1 = 0
+* mismatch on: currents the released start-up (observer Xsu, its own draw) takes from PG, D1, D2, A (positive: drawn)
 echo "seed | vref | ipg_nA id1_nA id2_nA ia_nA isu_uA"
 let sd = 1
 while sd le $ns
@@ -49,6 +45,7 @@ while sd le $ns
   let sd = sd + 1
 end
 echo "largest off-state currents over $ns seeds (nA, signed): PG $&mpg, D1 $&md1, D2 $&md2, A $&ma"
+* mismatch off, reltol 1e-6: VREF with and without the start-up
 alterparam MC_MM_SWITCH=0
 reset
 option temp=125 reltol=1e-6 vntol=1e-10

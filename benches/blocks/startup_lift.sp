@@ -1,21 +1,5 @@
-* startup_lift: the injection's lift against the offset, in the window where only the injection acts (the
-* zero-state kick released, QK low; the injection on, X high). The IP with its loop opened at the gate line
-* (goolev_vref_open: the amplifier drives PGA, the bank and the start-up see PGB, forced by Vpgb), slow_cold
-* kit with the kit's mismatch on, -40 C, trim code 32, supply mc_vdd, fixed seeds seed0..nseed (from the
-* environment). Per sample:
-*  1. PGB swept down from vdd (core current rising, injection on); nominal: the core current where
-*     A - SENSE crosses zero on the running side; the window: QK low and X high; nbad, the points of the
-*     window where PGA lies above PGB (the amplifier would pull the core current down there: a point where
-*     the closed loop can rest). 0 is a pass.
-*  2. At four points in the window (5, 30, 60 and 90% of its span of core current), PGB held:
-*     v_on, A - SENSE with the injection on; v_off, the same with X tied low by Rxoff (injection off);
-*     v_bal, A - SENSE where PGA comes down to PGB while a test current into A is swept from -60 to +60 nA
-*     with the injection on (the input the loop needs to balance there). lift = v_on - v_off;
-*     offset = v_bal - v_off (what the amplifier's and the core's mismatch ask of A, positive: the bad
-*     sign); margin = v_on - v_bal = lift - offset. bal = 0 where the sweep finds the balance; 1 where PGA
-*     is under PGB even at -60 nA (margin at least the figure printed, v_bal taken at -60 nA); 2 where PGA
-*     stays over PGB even at +60 nA (no balance: the loop can rest there; margin printed as -1000).
-* Run from the repository root: mc_vdd=1.62 seed0=1 nseed=50 ngspice -b benches/blocks/startup_lift.sp
+* startup_lift: the injection's lift against the offset (slow_cold kit, mismatch)
+* run: mc_vdd=1.62 seed0=1 nseed=50 ngspice -b benches/blocks/startup_lift.sp
 .include build/kit/slow_cold.spice
 .param MC_MM_SWITCH=1
 .include build/netlist/vref_core.spice
@@ -29,7 +13,9 @@
 .include benches/include/dut.spice
 Vsup vsrc 0 dc {vdd}
 Xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 trim5 pga pgb goolev_vref_open
+* loop open at the gate line: the amplifier drives PGA, Vpgb forces PGB
 Vpgb pgb 0 dc {vdd}
+* Rxoff ties X low (injection off) when set to 1 Ohm; Iat: test current into A
 Rxoff xdut.xstart.x nxo 1e15
 Vxo nxo 0 dc 0
 Iat 0 xdut.a dc 0
@@ -82,6 +68,7 @@ while sd le $ns
   let dn = dnm
   let sh = d/dn
   let win = (v(xdut.xstart.qk) lt $vv/2) & (v(xdut.xstart.x) gt $vv/2) & (sh gt 0.02)
+* window: kick released (QK low), injection on (X high); nbad: points with PGA over PGB, where the loop can rest (0 passes)
   let nbad = vecmax(win)*0 + mean(win*(v(pga) gt v(pgb)))*length(win)
   let wlo = vecmin(sh + 10*(1 - win))
   let whi = vecmax(sh*win)
@@ -105,6 +92,7 @@ while sd le $ns
     let isw = vector(length(dsi)) - 60
     let lo = v(pga) lt v(pgb)
     let ib = vecmin(isw + 1e3*(1 - lo))
+* bal 0: balance found; 1: PGA under PGB even at -60 nA (margin a bound); 2: no balance up to +60 nA (margin -1000)
     let bf = 0
     if ib gt 500
       let bf = 2

@@ -1,12 +1,5 @@
-* startup_mc: no sample may stall (review R7). Start-up of the whole IP from a 10 us supply ramp at slow_cold
-* (ss fets, high res and cap), -40 C, with the kit's mismatch on (MC_MM_SWITCH=1 after the kit header), fixed
-* seeds seed0..nseed (setseed, then reset re-draws every device), at the supply mc_vdd (1.62 or 1.98 V; all
-* three from the environment). Per sample: VREF of the .op (the sample's own right-branch value), t_q (zero-state kick
-* released: QK under vdd/2), share_q (core current then, as a share of the .op's), t_x (injection into A
-* released), t_settle (last time VREF is outside 0.1% of the .op's value) and VREF at the end (mean over
-* 95..100 us). started = 1 where the .op lies on the right branch (VREF within 1.0 V +-6%) and the end of the
-* transient is within 0.1% of it. Run from the repository root, one supply a process, for example:
-*   mc_vdd=1.62 seed0=1 nseed=200 ngspice -b benches/blocks/startup_mc.sp
+* startup_mc: start-up over mismatch at slow_cold, -40 C: no sample may stall (review R7)
+* run, one supply a process: mc_vdd=1.62 seed0=1 nseed=200 ngspice -b benches/blocks/startup_mc.sp
 * (seed0=101 nseed=200 runs the second half alone)
 .include build/kit/slow_cold.spice
 .param MC_MM_SWITCH=1
@@ -25,6 +18,7 @@ let tmax = 0
 echo "seed | vref_op | t_q_us share_q t_x_us | t_settle_us vref_end started"
 let sd = $s0
 while sd le $ns
+* setseed, then reset: every device re-drawn
   setseed $&sd
   reset
   save v(vref) v(vdd) v(xdut.xvref.xcore.s1) v(xdut.xvref.xstart.qk) v(xdut.xvref.xstart.x)

@@ -1,16 +1,5 @@
-* startup_mc_inject: with mismatch, is the injection into A off after start, and by how much margin? Whole
-* IP at slow_cold (ss fets, high res and cap) with the kit's mismatch on, trim code tcode, supply mc_vdd,
-* fixed seeds seed0..nseed (all four from the environment). Per sample:
-*  - closed loop (Rpg open): an .op at -40, 27 and 125 C: VREF, X (injection on while X is high) and
-*    inj_nA, the current MPJ2 feeds into A; on = 1 where VREF lies within 0.88..1.12 V at all three (code 0
-*    with mismatch lies near 0.91 V at 125 C);
-*  - loop opened (Rpg ties PG to Vpg), -40 C: PG swept down in 1 mV steps from 0.25 V over its closed-loop
-*    value at -40 C to 0.02 V under it, so the core current rises through the release; v_rel, VREF at the
-*    first point after which X stays under vdd/2 (the injection's release), and margin_pct =
-*    100 (1 - v_rel/VREF(-40 C)), how far under the sample's own running point the release lies; x0 = 1
-*    where X starts the sweep high (else the release lies outside the sweep and the sample gives no margin).
-* Run from the repository root, one supply a process:
-*   mc_vdd=1.62 tcode=0 seed0=1 nseed=50 ngspice -b benches/blocks/startup_mc_inject.sp
+* startup_mc_inject: injection into A after start over mismatch, and its release margin (slow_cold kit)
+* run, one supply a process: mc_vdd=1.62 tcode=0 seed0=1 nseed=50 ngspice -b benches/blocks/startup_mc_inject.sp
 .include build/kit/slow_cold.spice
 .param MC_MM_SWITCH=1
 .include benches/blocks/startup_dut.sp
@@ -64,8 +53,10 @@ while sd le $ns
   op
   let v3 = v(vref)
   let j3 = abs(@m.xdut.xvref.xstart.xmpj2.msky130_fd_pr__pfet_01v8[id])*1e9
+* 0.88..1.12: code 0 with mismatch lies near 0.91 V at 125 C
   let on = (v1 gt 0.88) & (v1 lt 1.12) & (v2 gt 0.88) & (v2 lt 1.12) & (v3 gt 0.88) & (v3 lt 1.12)
   option temp=-40
+* loop opened: PG swept down from 0.25 V over its closed-loop value to 0.02 V under it
   alter rpg = 1
   let p1 = pg1 + 0.25
   if p1 gt $vv

@@ -1,14 +1,4 @@
-* startup_ramp_run: the control part of the start-up decks startup_ramp_{tt,ss,ff}.sp (an include, not a
-* deck). At each supply (1.62, 1.98 V) and temperature (-40, 125 C):
-*  - .op: the expected VREF and the nominal core current (drop across M1's degeneration RS1, node s1 of
-*    vref_core); from the observer Xsu: the start-up's static current isu and the currents it puts into PG,
-*    D1, D2, A and IB (off state; positive: drawn from the node);
-*  - transient from the 10 us supply ramp. Zero-state kick: t_on, QK first over vdd/2; t_q, QK back under
-*    vdd/2; share_q, the core current at t_q as a share of nominal; pk_q, the largest share until then.
-*    Injection into A: t_x, X first under vdd/2 (injection off); share_x, the core current then.
-*    kick_end_nA: current of MNK out of PG, mean over 90..100 us; t_settle: last time VREF is outside 0.1%
-*    of the .op value, printed only if the .op is on the right branch (VREF 1.0 V +-6%) and the end of the
-*    transient is within 0.1% of it (else "none").
+* startup_ramp_run: control part of startup_ramp_{tt,ss,ff}.sp (an include, not a deck)
 .control
 set num_threads=1
 let vexp = 0
@@ -19,6 +9,7 @@ let id1 = 0
 let id2 = 0
 let ia = 0
 let iib = 0
+* core current: the drop across RS1; currents from the observer Xsu (off state; positive: drawn from the node)
 echo "vdd temp | vref_op isu_uA ipg_nA id1_nA id2_nA ia_nA iib_nA | t_on_us t_q_us share_q pk_q t_x_us share_x kick_end_nA | t_settle_us"
 foreach vv 1.62 1.98
   alterparam vdd=$vv

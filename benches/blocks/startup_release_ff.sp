@@ -1,6 +1,5 @@
-* startup_release_ff: DC release point of the start-up, kit corner fast_hot (ff fets, low res and cap), at 1.62 and 1.98 V and
-* -40 and 125 C, with PG forced (loop open): core current at release and at re-kick as a share of nominal.
-* Run from the repository root: ngspice -b benches/blocks/startup_release_ff.sp
+* startup_release_ff: DC release points of the start-up, PG forced, fast_hot kit
+* run: ngspice -b benches/blocks/startup_release_ff.sp
 .include build/kit/fast_hot.spice
 .include benches/blocks/startup_dut.sp
 Vpg xdut.pg 0 dc 0

@@ -1,12 +1,4 @@
-* startup_release_run: the control part of startup_release_{tt,ss,ff}.sp (an include, not a deck). The deck
-* forces PG with Vpg, so the loop is open and the core current is set by PG alone. At each supply and
-* temperature, PG is swept down from vdd to 0 (core current rising) and back up (falling):
-*  - nominal: the core current where SENSE - A crosses zero on the running side (the loop's own point);
-*  - q_rel: core current, as a share of nominal, where QK (the zero-state kick: PG, D1, D2) falls under vdd/2
-*    on the way up; q_rekick: where it rises over vdd/2 again on the way down;
-*  - x_rel: where X (the injection into A) falls under vdd/2 on the way up, the core-tracking release;
-*    x_rekick: where it rises again on the way down;
-*  - kick_nom_nA: the current of MNK out of PG at the nominal point; inj_nom_nA: the current MPJ2 feeds into A there.
+* startup_release_run: control part of startup_release_{tt,ss,ff}.sp (an include, not a deck)
 .control
 set num_threads=1
 let c_dn = 0
@@ -16,6 +8,7 @@ let c_kn = 0
 let c_jn = 0
 let c_qk = 0
 let c_xk = 0
+* PG forced (loop open), swept down and back; shares of nominal, the core current where SENSE - A crosses zero
 echo "vdd temp | q_rel q_rekick x_rel x_rekick | kick_nom_nA inj_nom_nA"
 foreach vv 1.62 1.98
   alterparam vdd=$vv

@@ -1,21 +1,7 @@
-* startup_supply_run: the control part of startup_supply_{ss,ff}.sp (an include, not a deck). Supply ramps
-* other than 10 us, and brown-outs, at the deck's kit and temperature (variable su_temp, set by the deck).
-* su_part (environment) picks the runs: 1, ramps of 1 us, 10 us, 100 us, 1 ms and 10 ms to 1.62 and 1.98 V;
-* 2, brown-outs from 1.8 V (settled after a 10 us ramp) down to 1.2, 1.0 and 0 V, held 2, 20 and 200 us,
-* with 10 us edges. Per run:
-*  - vexp: VREF of the .op at the final supply (must lie on the right branch, 1.0 V +-6%);
-*  - t162_us: the last time the source is under 1.619 V (the supply reaching 1.62 V for good);
-*  - tset_us: the last time VREF lies outside 0.1% of vexp; after_us: tset_us less the end of the supply's
-*    last edge (the ramp's end, or the brown-out's return); the pass is 50 us or less, the start-up row's
-*    limit counted from the supply's arrival (the row itself names only the 10 us ramp);
-*  - peak_V: the largest VREF of the run; dip_V, peak_bo_V: the smallest and largest VREF after the
-*    brown-out starts;
-*  - rekick: 1 where QK (the zero-state kick) rose over half the supply after the brown-out started;
-* 3, with the kit's mismatch on (the deck sets MC_MM_SWITCH=1): ramps of 1 ms and 10 ms to 1.62 and 1.98 V
-* at the fixed seeds sr_s1..sr_s4 (environment);
-*  - ok (every part): vexp on the right branch and VREF within 0.1% of vexp, on average, over the end of
-*    the run (the last 5 us and 5 of the largest time steps): no stall;
-*  - vend_V (part 3): VREF at the end of the run, 100 us after the ramp's end (the mean of ok).
+* startup_supply_run: control part of the startup_supply decks (an include, not a deck)
+* su_part 1: ramps of 1 us..10 ms to 1.62 and 1.98 V; 2: brown-outs from 1.8 V to 1.2, 1.0, 0 V, held 2, 20, 200 us;
+* 3: ramps of 1 ms and 10 ms over the mismatch seeds sr_s1..sr_s4
+* pass: settled within 50 us of the supply's last edge (the start-up row names only the 10 us ramp)
 .control
 set num_threads=1
 let part = $su_part

@@ -1,6 +1,5 @@
-* startup_supply_ss: supply ramps of 1 us..10 ms and brown-outs (startup_supply_run.sp), kit corner slow_cold, -40 C.
-* Run from the repository root: su_part=1 ngspice -b benches/blocks/startup_supply_ss.sp (ramps),
-* su_part=2 (brown-outs).
+* startup_supply_ss: supply ramps of 1 us..10 ms and brown-outs, slow_cold kit, -40 C
+* run: su_part=1 ngspice -b benches/blocks/startup_supply_ss.sp (ramps), su_part=2 (brown-outs)
 .include build/kit/slow_cold.spice
 .include benches/blocks/startup_dut.sp
 .control

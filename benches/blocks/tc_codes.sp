@@ -1,8 +1,4 @@
-* tc_codes: box TC and VREF at 27 C of chosen trim codes at tt, 1.8 V (block bench, plain ngspice, run by
-* `make tc-codes`; design-review R1 and R4). Sweeping the code sweeps R1's effective weight, so the code
-* of least TC, and its VREF, show where the zero-TC VREF lands within the trim span. Each code: .dc temp
-* -40..125 C in 5 C steps plus an .op at 27 C; every point must lie within 1.0 V +-12% (right branch:
-* the trim's +-5.5% on top of the untrimmed +-6%), printed as right_branch = 1.
+* tc_codes: box TC and VREF at 27 C of chosen trim codes, tt, 1.8 V (make tc-codes; review R1, R4)
 .include build/kit/tt.spice
 .include build/netlist/vref_core.spice
 .include build/netlist/vref_amp.spice
@@ -41,6 +37,7 @@ foreach code 0 8 16 20 24 26 28 30 32 34 36 38 40 44 48 56 63
   dc temp -40 125 5
   let vmax = vecmax(v(vref))
   let vmin = vecmin(v(vref))
+* +-12%: the trim's +-5.5% on top of the untrimmed +-6%
   let ok = (vmin gt 0.88) & (vmax lt 1.12)
   if v27 gt vmax
     let vmax = v27

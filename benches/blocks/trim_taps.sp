@@ -1,35 +1,13 @@
-* trim_taps: block bench of vref_trim (Kelvin divider Rd, 6-level switch tree, complement inverters).
-*
-* For every code 0..63 it runs three operating points and one small-signal analysis:
-*   27 C, VDD 1.8 V, E2 0.62 V, B 0.69 V    tap fraction a(c) = (V(SENSE)-V(E2))/(V(B)-V(E2)), and the
-*                                           trim law: VREF(a) from the core sizing run (tt, 27 C, ideal
-*                                           amplifier, Rd = 226 units), fitted below as a quartic in a-0.88
-*                                           (largest residual 5 uV); steps and spans as shares of VREF(32),
-*                                           law_error = VREF(c)/VREF(32) - 1 - (c-32) 0.172%.
-*  -40 C, VDD 1.62 V, E2 0.76 V, B 0.81 V    reference fraction (junction leakage is nil when cold), the
-*                                           SENSE pole (E2 and B driven together, -3 dB point), and the
-*                                           resistance that SENSE sees (1 nA injected into SENSE)
-*  125 C, VDD 1.98 V, E2 0.38 V, B 0.46 V    leakage error: V(SENSE) against E2 + a_ref (B - E2), and its
-*                                           ratio to the smallest tap pitch there
-* and, at code 32, 27 C, 1.8 V: VDD to SENSE at 1 kHz (the tree's gates and the p-well's junction to its
-* deep n-well couple VDD into the taps; the amplifier passes SENSE to VREF with a gain of about 15).
-* The cell holds an estimate of that p-well junction (500 um2) until it is drawn.
-* SENSE is loaded as in vref_core: the amplifier's input pair (nfet_01v8_lvt W=50 L=20 nf=5 each, MN2's
-* gate on SENSE, MN1's on a fixed A), a 1 uA tail and drains held 0.6 V under VDD. E2 and B are ideal
-* sources, so "tap resistance" is the divider's own. VDD comes through 1 Ohm, the trim pins through 1 kOhm
-* each, set with alter.
-*
-* Corner: the kit header below is the switch (build/kit/tt.spice, slow_cold.spice or fast_hot.spice;
-* `make kit` writes them). Figures: the a(c) table, steps and spans from tt; the pole from slow_cold;
-* the leakage from fast_hot. Run from the repository root:
-*   ngspice -b benches/blocks/trim_taps.sp
+* trim_taps: vref_trim over codes 0..63: tap fractions, trim law, SENSE pole and resistance, leakage
+* the kit header below is the corner: a(c), steps and spans from tt; the pole from slow_cold; leakage from fast_hot
+* run: ngspice -b benches/blocks/trim_taps.sp
 *   sed 's#build/kit/tt.spice#build/kit/slow_cold.spice#' benches/blocks/trim_taps.sp | ngspice -b
-*
 .include build/kit/tt.spice
 .include build/netlist/vref_trim.spice
 
 Vdd vdd_src 0 1.8
 Rdd vdd_src vdd 1
+* E2 and B ideal: the tap resistance is the divider's own
 Ve2 e2 0 0.62 ac 1
 Vb b 0 0.69 ac 1
 Vt0 t0_src 0 0
@@ -101,6 +79,7 @@ while code lt 64
   op
   let const.a27[const.code] = (v(sense)-v(e2))/(v(b)-v(e2))
 
+* the reference fraction is read cold, where junction leakage is nil
   * ---- -40 C, 1.62 V: reference fraction, SENSE resistance, SENSE pole ----
   let vs = 1.62
   alter vdd dc = vs
@@ -150,6 +129,7 @@ end
 setplot const
 
 * ---- VDD to SENSE at code 32 (T5 = 1, others 0), 27 C, 1.8 V ----
+* the tree's gates and the p-well junction couple VDD into the taps; SENSE reaches VREF with a gain of about 15
 alter vdd dc = 1.8
 alter vt0 dc = 0
 alter vt1 dc = 0
@@ -172,7 +152,8 @@ meas ac g find vdb(sense) at=1k
 let const.vdd_sense_db = g
 setplot const
 
-* ---- trim law: VREF(a) of the core sizing run (tt, 27 C), x = a - 0.88 ----
+* ---- trim law: VREF(a) of the core sizing run (tt, 27 C, ideal amplifier, Rd = 226 units), x = a - 0.88 ----
+* quartic fit, largest residual 5 uV
 let x = a27 - 0.88
 let vlaw = 1.00006454 - 1.35213705*x + 1.48531288*x^2 - 1.73117412*x^3 + 2.20983586*x^4
 let v32 = vlaw[32]

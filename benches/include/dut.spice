@@ -1,18 +1,15 @@
-* benches/include/dut.spice: what every bench puts around the top cell (included by the decks, which
-* place the cell itself as Xdut between vdd, 0, vref and trim0..trim5).
-* The supply source is the deck's own (Vsup, from node vsrc); it reaches VDD through 1 Ohm. The trim pins
-* are static sources behind 1 kOhm, at code tcode (32 unless a deck changes it). VREF carries the rated
-* 10 pF load. idd_lo/idd_hi bound the supply current of the right branch: the nominal 19.8 uA of the
-* idd bench at tt, +-30% (a core in its zero state or false region draws far less).
+* dut: source impedances and load around Xdut
+* right-branch supply current: idd nominal at tt +-30% (zero state and false region draw far less)
 .param idd_nom=19.8u
 .csparam vhigh={vdd}
 .csparam idd_lo={0.7*idd_nom}
 .csparam idd_hi={1.3*idd_nom}
+* supply from the deck's Vsup (node vsrc)
 Rsup vsrc vdd 1
+* rated load
 Cload vref 0 10p
-* trim pins: bit k of the parameter tcode (default 32), high at vdd; searches set them with alter.
-* trim_ac (0 here) puts trim_ac times the bit on each pin's AC magnitude: a deck that sets it to 1 after
-* this file (the psrr bench) drives the high pins with the supply's ripple, as a CMOS output on VDD does.
+* trim pins behind 1 kOhm: bit k of tcode, high at vdd; searches set them with alter.
+* trim_ac = 1 after this file (psrr) puts the supply's ripple on the high pins, as a CMOS output on VDD.
 .param tcode=32
 .param trim_ac=0
 Vt0 tp0 0 dc {vdd*(floor(tcode/1) - 2*floor(tcode/2))} ac {trim_ac*(floor(tcode/1) - 2*floor(tcode/2))}

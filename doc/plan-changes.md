@@ -1,8 +1,8 @@
 # Goolev architecture: changes of plan for the start-up, the amplifier's large-signal path and the output scale
 
-This text lists only what changes against `architecture.md`, under its headings, for review before it
-lands. It answers review findings L1 (start-up 60.7 us at slow_cold 1.62 V) and L3 (PSRR margin), and
-carries R7's owed runs. Figures are from the schematic, through the benches and decks named; the design
+Review findings L1 (start-up 60.7 us at slow_cold 1.62 V) and L3 (PSRR margin) are answered by the
+changes below against `architecture.md`, listed under its headings alone, for review before they land;
+they also carry R7's owed runs. Figures are from the schematic, through the benches and decks named; the design
 notes are `doc/design/vref_startup.md` and `doc/design/vref_amp.md`, the failures met on the way are in
 `doc/notes/`.
 

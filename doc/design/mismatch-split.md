@@ -2,8 +2,7 @@
 
 Row `mc_tc_yield`: at least 0.9 of the 50 mismatch samples at slow_cold (ss, 1.62 V, -40 C, res and cap
 high) with a trimmed box TC of 35 ppm/C or less. Review findings R2, R3 and L2 ask which sources make the
-spread. This note gives the split on the design as it stands, three attempts at the terms that the design
-controls, and what the kit's own pnp terms leave.
+spread.
 
 Every figure here is from the **schematic** (xschem netlists of the six cells, kit models), through the
 block deck `benches/blocks/mm_split.sp`, not from the extracted core that the sign-off's mc bench uses,

@@ -1,5 +1,9 @@
 # VEB(T) of the pnp candidates, and the choice of device
 
+Choice: W3p40L3p40 for Q1, Q2 and Q3. Its IS mismatch is 0.13 x 1.66% = 0.22% a device against 1.66% for
+W0p68L0p68 (kit, models_bjt.spice), and its VEB follows the Gummel-Poon law more closely (residual 49 uV
+against 236 uV), so the VT lnT compensation has less unexplained curvature left to fight.
+
 Run: `make veb` (deck `benches/blocks/veb_char.sp`, fit `scripts/veb_fit.py`), schematic devices, tt,
 -40..125 C in 5 C steps, each device forced by an emitter current with base and collector at ground.
 Fit: VEB = a + b T + c T ln T over T in kelvin, XTI = -c q/k, VG0 = a.
@@ -10,10 +14,6 @@ Fit: VEB = a + b T + c T ln T over T in kelvin, XTI = -c q/k, VG0 = a.
 | pnp_05v5_W0p68L0p68, 1 uA | 0.7426 V | 5.76 | 1.110 V | 236 uV |
 | pnp_05v5_W3p40L3p40, 2 uA (Q3) | 0.6978 V | 5.63 | 1.110 V | 43 uV |
 | 8 x pnp_05v5_W3p40L3p40, 8 uA (Q2) | 0.6796 V | 5.64 | 1.109 V | 49 uV |
-
-Choice: W3p40L3p40 for Q1, Q2 and Q3. Its IS mismatch is 0.13 x 1.66% = 0.22% a device against 1.66% for
-W0p68L0p68 (kit, models_bjt.spice), and its VEB follows the Gummel-Poon law more closely (residual 49 uV
-against 236 uV), so the VT lnT compensation has less unexplained curvature left to fight.
 
 The fitted XTI, 5.6, is above the model card's xti = 5: with the emitter current forced, the collector
 current also follows the beta of the model, which rises with T (xtb = 1.692), and the fit takes that

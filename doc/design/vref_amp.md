@@ -1,8 +1,10 @@
 # vref_amp: the error amplifier
 
-Schematic `xschem/vref_amp.sch`, netlisted by `make build/netlist/vref_amp.spice`. Ports, in order:
-`VDD VSS D1 D2 TAIL IB PG`. The input pair (MN1: gate A, drain D1; MN2: gate SENSE, drain D2; sources
-TAIL; nfet_01v8_lvt W=50 L=20 nf=4, 1000 um2 each) is in vref_core; this cell is the rest of a two-stage Miller op-amp.
+The input pair (MN1: gate A, drain D1; MN2: gate SENSE, drain D2; sources TAIL; nfet_01v8_lvt W=50 L=20
+nf=4, 1000 um2 each) is in vref_core; this cell is the rest of a two-stage Miller op-amp. Schematic
+`xschem/vref_amp.sch`, netlisted by `make build/netlist/vref_amp.spice`. Ports, in order:
+`VDD VSS D1 D2 TAIL IB PG`.
+
 Every figure below is from the schematic (xschem netlists of all six cells, kit models) through the
 block benches named beside it, run with the cells as they stand now (the trim cell with its switch tree at
 code 32, the start-up of `doc/design/vref_startup.md`, M4 = 8u into R4 of 29 units), or from the sign-off

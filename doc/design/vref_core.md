@@ -1,12 +1,12 @@
 # vref_core, vref_comp, vref_out: the core, the compensation junction and the output
 
+Every resistor is the one unit `res_high_po_1p41`, L = 18 um (4423 Ohm at tt, 27 C; head 5% of it), in
+series strings, so each ratio is a ratio of unit counts and carries no TC.
+
 Schematics `xschem/vref_core.sch`, `xschem/vref_comp.sch`, `xschem/vref_out.sch`; each device carries the
 reason for its size beside it. Figures are from the schematic, through the decks named beside them.
 
 ## Ratios
-
-Every resistor is the one unit `res_high_po_1p41`, L = 18 um (4423 Ohm at tt, 27 C; head 5% of it), in
-series strings, so each ratio is a ratio of unit counts and carries no TC.
 
 | resistor | units | at tt | set by |
 |---|---|---|---|

@@ -1,9 +1,5 @@
 # vref_startup: start-up of the core
 
-Schematic `xschem/vref_startup.sch`. Ports, in order: `VDD VSS PG A VREF IB D1 D2`. Every figure below comes
-from the schematic (xschem netlists of the six cells, kit models), from the deck or bench named beside it.
-Block decks run in plain ngspice from the project root after `make netlist kit`.
-
 ## What it has to do
 
 A Banba core with its own amplifier has a zero-current state and, with R2 at both inputs, a false region:
@@ -17,6 +13,10 @@ once after the release: 60.7 us at slow_cold 1.62 V (review L1). Two findings sh
 (`doc/notes/amp-mirror-gate-line.md`): the load mirror's gate line D1 (the gates of MP3 and MP4, about
 25 pF) slews from VDD for 10..20 us on the tail current alone and holds MP5 on meanwhile; and D2, left to
 itself during a kick, winds up.
+
+Schematic `xschem/vref_startup.sch`. Ports, in order: `VDD VSS PG A VREF IB D1 D2`. Every figure here comes
+from the schematic (xschem netlists of the six cells, kit models), from the deck or bench named beside it.
+Block decks run in plain ngspice from the project root after `make netlist kit`.
 
 ## Circuit
 

@@ -1,10 +1,5 @@
 # vref_trim: 6-bit trim of the PTAT weight
 
-Schematic `xschem/vref_trim.sch`, netlisted by `make build/netlist/vref_trim.spice`. Ports, in order:
-`VDD VSS B E2 SENSE T0 T1 T2 T3 T4 T5`. Bench `benches/blocks/trim_taps.sp` (plain ngspice, one thread).
-Every figure below comes from the schematic (xschem netlist, kit models) through that bench; the corner is
-the kit header the bench includes (section 5).
-
 ## 1. Structure
 
 - **Kelvin divider Rd** from E2 (bottom) to B (top), across R1 of the core. It carries only its own
@@ -64,6 +59,11 @@ schematic and the bench are the record. Within a group the segments are equal, w
 0.3% a code, so a group's steps drift by up to 4% across it and jump back at the next boundary (table
 in section 3). Unit mismatch acts on one segment at a time: a 1%
 error in one fine unit moves its own step by 1% of 0.172%, that is 0.002% of VREF.
+
+Schematic `xschem/vref_trim.sch`, netlisted by `make build/netlist/vref_trim.spice`. Ports, in order:
+`VDD VSS B E2 SENSE T0 T1 T2 T3 T4 T5`. Bench `benches/blocks/trim_taps.sp` (plain ngspice, one thread).
+Every figure here comes from the schematic (xschem netlist, kit models) through that bench; the corner is
+the kit header the bench includes (section 5).
 
 ## 2. Sizes and why (the schematic carries the same reasons beside each device)
 
