@@ -54,12 +54,14 @@ and VREF settled at least 5 us before the window's end.
 
 `tests/test_vref_output_benches.py` runs both decks as written on a stand-in of known answer
 (`tests/cases/vref_rc_standin.spice`: a current into R parallel C) at two values of R, and checks that an
-off-branch or unsettled stand-in prints no figure.
+off-branch or unsettled stand-in prints no figure (`python3 -m pytest -q tests/test_vref_output_benches.py`,
+under 2 s).
 
 ## Figures (extracted core)
 
 Code 32 (untrimmed): VREF 0.99459 V at tt, 0.99540 V at slow_cold, 0.99182 V at fast_hot. The trim moves
-VREF by +-5% and M4's current with it, not R4: the impedance stays.
+VREF by +-5% and M4's current with it, not R4, so the impedance should move little; the code-0 copy of
+the slow_cold run (last section) shifted by 1.3933 mV under 10 nA, against 1.3931 mV at code 32.
 
 **Impedance of the pin**, the rated 10 pF in place (vref_zout; tt 1.8 V, slow_cold 1.62 V, fast_hot
 1.98 V):
@@ -117,11 +119,12 @@ the 0.1% band of the level before the step: the on edge can only settle to the l
   at slow_cold), against 0.41 / 4.13 and 0.63 / 4.71 us: the step is first order within the 20 ns
   reading.
 - **Kick.** Charge sharing with the 13.27 pF seen at high frequency gives a dip of 0.99459 V x 1 / 14.27 =
-  69.7 mV (67.9 mV at slow_cold), against 69.33 and 67.62 mV. One pole, with tau R (C + 1 pF) while
-  connected and tau after, would give 7.11 / 10.92 us at tt and 7.86 / 12.09 us at slow_cold; the pin is
-  back sooner, 6.96 / 9.70 and 7.64 / 10.24 us. In the tt run (PG in `vref_loadstep.txt`) PG falls 0.52 mV
-  at the connect edge, lies 0.39 mV high at 0.9 us and up to 0.08 mV low between 3 and 8 us: M4 gives
-  more current in the tail than R4's share, and VREF undershoots by 3 uV near 15..20 us, inside the 0.01% band.
+  69.7 mV (67.9 mV at slow_cold), against 69.33 and 67.62 mV. One pole, with a time constant of R (C + 1 pF)
+  while connected and tau after, would give 7.11 / 10.92 us at tt and 7.86 / 12.09 us at slow_cold; the pin is
+  back sooner, 6.96 / 9.70 and 7.64 / 10.24 us. In the tt run (PG in `vref_loadstep.txt`) PG falls
+  0.52 mV at the connect edge, lies 0.39 mV high at 0.9 us and up to 0.08 mV low between 3 and 8 us: M4
+  gives more current in the tail than R4's share, and VREF undershoots by 3 uV near 15..20 us, inside the
+  0.01% band.
 
 ## What it means for the load
 
@@ -135,8 +138,8 @@ the 0.1% band of the level before the step: the on edge can only settle to the l
   (hand arithmetic; 10 nF for 1 pF), or the buffered output that the specification leaves to later work.
 - The dip does not reach the start-up: its comparator (VREF against VA + about 5 VT) releases the
   injection into A near 0.90 of the nominal core current at -40 C, code 32 (doc/design/vref_startup.md),
-  about 0.898 V at slow_cold, and the 1 pF kick takes VREF down to 0.928 V there. Two edited copies of the slow_cold run deck
-  (`build/appnote/step_slow_cold/spec/vref_loadstep/slow_cold_vdd_1.62/run.sp` with code 0, or a 2 pF
+  about 0.898 V at slow_cold, and the 1 pF kick takes VREF down to 0.928 V there. Two edited copies of
+  the slow_cold run deck (`build/appnote/step_slow_cold/spec/vref_loadstep/slow_cold_vdd_1.62/run.sp` with code 0, or a 2 pF
   capacitor, the branch window opened to 0.88 V and X written out), run once in plain ngspice and not kept
   as benches, dipped VREF by 64.7 and 126.4 mV, both under the comparator's DC release for under 1 us;
   X rose to 0.050 and 0.061 V at most, far from where the injection turns on, and VREF was back within
