@@ -139,8 +139,8 @@ the 0.1% band of the level before the step: the on edge can only settle to the l
 - The dip does not reach the start-up: its comparator (VREF against VA + about 5 VT) releases the
   injection into A near 0.90 of the nominal core current at -40 C, code 32 (doc/design/vref_startup.md),
   about 0.898 V at slow_cold, and the 1 pF kick takes VREF down to 0.928 V there. Two edited copies of
-  the slow_cold run deck (`build/appnote/step_slow_cold/spec/vref_loadstep/slow_cold_vdd_1.62/run.sp` with code 0, or a 2 pF
-  capacitor, the branch window opened to 0.88 V and X written out), run once in plain ngspice and not kept
+  the slow_cold run deck (`build/appnote/step_slow_cold/spec/vref_loadstep/slow_cold_vdd_1.62/run.sp`
+  with code 0, or a 2 pF capacitor, the branch window opened to 0.88 V and X written out), run once in plain ngspice and not kept
   as benches, dipped VREF by 64.7 and 126.4 mV, both under the comparator's DC release for under 1 us;
   X rose to 0.050 and 0.061 V at most, far from where the injection turns on, and VREF was back within
   0.01% after 10.60 and 10.91 us.
