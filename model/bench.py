@@ -1,8 +1,4 @@
-"""The model's command bench: block runs, the model, the transistors at five codes, the trim search.
-
-Prints vref_err_mv (row model_match), pick_err_pct (VREF of the transistors at the model's code, against
-1.0 V), the code and the model's TC; writes model.json in $SIGNOFF_DIR. Exits non-zero on any failure.
-"""
+"""The model's command bench (bench model); exits non-zero on any failure."""
 import json
 import os
 import sys

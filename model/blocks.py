@@ -1,8 +1,6 @@
-"""Block decks of the model's command bench, and the runs of the whole circuit it is compared with.
+"""Block decks of the model's command bench and the whole-circuit runs it is compared with.
 
-Every deck includes the sign-off's header ($SIGNOFF_HEADER: models, options, corner) and cells
-($SIGNOFF_NETLIST: the extracted core and the other cells' schematics), runs in the bench's folder on one
-ngspice thread, and writes its vectors with wrdata. A failed run, an error line or a missing vector fails.
+A failed run, an error line or a missing vector fails.
 """
 import os
 import subprocess

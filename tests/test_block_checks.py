@@ -1,4 +1,3 @@
-"""Known-answer checks of the figure lines of the block decks (ngspice must be on PATH)."""
 import pathlib
 import re
 import shutil

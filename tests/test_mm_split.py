@@ -1,4 +1,3 @@
-"""Short tests of scripts/mm_split.py (the split's figures) and scripts/mm_switch.py (the switched kit copy)."""
 import math
 import os
 import sys

@@ -1,4 +1,3 @@
-"""Short tests of the model (model/): known answers, both orders of a worst pick, bad input that fails."""
 import os
 import sys
 

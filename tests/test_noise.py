@@ -1,4 +1,3 @@
-"""Short tests of scripts/noise.py and model/noise.py: known answers, and bad input that must fail."""
 import math
 import pathlib
 import shutil

@@ -1,4 +1,3 @@
-"""Short tests of scripts/veb_fit.py: known answers, and bad input that must fail."""
 import math
 import os
 import sys

@@ -1,8 +1,4 @@
-"""Known answers for the VREF pin's benches (benches/vref_zout.sp, benches/vref_loadstep.sp).
-
-Each deck runs as written, with the top cell replaced by tests/cases/vref_rc_standin.spice: a current si
-into R = sr in parallel with C = sc, beside the deck's own 10 pF load. ngspice must be on PATH.
-"""
+# the top cell replaced by tests/cases/vref_rc_standin.spice (a current into R = sr || C = sc)
 import math
 import pathlib
 import re

@@ -29,7 +29,7 @@ vref_amp (the rest of the two-stage Miller amplifier), vref_startup, vref_comp (
 |---|---|---|
 | VDD | supply | 1.62..1.98 V; about 20 uA |
 | VSS | ground | also the substrate tie |
-| VREF | output | 1.000 V after trim; source resistance R4, about 128 kOhm at tt; rated load 10 pF; no DC load beyond a few nA |
+| VREF | output | 1.000 V after trim; source resistance 127 kOhm at tt (R4); rated load 10 pF; DC load at most about 7 nA for 0.1% |
 | TRIM0..TRIM5 | input | static CMOS levels (0 or VDD), binary, TRIM5 the MSB; gates only; code 32 is the untrimmed value, VREF rises with the code |
 
 ## Electrical characteristics
@@ -37,7 +37,7 @@ vref_amp (the rest of the two-stage Miller amplifier), vref_startup, vref_comp (
 Source of each figure: **X** the extracted core (vref_core's drawn layout, extracted, with the other five
 cells' schematics), **M** the model (`model/`), **S** the schematic. Runs: **CI**, `signoff run
 signoff/goolev.toml` in `.ci/run` on a clean clone (the run the README names); **N**, `make noise`; **P**,
-`make plots`; **A**, the output runs of doc/design/vref_output.md. Corners: tt (1.8 V, 27 C), slow_cold (ss,
+`make plots`; **A**, the output runs of doc/design/vref_output.md (`signoff sim plots/goolev.toml vref_zout` and `vref_loadstep`). Corners: tt (1.8 V, 27 C), slow_cold (ss,
 high R and C, 1.62 V, -40 C), fast_hot (ff, low R and C, 1.98 V, 125 C); "both supplies" runs each corner
 at 1.62 and 1.98 V. Minimum and maximum are over those points unless a row says mismatch.
 
@@ -64,6 +64,8 @@ at 1.62 and 1.98 V. Minimum and maximum are over those points unless a row says 
 | output noise, 0.1..10 Hz | code 32, 10 pF | 129.7 | 143.0 | 152.3 | uV rms | X, N |
 | output noise, 10 Hz..10 kHz | code 32, 10 pF | 240.4 | 241.3 | 248.7 | uV rms | X, N |
 | output noise density at 1 kHz | code 32, 10 pF | 2673 | | 2699 | nV/rtHz | X, N |
+| output resistance at DC | code 32, tt / slow_cold / fast_hot | 115.6 | 126.9 | 139.3 | kOhm | X, A (vref_zout) |
+| output pole with 10 pF | code 32 | 86.6 | 96.2 | 107.1 | kHz | X, A (vref_zout) |
 | loop phase margin | every corner, both supplies | 68.4 | | 73.7 | deg | X, CI (loop) |
 | loop gain margin | every corner, both supplies | 15.6 | | 16.8 | dB | X, CI (loop) |
 | model against transistors, VREF(T) at codes 0, 16, 32, 48, 63 | tt, slow_cold, fast_hot | | | 0.033 | mV | M and X, CI (model) |
@@ -90,18 +92,31 @@ analysis): Q1's IS/XTI draw and the amplifier's input pair set most of the sprea
 
 ## Application notes
 
-**The output is a resistor, not a buffer.** VREF is M4's current into R4: a source resistance of about
-R4 (128 kOhm at tt; the figures are in doc/design/vref_output.md) in parallel with C1 (2.9 pF) and the
-load. A DC load of I moves VREF by I R4: 2 nA is 0.26 mV (0.026%). Loads that draw DC current need a
-buffer; the specification's later buffered low-noise output is that part.
+**The output is a resistor, not a buffer.** VREF is M4's current into R4: a source resistance of
+126.9 kOhm at tt (139.3 kOhm slow_cold, 115.6 kOhm fast_hot; R4 in parallel with M4's output
+resistance), with C1 (2.96 pF at tt) and the load across it (X, A: `vref_zout`). A DC load of I moves VREF
+by I x 127 kOhm: 2 nA is 0.254 mV (0.026%), 10 nA is 1.27 mV (0.13%); to stay within 0.1% a load may
+draw at most about 7 nA. Loads that draw DC current need a buffer; the specification's later buffered
+low-noise output is that part.
 
 **Capacitive loads.** Comparator inputs and a sampling ADC's input gate: the pin is rated for 10 pF. The
-output pole R4 (C1 + 10 pF) lies near 96 kHz at tt (85 kHz slow_cold, 108 kHz fast_hot). More capacitance
-lowers the noise bandwidth and slows settling and start-up; the start-up row (50 us) is met with 10 pF.
+output pole R4 (C1 + 10 pF) lies at 96.2 kHz at tt (86.6 kHz slow_cold, 107.1 kHz fast_hot; X, A). More
+capacitance lowers the noise bandwidth and slows settling and start-up; the start-up row (50 us) is met
+with 10 pF.
 
-**Settling after a load step.** A sampling capacitor that is charged from VREF takes its charge from
-C1 + 10 pF and is then replenished through R4; the dip and its recovery to 0.1% and 0.01% are in
-doc/design/vref_output.md for a 1 pF sampling capacitor and a 10 nA load step (X, A).
+**Settling after a load step** (X, A: `vref_loadstep`, tt 1.8 V / slow_cold 1.62 V, code 32):
+
+| load event | dip or shift | back within 0.1% | back within 0.01% |
+|---|---|---|---|
+| 10 nA DC load switched on (10 ns edge), and off | 1.27 / 1.39 mV | 0.41 / 0.63 us | 4.13 / 4.71 us |
+| 1 pF sampling capacitor from 0 V, 1 kOhm switch, 1 us | 69.3 / 67.6 mV | 6.96 / 7.64 us | 9.70 / 10.24 us |
+
+A sampling capacitor charged from VREF takes its charge from C1 + 10 pF and is then replenished through
+R4 alone: a 1 pF sample taken in 1 us ends about 40 mV (4%) low, and the pin needs about 10 us to recover
+to 0.01%. Used directly as a sampling ADC's reference, VREF therefore needs an acquisition time of tens of
+microseconds or a large external capacitor on the pin; a sampled load also draws Cs VREF fs on average
+(1 pF at 10 kS/s is 10 nA, past the 0.1% load above). Comparator thresholds, whose inputs draw no charge,
+are the load this pin is for.
 
 **Noise.** 143 uV rms over 0.1..10 Hz at tt (about 0.9 mV peak to peak), nearly all below the output
 pole and most of it the kit pnps' flicker noise through the core's gain (Q1 70%): filtering VREF does not
