@@ -16,6 +16,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from model import noise as model  # noqa: E402
+from scripts.veb_fit import read_wrdata as wrdata_columns  # noqa: E402
 
 CORNERS = ["tt", "slow_cold", "fast_hot"]
 BANDS = {"uvrms_0p1_10hz": (0.1, 10.0), "uvrms_10hz_10khz": (10.0, 10e3), "uvrms_10hz_100khz": (10.0, 100e3)}
@@ -72,24 +73,15 @@ def read_raw(path):
 
 def read_wrdata(path):
     """(x, y) of an ngspice wrdata file of one real vector; fails on a missing or garbled file."""
-    rows = []
-    with open(path) as f:
-        for n, line in enumerate(f, 1):
-            if not line.strip():
-                continue
-            try:
-                vals = [float(v) for v in line.split()]
-            except ValueError:
-                raise NoiseError(f"{path}:{n}: not a number row: {line.strip()!r}")
-            if len(vals) != 2:
-                raise NoiseError(f"{path}:{n}: {len(vals)} columns, 2 expected")
-            rows.append(vals)
-    if len(rows) < 2:
-        raise NoiseError(f"{path}: fewer than two rows")
-    data = np.array(rows)
-    if np.any(np.diff(data[:, 0]) <= 0):
+    try:
+        x, cols = wrdata_columns(path, min_rows=2)
+    except ValueError as e:
+        raise NoiseError(str(e))
+    if len(cols) != 1:
+        raise NoiseError(f"{path}: {len(cols)} vectors, 1 expected")
+    if np.any(np.diff(x) <= 0):
         raise NoiseError(f"{path}: the sweep does not rise")
-    return data[:, 0], data[:, 1]
+    return x, cols[0]
 
 
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")

@@ -10,6 +10,7 @@ import numpy as np
 
 MAX_PNG_BYTES = 150_000
 TEMPS_C = [-40.0 + 5.0 * k for k in range(34)]
+MODEL_TEMPS_C = [-40.0 + 15.0 * k for k in range(12)]
 MODEL_CODES = [0, 16, 32, 48, 63]
 NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -184,11 +185,16 @@ def read_wrdata(path, names):
     return data
 
 
-def parse_psrr_sweep(run_dir):
+def open_run(run_dir):
+    """A run folder's log, its text and its corner point; fails on a refused run."""
     log = os.path.join(run_dir, "run.log")
     text = read_text(log)
     refused(log, text)
-    point = run_point(log, text)
+    return log, text, run_point(log, text)
+
+
+def parse_psrr_sweep(run_dir):
+    log, text, point = open_run(run_dir)
     p1k = figure(log, text, "psrr_1k_db")
     path = os.path.join(run_dir, "psrr_sweep.txt")
     data = read_wrdata(path, ["frequency", "psrr"])
@@ -210,10 +216,7 @@ def settle_time_us(t, v, vexp):
 
 
 def parse_startup_wave(run_dir):
-    log = os.path.join(run_dir, "run.log")
-    text = read_text(log)
-    refused(log, text)
-    point = run_point(log, text)
+    log, text, point = open_run(run_dir)
     t_us = figure(log, text, "t_settle_us")
     vexp = figure(log, text, "vexp_v")
     path = os.path.join(run_dir, "startup_wave.txt")
@@ -271,9 +274,12 @@ def parse_model_json(path):
     for key in ("corner", "process"):
         if not isinstance(m.get(key), str):
             fail(path, f"'{key}' is not a string")
-    temps = float_list(path, m, "temps_c", len(TEMPS_C))
-    if any(abs(a - b) > 1e-9 for a, b in zip(temps, TEMPS_C)):
-        fail(path, "'temps_c' is not -40..125 C in 5 C steps")
+    temps = float_list(path, m, "temps_c", len(MODEL_TEMPS_C))
+    if any(abs(a - b) > 1e-9 for a, b in zip(temps, MODEL_TEMPS_C)):
+        fail(path, "'temps_c' is not -40..125 C in 15 C steps")
+    fine = float_list(path, m, "fine_temps_c", len(TEMPS_C))
+    if any(abs(a - b) > 1e-9 for a, b in zip(fine, TEMPS_C)):
+        fail(path, "'fine_temps_c' is not -40..125 C in 5 C steps")
     if m.get("codes") != MODEL_CODES:
         fail(path, f"'codes' is not {MODEL_CODES}")
     grids = {}
@@ -281,7 +287,7 @@ def parse_model_json(path):
         rows = m.get(key)
         if not isinstance(rows, list) or len(rows) != len(MODEL_CODES):
             fail(path, f"'{key}' is not {len(MODEL_CODES)} lists")
-        grids[key] = np.array([float_list(path, {key: r}, key, len(TEMPS_C)) for r in rows])
+        grids[key] = np.array([float_list(path, {key: r}, key, len(MODEL_TEMPS_C)) for r in rows])
     err = number(path, m, "vref_err_mv")
     err_grid = float(np.max(np.abs(grids["vref_model_v"] - grids["vref_transistors_v"]))) * 1e3
     if abs(err_grid - err) > max(0.005, 0.01 * err):
@@ -293,7 +299,7 @@ def parse_model_json(path):
             "temps_c": temps, "model": grids["vref_model_v"], "transistors": grids["vref_transistors_v"],
             "vref_err_mv": err, "code_pick": code_pick, "v32_27c_v": number(path, m, "v32_27c_v"),
             "vref_pick_v": number(path, m, "vref_pick_v"), "tc_model_ppm": number(path, m, "tc_model_ppm"),
-            "vref_pick_model_v": float_list(path, m, "vref_pick_model_v", len(TEMPS_C))}
+            "fine_temps_c": fine, "vref_pick_model_v": float_list(path, m, "vref_pick_model_v", len(TEMPS_C))}
 
 
 def parse_yield_json(path):
@@ -505,7 +511,7 @@ def plot_model_codes(out, paths, limit_mv=0.5):
     axes[0][0].set_ylabel("VREF (V)")
     axes[1][0].set_ylabel(f"model - transistors (mV), limit +-{limit_mv:g}")
     axes[0][0].legend(loc="best")
-    finish(fig, ["runs: the model bench, signoff sim signoff/goolev.toml model:"] + ["  " + p for p in paths])
+    finish(fig, ["runs: the model bench of signoff/goolev.toml (signoff run or sim), run folders:"] + ["  " + p for p in paths])
     save(fig, out, paths)
     return models
 

@@ -16,8 +16,9 @@ import numpy as np
 K_OVER_Q = 8.617333262e-5  # Boltzmann constant over the electron charge, V/K
 
 
-def read_wrdata(path):
-    """Return (temp_c, [v columns]) from an ngspice wrdata file; fails on a missing or garbled file."""
+def read_wrdata(path, min_rows=4):
+    """Return (temp_c, [v columns]) from an ngspice wrdata file; fails on a missing or garbled file, or on
+    fewer than min_rows rows (four: the least that the fit needs)."""
     rows = []
     with open(path) as f:
         for n, line in enumerate(f, 1):
@@ -38,8 +39,8 @@ def read_wrdata(path):
     for k in range(2, width, 2):
         if not np.allclose(data[:, k], temp):
             raise ValueError(f"{path}: column {k} is not the same temperature sweep")
-    if len(temp) < 4:
-        raise ValueError(f"{path}: fewer than 4 temperatures, nothing to fit")
+    if len(temp) < min_rows:
+        raise ValueError(f"{path}: fewer than {min_rows} rows")
     return temp, [data[:, k + 1] for k in range(0, width, 2)]
 
 

@@ -200,14 +200,15 @@ def test_model_json_known_answer():
     m = plots.parse_model_json(str(CASES / "model" / "slow_cold" / "model.json"))
     assert (m["corner"], m["process"], m["vdd"]) == ("slow_cold", "ss", 1.62)
     assert m["vref_err_mv"] == 0.1
-    assert m["transistors"][4][16] == pytest.approx(1 + 0.05 * 31 / 32)
+    assert m["transistors"][4][6] == pytest.approx(1 + 0.05 * 31 / 32 - 1e-7 * 10 ** 2)
     assert (m["model"] - m["transistors"])[0][-1] == pytest.approx(1e-4)
 
 
 @pytest.mark.parametrize("key,value,why", [
     ("vref_err_mv", 0.2, "differs from the grids"),
     ("codes", [0, 16, 32, 48, 62], "'codes'"),
-    ("temps_c", list(range(34)), "temps_c"),
+    ("temps_c", list(range(12)), "temps_c"),
+    ("fine_temps_c", list(range(34)), "fine_temps_c"),
     ("code_pick", 64, "0..63"),
     ("corner", 3, "not a string"),
 ])
@@ -222,10 +223,10 @@ def test_model_json_garbled(tmp_path, key, value, why):
 
 def test_model_json_short_row_and_missing(tmp_path):
     m = json.loads((CASES / "model" / "tt" / "model.json").read_text())
-    m["vref_model_v"][3] = m["vref_model_v"][3][:33]
+    m["vref_model_v"][3] = m["vref_model_v"][3][:11]
     p = tmp_path / "model.json"
     p.write_text(json.dumps(m))
-    with pytest.raises(plots.InputError, match="list of 34"):
+    with pytest.raises(plots.InputError, match="list of 12"):
         plots.parse_model_json(str(p))
     p.write_text("{\"corner\": ")
     with pytest.raises(plots.InputError, match="not JSON"):

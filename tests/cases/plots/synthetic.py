@@ -6,6 +6,7 @@ import os
 HERE = os.path.dirname(os.path.abspath(__file__))
 NOTE = "synthetic test case, written by tests/cases/plots/synthetic.py"
 TEMPS = [-40 + 5 * k for k in range(34)]
+MODEL_TEMPS = [-40 + 15 * k for k in range(12)]
 CODES = [0, 16, 32, 48, 63]
 
 
@@ -31,12 +32,13 @@ def tc_linear():
 
 # model: transistors 1 + 0.05 (code - 32)/32 - 0.1 uV/C2 (T - 40)^2; model 0.1 mV T/125 above them
 def model(corner, process, vdd):
-    tr = [[1 + 0.05 * (c - 32) / 32 - 1e-7 * (t - 40) ** 2 for t in TEMPS] for c in CODES]
-    mo = [[v + 1e-4 * t / 125 for v, t in zip(row, TEMPS)] for row in tr]
+    tr = [[1 + 0.05 * (c - 32) / 32 - 1e-7 * (t - 40) ** 2 for t in MODEL_TEMPS] for c in CODES]
+    mo = [[v + 1e-4 * t / 125 for v, t in zip(row, MODEL_TEMPS)] for row in tr]
+    fine = [1 - 1e-7 * (t - 40) ** 2 + 1e-4 * t / 125 for t in TEMPS]
     m = {"note": NOTE,
-         "corner": corner, "process": process, "vdd": vdd, "temps_c": TEMPS, "codes": CODES,
-         "vref_model_v": mo, "vref_transistors_v": tr, "vref_err_mv": 0.1, "v32_27c_v": tr[2][13],
-         "code_pick": 32, "vref_pick_v": 1.0, "vref_pick_model_v": mo[2], "tc_model_ppm": 5.0}
+         "corner": corner, "process": process, "vdd": vdd, "temps_c": MODEL_TEMPS, "codes": CODES,
+         "vref_model_v": mo, "vref_transistors_v": tr, "vref_err_mv": 0.1, "v32_27c_v": tr[2][4],
+         "code_pick": 32, "vref_pick_v": 1.0, "fine_temps_c": TEMPS, "vref_pick_model_v": fine, "tc_model_ppm": 5.0}
     write(f"model/{corner}/model.json", json.dumps(m, indent=1) + "\n")
 
 

@@ -21,12 +21,13 @@ rests on ratios.
 ## Results
 
 Every figure below comes from `signoff run signoff/goolev.toml` in `.ci/run` on a clean clone with an
-empty HOME (30 min 47 s in all, 1781 s of it the spec check, 8 cores), with the **extracted core**: vref_core's drawn layout, extracted, in place
-of its schematic, and the schematics of the other five cells (xschem netlists with the kit's models),
-through the bench named in each row. Corners: tt (1.8 V, 27 C), slow_cold (ss, high R and C, 1.62 V,
--40 C), fast_hot (ff, low R and C, 1.98 V, 125 C); rows marked "both supplies" run each corner at 1.62 and
-1.98 V. The crossings of these ranges (five more corners, extracted core) are in `doc/crossings.md`: every
-row is met there.
+empty HOME (commit 99b4290: 22 min 19 s in all, 1213 s of it the spec check and 93 s the planted faults,
+8 cores), with the **extracted core**: vref_core's drawn layout, extracted, in place of its schematic, and
+the schematics of the other five cells (xschem netlists with the kit's models), through the bench named in
+each row. Corners: tt (1.8 V, 27 C), slow_cold (ss, high R and C, 1.62 V, -40 C), fast_hot (ff, low R and
+C, 1.98 V, 125 C); rows marked "both supplies" run each corner at 1.62 and 1.98 V. The crossings of these
+ranges (five more corners, extracted core) are in `doc/crossings.md`: every row is met there. The
+datasheet is `doc/datasheet.md`.
 
 | row | limit | figure (extracted core) | where (bench) | status |
 |---|---|---|---|---|
@@ -46,7 +47,9 @@ row is met there.
 | loop phase margin | >= 45 deg | 68.4..73.7 deg, worst slow_cold 1.62 V | all, both supplies (loop) | met |
 | loop gain margin | >= 10 dB | 15.6..16.8 dB | all, both supplies (loop) | met |
 | amplifier saturation margin | >= 0 mV | 136.7 mV | slow_cold (amp_op) | met |
-| model against transistors | <= 0.5 mV | not built (step 3) | | pending |
+| model against transistors, VREF(T) at codes 0, 16, 32, 48, 63 | <= 0.5 mV | 0.0192..0.0329 mV (model and extracted core) | all three corners (model) | met |
+| the model's code from one reading at code 32 (project row) | <= 0.1% from 1.0 V | 0.0366..0.055% (codes 35, 35, 36) | all three corners (model) | met |
+| output noise, 0.1..10 Hz / 10 Hz..10 kHz (no limit) | | 143.0 / 241.3 uV rms at tt; 129.7..152.3 / 240.4..248.7 over the corners | `make noise` (.noise, extracted core) | printed |
 | stretch: TC at typical | <= 8 ppm/C | 9.71 ppm/C | tt (tc) | missed (stretch) |
 | stretch: line regulation | <= 1 mV/V | 1.47..1.91 mV/V | all (line) | missed (stretch) |
 
@@ -54,8 +57,9 @@ row is met there.
 and in Magic, LVS 973 devices and 13 ports matched, 3694 fF of extracted wiring, 194.8 x 342.3 um
 (66,693 um2, over the plan's 200 x 200 um, in `signoff/pending`); its row core_loop_pm, the loop with the
 extracted core, 68.4..73.7 deg at its three corners (met; the check stays open because the other five
-cells are not drawn). Both planted faults were caught: a Q2 emitter wired to A, Q1's emitter, instead of E2 (lvs) and the
-start-up's kick driven from the wrong phase (spec:startup, 6 of 6 runs gave no value).
+cells are not drawn). The three planted faults were caught: a Q2 emitter wired to A, Q1's emitter,
+instead of E2 (lvs); the start-up's kick driven from the wrong phase (spec:startup); R3a and R3b drawn with
+9 units instead of 18, which moves the model's TC and code and fails spec:tc_typ (237 ppm/C at code 22).
 
 **The principal risk, measured.** The trimmed TC over mismatch at slow_cold (mc, 50 fixed seeds,
 extracted core): median 24.7 ppm/C, mean 26.8, standard deviation 14.0, 90th percentile 46.5, largest
@@ -63,7 +67,14 @@ extracted core): median 24.7 ppm/C, mean 26.8, standard deviation 14.0, 90th per
 (`doc/design/mismatch-split.md`, schematic) puts Q1's IS/XTI draw first (15.9 ppm/C of slope sigma) and
 the amplifier's input pair second (13.2); the kit's pnp terms alone would allow 0.95. Of three recorded
 attempts, the pair that reaches 0.94 (W=480 L=5) costs the PSRR row through its gate-drain overlap into
-SENSE (37.0 dB), so the row stays open in `signoff/pending` with this figure.
+SENSE (37.0 dB), so the row stays open in `signoff/pending` with this figure. The model, over 10,000
+draws from the split's sigmas on its slow_cold curve (`make model-yield`), gives 0.806.
+
+**The model** (`model/`, `doc/design/model.md`) solves equations (1) and (2) of the plan at each
+temperature from block runs at the same corner (pnp VEB fits, unit counts and a simulated unit, the
+bank's ratios, the amplifier's offset with its load, the trim cell's tap error and leakage, the start-up's
+current into A); its command bench compares it with the transistors at five codes and picks the trim code
+from one 27 C reading.
 
 The sign-off's verdict is SIGNOFF OPEN for both configurations: every failing item stands in
 `signoff/pending`.
@@ -71,19 +82,23 @@ The sign-off's verdict is SIGNOFF OPEN for both configurations: every failing it
 ## Commands
 
     make sim     # the tc bench at typical: VREF against temperature after the one-point trim, and the TC
-    make layout  # the drawn core: layout/vref_core.tcl in Magic, into build/layout/vref_core.gds
     make test    # everything CI checks: netlists and the drawn core from source, the project's own tests,
                  # signoff run on each configuration, pending list
 
-`make test` is what `.ci/run` calls. One target per bench runs it at one corner through the sign-off
-command: `make psrr CORNER=slow_cold` (benches tc mc spread psrr startup idd trim loop amp_op line). `make
-layout-png` redraws the layout's picture, `doc/vref_core_layout.png`. Design runs outside CI: `make veb`
+`make test` is what `.ci/run` calls. `make layout` draws the core (layout/vref_core.tcl in Magic, into
+build/layout/vref_core.gds). One target per bench runs it at one corner through the sign-off command: `make
+psrr CORNER=slow_cold` (benches tc mc spread psrr startup idd trim loop amp_op line). Outside CI: `make
+noise` (the whole IP's .noise at three corners and the model's sum, `doc/design/noise.md`), `make
+model-yield` (the model's 10,000-draw yield), `make plots` (the datasheet's PNGs in `doc/plots/`, from runs
+it makes: `make plots MODEL_DIR=build/signoff/goolev/spec/model` reads the model and mc runs of a `make
+test`). `make layout-png` redraws `doc/vref_core_layout.png`. Design runs outside CI: `make veb`
 (VEB(T) of the pnp candidates and the fitted XTI), `make core-sizing` (the ratios with an ideal amplifier
 and mirror), `make tc-codes` (TC and VREF of chosen codes at tt), `make crossings` (each block's shortest bench at
 the crossings of the specification's ranges, `crossings/goolev.toml`; results in `doc/crossings.md`; `make
 -j3 crossings` runs three benches side by side), `make mm-split` (the trimmed-TC spread split by source on
 the mc seeds, `doc/design/mismatch-split.md`). Block decks under `benches/blocks/` run in plain ngspice after
-`make netlist kit`; each names its command in its first lines.
+`make netlist kit` (each names its command in its first lines), except the noise's, which `make noise`
+runs through `signoff sim`.
 
 ## Tools this project needs
 
@@ -93,8 +108,9 @@ the mc seeds, `doc/design/mismatch-split.md`). Block decks under `benches/blocks
 - ngspice (45), xschem (3.4) and the SKY130 kit under `$PDK_ROOT` (sky130A: device models, xschem symbols,
   Magic's device generators and technology).
 - Magic (8.3), for `make layout`; `$PYTHON_EXE` with KLayout's Python module for `make layout-png`.
-- Python 3 with NumPy and pytest, for the project's own measurement scripts (VEB fit, mismatch split) and
-  their tests, and the known-answer checks of the block decks' figure lines (`tests/test_block_checks.py`).
+- Python 3 with NumPy and pytest, for the model, the project's own measurement scripts (VEB fit,
+  mismatch split, noise) and their tests, and the known-answer checks of the block decks' figure lines
+  (`tests/test_block_checks.py`); matplotlib for `make plots` only.
 
 The specification asks for no logic: the trim pins drive the switch tree through six transistor
 inverters inside `vref_trim`. The check's logic items (a self-checking bench around the model, a reset
@@ -158,9 +174,12 @@ times slower, doc/notes/layout-extracted-solver-time.md).
 | `xschem/*.sch` | the six leaf cells (netlisted by `make netlist` into `build/netlist/`) |
 | `cells/goolev_vref.spice` | the top cell (hand-written SPICE), and its open-loop form for the loop bench |
 | `layout/vref_core.tcl` | the drawn core (Magic Tcl), built by `make layout` into `build/layout/` |
-| `benches/*.sp` | the sign-off benches, plain ngspice decks; `benches/include/` what they share |
+| `benches/*.sp` | the benches, plain ngspice decks: those of `signoff/goolev.toml`, and those that `noise/` and `plots/` name; `benches/include/` what they share |
 | `benches/blocks/` | block decks run outside CI (plain ngspice with `build/kit/` headers) |
 | `signoff/goolev.toml` | the sign-off configuration; `goolev.limits.toml` is the locked copy; `pending` the open items |
+| `model/` | the model of VREF(T, code) and its noise, its command bench and block decks, the trim search, the yield of many draws |
+| `noise/`, `plots/`, `crossings/` | configurations run outside CI: `make noise`, `make plots`, `make crossings` |
+| `doc/datasheet.md`, `doc/plots/` | the datasheet and its plots (made by `make plots`, `scripts/plots.py`) |
 | `scripts/`, `tests/` | the project's own measurement scripts (VEB fit, mismatch split: `mm_switch.py`, `mm_split.py`) and their tests; `scripts/layout_png.py` draws `doc/vref_core_layout.png` (`make layout-png`); `tests/faults/` the planted faults |
 | `doc/design_review.rst` | the review table: one row a finding, with its severity, fix and the run that covers it |
 | `doc/design/` | design notes of the blocks; `doc/notes/` one note a design failure met |

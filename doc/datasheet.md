@@ -36,7 +36,8 @@ vref_amp (the rest of the two-stage Miller amplifier), vref_startup, vref_comp (
 
 Source of each figure: **X** the extracted core (vref_core's drawn layout, extracted, with the other five
 cells' schematics), **M** the model (`model/`), **S** the schematic. Runs: **CI**, `signoff run
-signoff/goolev.toml` in `.ci/run` on a clean clone (the run the README names); **N**, `make noise`; **P**,
+signoff/goolev.toml` in `.ci/run` on a clean clone of commit 99b4290 (the run the README names; its
+model and mc run folders also feed `make plots`); **N**, `make noise`; **P**,
 `make plots`; **A**, the output runs of doc/design/vref_output.md (`signoff sim plots/goolev.toml vref_zout` and `vref_loadstep`). Corners: tt (1.8 V, 27 C), slow_cold (ss,
 high R and C, 1.62 V, -40 C), fast_hot (ff, low R and C, 1.98 V, 125 C); "both supplies" runs each corner
 at 1.62 and 1.98 V. Minimum and maximum are over those points unless a row says mismatch.
