@@ -41,9 +41,8 @@ $(LAYOUT): layout/vref_core.tcl
 	@grep '^vref_core:' build/layout/vref_core.log || true
 	@test -s $@ || { echo "magic wrote no layout"; tail -20 build/layout/vref_core.log; exit 1; }
 
-# The picture of the layout in doc/ (committed with scripts/layout_png.py, its generator)
-layout-png: $(LAYOUT)
-	$(PYTHON_EXE) scripts/layout_png.py $(LAYOUT) vref_core doc/vref_core_layout.png 600
+# the layout's picture, doc/plots/vref_core_layout.png (make plots)
+layout-png: doc/plots/vref_core_layout.png
 
 # Kit headers for block benches run outside signoff (plain ngspice), one per corner, written as signoff
 # writes its own: process, resistor and capacitor parameters, then the kit's model files.

@@ -2,8 +2,8 @@
 
 Usage: $PYTHON_EXE scripts/layout_png.py LAYOUT.gds CELL OUT.png [WIDTH_PX]
 
-Run by `make layout-png`; the PNG it writes (doc/vref_core_layout.png) is committed with this script as
-its generator. Only the drawing layers that show the floor plan are kept (wells, diffusion, poly, the
+Run by `make plots` (through scripts/plots.py, which titles it as doc/plots/vref_core_layout.png, committed
+with both scripts as its generators). Only the drawing layers that show the floor plan are kept (wells, diffusion, poly, the
 resistor implant, li and metal 1..4), so the picture stays small.
 """
 import os

@@ -91,7 +91,7 @@ psrr CORNER=slow_cold` (benches tc mc spread psrr startup idd trim loop amp_op l
 noise` (the whole IP's .noise at three corners and the model's sum, `doc/design/noise.md`), `make
 model-yield` (the model's 10,000-draw yield), `make plots` (the datasheet's PNGs in `doc/plots/`, from runs
 it makes: `make plots MODEL_DIR=build/signoff/goolev/spec/model` reads the model and mc runs of a `make
-test`). `make layout-png` redraws `doc/vref_core_layout.png`. Design runs outside CI: `make veb`
+test`). `make layout-png` redraws `doc/plots/vref_core_layout.png`. Design runs outside CI: `make veb`
 (VEB(T) of the pnp candidates and the fitted XTI), `make core-sizing` (the ratios with an ideal amplifier
 and mirror), `make tc-codes` (TC and VREF of chosen codes at tt), `make crossings` (each block's shortest bench at
 the crossings of the specification's ranges, `crossings/goolev.toml`; results in `doc/crossings.md`; `make
@@ -163,7 +163,7 @@ devices, straight wires; the counts and sizes of the schematic are variables at 
 finger counts equal the schematic's nf) into `build/layout/vref_core.gds`; `signoff/vref_core.toml` judges
 it (kind analog: DRC in the kit's KLayout deck and in Magic, LVS, extraction, and its row core_loop_pm), and
 `signoff/goolev.toml` names its layout, so every row above simulates the extracted core. Floor plan and
-matching: `doc/design/vref_core_layout.md`; picture: `doc/vref_core_layout.png` (`make layout-png`). All
+matching: `doc/design/vref_core_layout.md`; picture: `doc/plots/vref_core_layout.png` (`make layout-png`). All
 sign-off runs solve with KLU (the extracted core's coupling capacitors made the default solver about 8
 times slower, doc/notes/layout-extracted-solver-time.md).
 
@@ -180,6 +180,6 @@ times slower, doc/notes/layout-extracted-solver-time.md).
 | `model/` | the model of VREF(T, code) and its noise, its command bench and block decks, the trim search, the yield of many draws |
 | `noise/`, `plots/`, `crossings/` | configurations run outside CI: `make noise`, `make plots`, `make crossings` |
 | `doc/datasheet.md`, `doc/plots/` | the datasheet and its plots (made by `make plots`, `scripts/plots.py`) |
-| `scripts/`, `tests/` | the project's own measurement scripts (VEB fit, mismatch split: `mm_switch.py`, `mm_split.py`) and their tests; `scripts/layout_png.py` draws `doc/vref_core_layout.png` (`make layout-png`); `tests/faults/` the planted faults |
+| `scripts/`, `tests/` | the project's own measurement scripts (VEB fit, mismatch split: `mm_switch.py`, `mm_split.py`) and their tests; `scripts/layout_png.py` and `scripts/plots.py` draw `doc/plots/` (`make plots`); `tests/faults/` the planted faults |
 | `doc/design_review.rst` | the review table: one row a finding, with its severity, fix and the run that covers it |
 | `doc/design/` | design notes of the blocks; `doc/notes/` one note a design failure met |

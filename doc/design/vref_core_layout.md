@@ -5,9 +5,9 @@ for the PMOS bank units, the input pair's halves and the rows of unit resistors,
 `sky130_fd_pr__rf_pnp_05v5_W3p40L3p40` for the pnp. Every wire is a straight run painted by the script;
 no router or placer is involved. `make layout` runs it (about 1 s) and writes build/layout/vref_core.gds,
 which is never committed; `make test` builds it before the sign-off runs. `make layout-png` draws
-`doc/vref_core_layout.png` with `scripts/layout_png.py` (KLayout's Python module, `$PYTHON_EXE`).
+`doc/plots/vref_core_layout.png` with `scripts/layout_png.py` (KLayout's Python module, `$PYTHON_EXE`).
 
-![vref_core layout](../vref_core_layout.png)
+![vref_core layout](../plots/vref_core_layout.png)
 
 ## Sizes are variables
 
