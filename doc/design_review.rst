@@ -402,7 +402,9 @@ review. The runs below were made afterwards.
        benches' +-30% of 19.8 uA is 13.9..25.7 uA, the block decks' 14..27 uA a wider check of the same
        branch
      - idd at fast_hot (signoff sim, extracted core, first landing's load)
-     - idd 22.0 uA at fast_hot (the row, held at tt, is 19.85 uA; limit 40); .noise not run (listed)
+     - idd 22.0 uA at fast_hot (the row, held at tt, is 19.85 uA; limit 40); ``make noise`` (the whole
+       IP's .noise, extracted core, 10 pF): output pole 96 kHz at tt, 143.0 uV rms over 0.1..10 Hz and
+       241.3 over 10 Hz..10 kHz (doc/design/noise.md)
    * - P10
      - ``doc/plan-changes.md`` inconsistent: PGB unnamed, 15.9 against 16.4 uA, 0.0032 against 0.011 nA,
        R4 0.23 against 0.256 MOhm, PG's capacitance, SENSE outside the loop gain, a second circuit fault

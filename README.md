@@ -59,7 +59,8 @@ and in Magic, LVS 973 devices and 13 ports matched, 3694 fF of extracted wiring,
 extracted core, 68.4..73.7 deg at its three corners (met; the check stays open because the other five
 cells are not drawn). The three planted faults were caught: a Q2 emitter wired to A, Q1's emitter,
 instead of E2 (lvs); the start-up's kick driven from the wrong phase (spec:startup); R3a and R3b drawn with
-9 units instead of 18, which moves the model's TC and code and fails spec:tc_typ (237 ppm/C at code 22).
+9 units instead of 18, which fails spec:tc_typ (tc bench: code 22, 237 ppm/C) and moves the model's code
+from 35 to 22 and its TC from 9.7 to 237 ppm/C (doc/design/model.md).
 
 **The principal risk, measured.** The trimmed TC over mismatch at slow_cold (mc, 50 fixed seeds,
 extracted core): median 24.7 ppm/C, mean 26.8, standard deviation 14.0, 90th percentile 46.5, largest

@@ -74,6 +74,13 @@ does not know the sample's, and only the trim search is read) the picked codes 3
 transistors within 0.008..0.082% of 1.0 V: the one reading carries the sample's error and the law's ratios
 hardly move.
 
+Under the planted fault tests/faults/r3_half_units.patch (R3a and R3b with 9 units, a patched copy, tt,
+extracted core) the model reads R3a = R3b = 9 units from the netlist and predicts VREF(27 C, 32) = 1.0264 V,
+code 22 and a TC of 237.3 ppm/C (`model.bench.build_model` on the copy's block runs, its own VREF at code
+32 taken as the reading), against code 35 and 9.69 ppm/C without it; the tc bench on the same copy gives
+code 22 and 237.25 ppm/C. The model bench itself gives no value on that copy: the transistors' sweep at
+code 48 leaves the +-12% window of the right branch.
+
 ## Yield over 10,000 draws (`make model-yield`)
 
 `model/yield_mc.py` adds to the model's trimmed curve at slow_cold a straight slope drawn from the split of
