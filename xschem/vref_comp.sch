@@ -23,8 +23,8 @@ C {sky130_fd_pr/res_high_po_1p41.sym} 400 0 0 0 {name=R3b[17:0] L=18 model=res_h
 C {devices/lab_pin.sym} 400 -30 0 0 {name=l7 lab=B,r3b[16:0]}
 C {devices/lab_pin.sym} 400 30 0 0 {name=l8 lab=r3b[16:0],E3}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l9 lab=VSS}
-T {R3a, R3b: 18 units each (80 kOhm, R3/R2 = 18/126): inside the flat TC floor of the core
-sizing run, 5.3..5.8 ppm/C for R3 = 60..90 kOhm (ideal amplifier, tt).
+T {R3a, R3b: 18 units each (80 kOhm, R3/R2 = 18/126): in the flat part of the core
+sizing run's TC floor, 7.1..7.4 ppm/C for R3 = 70..90 kOhm (ideal amplifier, tt).
 One L=18 unit throughout: ratios TC-free (review R4)} 160 60 0 0 0.2 0.2 {}
 C {devices/capa.sym} 600 0 0 0 {name=Cw1 value=10f m=1}
 C {devices/lab_pin.sym} 600 -30 0 0 {name=l10 lab=E3}

@@ -109,7 +109,7 @@ C {sky130_fd_pr/res_high_po_1p41.sym} 600 500 0 0 {name=R1[19:0] L=18 model=res_
 C {devices/lab_pin.sym} 600 470 0 0 {name=l607 lab=B,r1[18:0]}
 C {devices/lab_pin.sym} 600 530 0 0 {name=l608 lab=r1[18:0],E2}
 C {devices/lab_pin.sym} 580 500 0 0 {name=l609 lab=VSS}
-T {R1: 20 units (88 kOhm); with the trim divider Rd (about 226 units) across it, R1' about 80 kOhm:
+T {R1: 20 units (88 kOhm); with the trim divider Rd (229.4 units) across it, R1' about 81 kOhm:
 zero TC of the core sizing run (tt, R3 = 18 units) at tap a = 0.88, near code 32} 640 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 0 700 0 0 {name=R2a[125:0] L=18 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 670 0 0 {name=l610 lab=A,r2a[124:0]}

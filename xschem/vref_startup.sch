@@ -52,7 +52,7 @@ C {devices/lab_pin.sym} 20 330 0 0 {name=l14 lab=PP}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l15 lab=PP}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l16 lab=VDD}
 T {MPP: PMOS mirror diode, 4 units W=1 L=4 (Ib). Each PMOS unit below: W=1 L=4 (sigma Vt 2.9 mV), Ib/4; small gates on PP} 40 290 0 0 0.2 0.2 {}
-T {Zero-state kick (1): Q high while IB < 4 Ib} -420 420 0 0 0.2 0.2 {}
+T {Zero-state kick (1): Q high while IB < 5.3 Ib} -420 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 500 0 0 {name=MPQ L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -29,9 +29,9 @@ Iinj 0 sense 0
 Va a 0 0.68
 Vd d 0 1.2
 Itail tail 0 1u
-Xmn2 d sense tail 0 sky130_fd_pr__nfet_01v8_lvt L=20 W=50 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74
+Xmn2 d sense tail 0 sky130_fd_pr__nfet_01v8_lvt L=20 W=50 nf=4 ad=7.25 as=10.875 pd=51.16 ps=76.74
 + nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 mult=1 m=1
-Xmn1 d a tail 0 sky130_fd_pr__nfet_01v8_lvt L=20 W=50 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74
+Xmn1 d a tail 0 sky130_fd_pr__nfet_01v8_lvt L=20 W=50 nf=4 ad=7.25 as=10.875 pd=51.16 ps=76.74
 + nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 mult=1 m=1
 
 .control

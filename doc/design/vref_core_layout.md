@@ -16,7 +16,7 @@ of `xschem/vref_core.sch` is a change of a few numbers there:
 
 | variable | now | what it sets |
 |---|---|---|
-| `N_M4` | 4 | M4 units, and with them M4's degeneration strings and its place in the bank row |
+| `N_M4` | 8 | M4 units, and with them M4's degeneration strings and its place in the bank row |
 | `PB_W`, `PB_L` | 40, 10 | the PMOS bank unit, pfet_01v8 W and L (um) |
 | `PB_FINGERS` | 1 | fingers drawn a bank unit (W/PB_FINGERS each); the schematic's nf is 1 too |
 | `PB_DUMMIES` | 1 | dummy units at each end of the bank row |

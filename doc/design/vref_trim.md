@@ -143,7 +143,7 @@ a(c) is a ratio of identical units. It came out the same to within 1e-6 in the t
 
 | figure | required | result | run |
 |---|---|---|---|
-| SENSE pole, worst code | >= 500 kHz at slow_cold | **258.6 kHz** (code 57); 264 kHz without the well estimate | slow_cold, -40 C, 1.62 V, schematic |
+| SENSE pole, worst code | >= 500 kHz at slow_cold | **258.4 kHz** (code 57; 258.6 kHz with the bench's earlier nf = 5 pair of the same W and L); 264 kHz without the well estimate | slow_cold, -40 C, 1.62 V, schematic |
 | resistance seen by SENSE, worst code | | 179 kOhm (code 57): 143 kOhm tap + about 21 kOhm tree + the rest spread in the divider | slow_cold, -40 C, schematic |
 | SENSE error from leakage, worst code | < 0.1 of the tap pitch (95 uV): < 9.5 uV | tree alone 3.9 uV (0.04 pitch); **with the well estimate 39.5 uV (0.42 pitch)** | fast_hot, 125 C, 1.98 V, schematic |
 | same, at the other corners (125 C) | | 46.0 uV (tt), 51.9 uV (slow_cold) with the well; 4.5 and 5.1 uV without | tt, slow_cold at 125 C |
