@@ -1,6 +1,6 @@
 # Goolev: 1.0 V curvature-compensated current-mode reference on SKY130.
 # make netlist   leaf cells from xschem into build/netlist/
-# make sim       tc bench at typical: VREF against temperature and the TC
+# make sim       tc bench at typical: VREF against temperature and the TC (extracted core)
 # make layout    the drawn core (Magic, layout/vref_core.tcl) into build/layout/vref_core.gds
 # make test      everything CI checks
 SHELL := /bin/bash
@@ -18,7 +18,7 @@ PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/vref_core.gds
 
-.PHONY: netlist kit layout layout-png sim test clean veb tc-codes core-sizing pytest signoff crossings mm-split mm-step noise model-yield \
+.PHONY: netlist kit layout layout-png sim test clean veb tc-codes core-sizing pytest signoff crossings mm-split mm-step noise model-yield chop-proto \
   $(BENCHES) plots plots-transistors plots-model plots-mc-sim
 
 netlist: $(NETLISTS)
@@ -63,14 +63,15 @@ build/kit/%.spice:
 	  echo ".include $(KITDIR)/rescap/res_$$4__cap_$$5.spice"; echo ".include $(KITDIR)/rescap/res_$$4__cap_$$5__lin.spice"; } > $@
 
 # The main job: the tc bench at typical, printing VREF against temperature and the trimmed TC.
-sim: netlist
+# It builds what it simulates: the netlists and the drawn core, whose extraction every row uses.
+sim: netlist layout
 	signoff sim $(CONFIG) tc --corner tt
-	@echo "VREF against temperature at tt, 1.8 V, trimmed (schematic; bench tc):"
+	@echo "VREF against temperature at tt, 1.8 V, trimmed (extracted core of vref_core, schematics of the other cells; bench tc):"
 	@awk '/temp-sweep/ {on=1; print "  temp_C   VREF_V"; next} on && /^[0-9]+\t/ {print "  " $$2 "   " $$3} on && /^$$/ && n++ > 2 {on=0}' \
 	  build/signoff/goolev.sim.tc/spec/tc/tt/run.log
 
 # One target per bench, at one corner: make psrr CORNER=slow_cold
-$(BENCHES): netlist
+$(BENCHES): netlist layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # VEB(T) of the pnp candidates at the planned currents, and the fit of XTI (doc/notes/veb-characterisation.md)
@@ -140,6 +141,23 @@ crossings-%: netlist layout
 crossings: $(addprefix crossings-,$(CROSS_BENCHES))
 	@rc=0; for b in $(CROSS_BENCHES); do s=$$(cat build/crossings/$$b.status 2>/dev/null); \
 	  [ "$$s" = 0 ] || { echo "crossings: $$b missed a row, gave no figure or did not run"; rc=1; }; done; exit $$rc
+
+# The chopped variant, outside CI (doc/design/chopper.md): scripts/chop_variant.py writes its cells from the
+# product's netlists (input switches as transmission gates, W 2/4, and as nfet_01v8_lvt W=0.5 alone), and
+# benches/blocks/chop_proto.sp runs at each corner: the two static phases, the chopped mean, the residual,
+# the ripple and the clock current. Two ngspice runs at a time; a run off the right branch fails the target.
+CHOP_RUNS := tg:tt:27:1.8 tg:slow_cold:-40:1.62 tg:fast_hot:125:1.98 n:tt:27:1.8 n:slow_cold:-40:1.62 n:fast_hot:125:1.98
+chop-proto: netlist kit build/netlist/vref_chop.spice
+	$(PYTHON) scripts/chop_variant.py build/chop/cells_tg.spice build/netlist --input tg --wn 2
+	$(PYTHON) scripts/chop_variant.py build/chop/cells_n.spice build/netlist --input n --wn 0.5
+	@rm -f build/chop/*.log; for r in $(CHOP_RUNS); do IFS=: read v c t d <<< "$$r"; \
+	  sed -e "s#^.include build/kit/tt.spice#.include build/kit/$$c.spice#" -e "s#^.temp 27#.temp $$t#" \
+	    -e "s#^.param vdd=1.8#.param vdd=$$d#" -e "s#build/chop/cells.spice#build/chop/cells_$$v.spice#" \
+	    benches/blocks/chop_proto.sp > build/chop/$${v}_$$c.sp; done
+	@ls build/chop/*_*.sp | xargs -P 2 -I{} sh -c 'ngspice -b {} > {}.log 2>&1'
+	@rc=0; for f in build/chop/*_*.sp; do printf '%s: ' $$(basename $$f .sp); \
+	  grep -h '^chop_proto:' $$f.log || { echo "no figures"; rc=1; }; \
+	  grep -q 'off the right branch' $$f.log && rc=1; done; exit $$rc
 
 # Output noise of the whole IP, outside CI (doc/design/noise.md): the .noise of the whole IP with the extracted
 # core and the model's block runs, through signoff sim on noise/goolev.toml (three ngspice runs at a time),

@@ -82,7 +82,8 @@ The sign-off's verdict is SIGNOFF OPEN for both configurations: every failing it
 
 ## Commands
 
-    make sim     # the tc bench at typical: VREF against temperature after the one-point trim, and the TC
+    make sim     # the tc bench at typical, extracted core (it builds the netlists and the drawn core first):
+                 # VREF against temperature after the one-point trim, and the TC
     make test    # everything CI checks: netlists and the drawn core from source, the project's own tests,
                  # signoff run on each configuration, pending list
 
