@@ -6,14 +6,16 @@
 # sky130::... for the MOS and the unit resistors, and the kit's fixed cell for pnp_05v5_W3p40L3p40. Every
 # wire is a straight run painted here. Floor plan and matching: doc/design/vref_core_layout.md.
 #
-#   y ^  [ PMOS bank: one common-centroid row, dummies at both ends, tracks on met2 ]   top
-#     |  [ left  ][ resistor field: rows of two interleaved strings, dummy ends    ][ right ]
-#     |  [ edge  ][   deg. strings next to the bank, R1, then R2a/R2b at the bottom ][ edge  ]
-#     |  [ bottom channel: met2 tracks VSS A E2 SENSE D1 D2 TAIL                         ]
-#     |  [ input pair, 2 x 2 cross-coupled quad ]          [ 5 x 5 pnp: Q1 centre, 8 Q2 ]   bottom
+#   y ^  [ PMOS bank: one common-centroid row, dummies at both ends, tracks on met2 ]           top
+#     |  [ left  ][ resistor field: rows of two interleaved strings, dummy ends            ][ right ]
+#     |  [ edge  ][   degeneration strings next to the bank, M5's string alone in a row,  ][ edge  ]
+#     |  [       ][   then R2a/R2b at the bottom with R1's units among them (lane C)      ][       ]
+#     |  [ bottom channel: met2 tracks VSS A E2 SENSE D1 D2 TAIL                                 ]
+#     |  [ input pair, 2 x 2 cross-coupled quad ]                  [ 5 x 5 pnp: Q1 centre, 8 Q2 ]   bottom
 #
-# Layers: li and met1 inside devices; lane A of a resistor row jumps on met1, lane B on met2; met2 for
-# horizontal tracks; met3 for vertical runs (edge buses, pins of the quad and the pnp array).
+# Layers: li and met1 inside devices; lane A of a resistor row jumps on met1, lane B on met2, R1's units
+# among R2's (lane C) on met3 with their ends on met4; met2 for horizontal tracks; met3 for vertical runs
+# (edge buses, pins of the quad and the pnp array).
 
 # ---------------------------------------------------------------------------------------------------
 # Sizes. Keep these equal to xschem/vref_core.sch: a change of the schematic is a change here.
@@ -28,7 +30,7 @@ set DEG_PER_DEV 1      ;# degeneration strings a bank transistor (in parallel, V
 set MN_W        50     ;# input pair MN1, MN2: nfet_01v8_lvt total width (um) of each ...
 set MN_L        20     ;# ... length (um); each is drawn as two halves of MN_W/2
 set MN_FINGERS  2      ;# fingers a half (12.5 um each: the quad stays as low as the pnp array); schematic nf = 2 x this
-set N_R1        20     ;# R1, unit resistors in series (B to E2)
+set N_R1        20     ;# R1, unit resistors in series (B to E2), spread over R2's rows
 set N_R2        126    ;# R2a (A to VSS) and R2b (B to VSS), unit resistors in series
 set UNIT_W      1.41   ;# the unit resistor: res_high_po_1p41 ...
 set UNIT_L      18     ;# ... body length (um)
@@ -149,8 +151,8 @@ dict set strings R1  [list E2 B $N_R1]
 
 # pairs of strings that share rows: groups two by two (M1 with M2, M3 with M4, ...), each pair with its
 # twin of swapped lanes (a b, then b a); what is left of the larger group pairs with itself; a last single
-# string pairs with R1. The rows of the degeneration strings are a palindrome of twins around the
-# self-pairs, so every group's centroid sits on the middle row.
+# string (M5's) takes a row of its own. The rows of the degeneration strings are a palindrome of twins
+# around the self-pairs, so every group's centroid sits on the middle row.
 set twins {}
 set selfs {}
 set single {}
@@ -174,31 +176,49 @@ set pairs {}
 foreach tw $twins { lappend pairs [lindex $tw 0] }
 set pairs [concat $pairs $selfs]
 foreach tw [lreverse $twins] { lappend pairs [lindex $tw 1] }
-# rows, bottom to top: R2a/R2b (next to the pnp and the pair), R1 (with a single string if one is left),
-# then the degeneration pairs (next to the bank)
-set blocks [list [list R2a R2b +1]]
-if {[llength $single] == 1} { lappend blocks [list [lindex $single 0] R1 -1] } else { lappend blocks [list R1 {} -1] }
-foreach p $pairs { lappend blocks [list [lindex $p 0] [lindex $p 1] -1] }
+# rows, bottom to top: R2a/R2b with R1 among them (lane C; review M4), next to the pnp and the pair; a
+# single string left (M5's) alone; then the degeneration pairs (next to the bank)
+set blocks [list [list R2a R2b +1 R1]]
+foreach s $single { lappend blocks [list $s {} -1 {}] }
+foreach p $pairs { lappend blocks [list [lindex $p 0] [lindex $p 1] -1 {}] }
 
-# rows: list of {laneA_string nA laneB_string nB dir}; dir +1 runs left to right. A block longer than a
-# row spreads its units evenly over as few rows as LANE allows.
+# units of a total n over nrow rows, palindromic (the extra units go to the outer rows first, an odd one to
+# the middle row), so that the string's centroid lies on the middle of the block
+proc spread {n nrow} {
+    set cnt {}
+    for {set r 0} {$r < $nrow} {incr r} { lappend cnt [expr {$n / $nrow}] }
+    set rem [expr {$n % $nrow}]
+    for {set r 0} {$rem > 1 && $r < $nrow / 2} {incr r} {
+        lset cnt $r [expr {[lindex $cnt $r] + 1}]
+        lset cnt [expr {$nrow - 1 - $r}] [expr {[lindex $cnt [expr {$nrow - 1 - $r}]] + 1}]
+        incr rem -2
+    }
+    if {$rem == 1} { set m [expr {$nrow / 2}]; lset cnt $m [expr {[lindex $cnt $m] + 1}] }
+    return $cnt
+}
+
+# rows: list of {laneA_string nA laneB_string nB dir laneC_string nC}; dir +1 runs left to right. A block
+# longer than a row spreads its units evenly over as few rows as LANE allows; lane C's string spreads over
+# the same rows.
 set rows {}
 foreach blk $blocks {
-    lassign $blk sa sb dir
+    lassign $blk sa sb dir sc
     set ta [lindex [dict get $strings $sa] 2]
     set tb [expr {$sb eq {} ? 0 : [lindex [dict get $strings $sb] 2]}]
     set nrow [expr {(max($ta, $tb) + $LANE - 1) / $LANE}]
+    set cc [expr {$sc eq {} ? {} : [spread [lindex [dict get $strings $sc] 2] $nrow]}]
     for {set r 0} {$r < $nrow} {incr r} {
         set na [expr {$ta * ($r + 1) / $nrow - $ta * $r / $nrow}]
         set nb [expr {$tb * ($r + 1) / $nrow - $tb * $r / $nrow}]
+        set nc [expr {$sc eq {} ? 0 : [lindex $cc $r]}]
         # lanes swap from row to row inside a block, so each string sees both column parities
-        if {$r % 2 == 0} { lappend rows [list $sa $na $sb $nb $dir] } else { lappend rows [list $sb $nb $sa $na $dir] }
+        if {$r % 2 == 0} { lappend rows [list $sa $na $sb $nb $dir $sc $nc] } else { lappend rows [list $sb $nb $sa $na $dir $sc $nc] }
         set dir [expr {-$dir}]
     }
 }
 set NR [llength $rows]
 set maxu 0
-foreach row $rows { set maxu [expr {max($maxu, [lindex $row 1] + [lindex $row 3])}] }
+foreach row $rows { set maxu [expr {max($maxu, [lindex $row 1] + [lindex $row 3] + [lindex $row 6])}] }
 set NC [expr {$maxu + 2}]
 
 # unit resistor row cell
@@ -210,9 +230,11 @@ if {![near [lindex $rb 2] [expr {($NC * $UNIT_W + ($NC - 1) * 0.48) / 2.0}]] || 
     die "generator geometry of $RRC is not what this script draws against: box $rb"
 }
 # unit geometry about its centre: head met1 from HL - 2.135 to HL - 0.03, 1.31 wide; lane A tracks (met1)
-# just outside the heads; lane B runs on met2 at the middle of the heads
+# just outside the heads; lane B runs on met2 at the middle of the heads; lane C (R1 among R2's units) has
+# its via stack near the outer end of each head, clear of lane B's met2, and runs on met3
 set YH  [expr {$HL - 1.0825}]
 set YA  [expr {$HL + 0.32}]
+set YC  [expr {$HL - 0.4}]
 set RP  [expr {2 * $HL + 1.3}]
 
 # ---------------------------------------------------------------------------------------------------
@@ -238,19 +260,27 @@ set yb [expr {$yftop + 1.0 + [dict get $PB ry]}]
 # ---------------------------------------------------------------------------------------------------
 # Chains: the order in which each lane's units are joined, and the terminals at the ends of each row
 # ---------------------------------------------------------------------------------------------------
-# interleave nA and nB units over nA + nB columns, centred in 1 .. NC-2 (columns 0 and NC-1 are dummies)
-proc lanes {na nb nc} {
-    set n [expr {$na + $nb}]
-    set first [expr {1 + ($nc - 2 - $n) / 2}]
+# interleave nA, nB and nC units over nA + nB + nC columns, centred in 1 .. NC-2 (columns 0 and NC-1 are
+# dummies): lane C's units spread evenly and symmetric about the middle, A and B alternate in the others
+proc lanes {na nb nc ncol} {
+    set n [expr {$na + $nb + $nc}]
+    set m [expr {$na + $nb}]
+    set first [expr {1 + ($ncol - 2 - $n) / 2}]
     set cols {}
-    for {set c 0} {$c < $nc} {incr c} { lappend cols D }
+    for {set c 0} {$c < $ncol} {incr c} { lappend cols D }
+    for {set k 0} {$k < $nc} {incr k} {
+        lset cols [expr {$first + int(floor(($k + 0.5) * double($n) / $nc + 1e-9))}] C
+    }
     set ib 0
-    for {set i 0} {$i < $n} {incr i} {
-        if {($nb > 0) && (int(floor(($i + 1) * double($nb) / $n + 1e-9)) > $ib)} {
-            lset cols [expr {$first + $i}] B; incr ib
+    set i 0
+    for {set j 0} {$j < $n} {incr j} {
+        if {[lindex $cols [expr {$first + $j}]] eq "C"} continue
+        if {($nb > 0) && (int(floor(($i + 1) * double($nb) / $m + 1e-9)) > $ib)} {
+            lset cols [expr {$first + $j}] B; incr ib
         } else {
-            lset cols [expr {$first + $i}] A
+            lset cols [expr {$first + $j}] A
         }
+        incr i
     }
     return $cols
 }
@@ -259,10 +289,10 @@ set terms {}
 set nlink 0
 foreach s [dict keys $strings] { set done($s) 0 }
 for {set r 0} {$r < $NR} {incr r} {
-    lassign [lindex $rows $r] sa na sb nb dir
-    set cols [lanes $na $nb $NC]
+    lassign [lindex $rows $r] sa na sb nb dir sc nc
+    set cols [lanes $na $nb $nc $NC]
     set rowcols($r) $cols
-    foreach lane {A B} s [list $sa $sb] n [list $na $nb] {
+    foreach lane {A B C} s [list $sa $sb $sc] n [list $na $nb $nc] {
         if {$s eq {} || $n == 0} continue
         set us {}
         for {set c 0} {$c < $NC} {incr c} { if {[lindex $cols $c] eq $lane} { lappend us $c } }
@@ -275,11 +305,15 @@ for {set r 0} {$r < $NR} {incr r} {
         set sout [expr {$dir > 0 ? "R" : "L"}]
         set eout [expr {($n - 1) % 2 == 0 ? 1 : -1}]
         set chain($r,$lane) $us
-        set lay [expr {$lane eq "A" ? "m1" : "m2"}]
-        set off [expr {$lane eq "A" ? $YA : $YH}]
+        set lay [dict get {A m1 B m2 C m4} $lane]
+        set off [dict get [list A $YA B $YH C $YC] $lane]
         lappend terms [list $sin  $nin  [expr {$yrow($r) - $off}] $lay [lindex $us 0]]
         lappend terms [list $sout $nout [expr {$yrow($r) + $eout * $off}] $lay [lindex $us end]]
+        foreach c $us { lappend upos($s) [list $c $yrow($r)] }
     }
+}
+foreach s [dict keys $strings] {
+    if {$done($s) != [lindex [dict get $strings $s] 2]} { die "string $s drawn with $done($s) units" }
 }
 
 # bank: common-centroid order of the units (half of each group on each side, odd units in the middle)
@@ -367,22 +401,30 @@ proc astub {x yr e} {
     R metal1 [expr {$x - 0.3}] [expr {$yr + $e * ($HL - 0.1)}] [expr {$x + 0.3}] [expr {$yr + $e * ($YA + 0.15)}]
 }
 for {set r 0} {$r < $NR} {incr r} {
-    foreach lane {A B} {
+    foreach lane {A B C} {
         if {![info exists chain($r,$lane)]} continue
         set us $chain($r,$lane)
         set n [llength $us]
         for {set k 0} {$k < $n} {incr k} {
             set x [ucol [lindex $us $k]]
             set eout [expr {$k % 2 == 0 ? 1 : -1}]
-            if {$lane eq "A"} { astub $x $yrow($r) 1; astub $x $yrow($r) -1 } else {
+            if {$lane eq "A"} { astub $x $yrow($r) 1; astub $x $yrow($r) -1 } elseif {$lane eq "B"} {
                 VIA m1 $x [expr {$yrow($r) + $YH}]; VIA m1 $x [expr {$yrow($r) - $YH}]
+            } else {
+                STACK m1 m3 $x [expr {$yrow($r) + $YC}]; STACK m1 m3 $x [expr {$yrow($r) - $YC}]
+                # the ends of the row's chain go on to met4 (their met3 pad widened to the minimum area)
+                foreach end [list [expr {$k == 0 ? -1 : 0}] [expr {$k == $n - 1 ? $eout : 0}]] {
+                    if {$end == 0} continue
+                    VIA m3 $x [expr {$yrow($r) + $end * $YC}]
+                    HW metal3 [expr {$x - 0.35}] [expr {$x + 0.35}] [expr {$yrow($r) + $end * $YC}] 0.4
+                }
             }
             if {$k < $n - 1} {
                 set x2 [ucol [lindex $us [expr {$k + 1}]]]
-                if {$lane eq "A"} {
-                    HW metal1 $x $x2 [expr {$yrow($r) + $eout * $YA}] 0.3
-                } else {
-                    HW metal2 $x $x2 [expr {$yrow($r) + $eout * $YH}] 0.3
+                switch $lane {
+                    A { HW metal1 $x $x2 [expr {$yrow($r) + $eout * $YA}] 0.3 }
+                    B { HW metal2 $x $x2 [expr {$yrow($r) + $eout * $YH}] 0.3 }
+                    C { HW metal3 $x $x2 [expr {$yrow($r) + $eout * $YC}] 0.3 }
                 }
             }
         }
@@ -393,8 +435,8 @@ foreach t $terms {
     lassign $t side net y lay c
     set x [ucol $c]
     set xb $bx($side,$net)
-    if {$lay eq "m1"} { HW metal1 $x $xb $y 0.3 } else { HW metal2 $x $xb $y 0.3 }
-    STACK $lay m3 $xb $y
+    HW [dict get {m1 metal1 m2 metal2 m4 metal4} $lay] $x $xb $y 0.3
+    if {$lay eq "m4"} { VIA m3 $xb $y } else { STACK $lay m3 $xb $y }
 }
 foreach side {L R} {
     foreach net $bnets($side) {
@@ -408,7 +450,10 @@ foreach side {L R} {
 # ---- PMOS bank ----
 set pxb [dict get $PB px]
 set spb [dict get $PB sp]
-set XB0 [expr {$XFC - ($NU - 1) / 2.0 * $pxb}]
+# the bank is centred over the field, but kept inside the cell's width where the field's buses are uneven
+set bhw [expr {($NU - 1) / 2.0 * $pxb + [dict get $PB rx] + 0.18}]
+set XBC [expr {min(max($XFC, $bhw), max($XMAX, 2 * $bhw) - $bhw)}]
+set XB0 [expr {$XBC - ($NU - 1) / 2.0 * $pxb}]
 for {set i 0} {$i < $NU} {incr i} { PLACE $PBC [expr {$XB0 + $i * $pxb}] $yb }
 # the tracks reach both buses, and the whole row if the bank is the wider
 set xbt0 [expr {min(0.2, $XB0 - [dict get $PB rx])}]
@@ -574,11 +619,21 @@ set b [box values]
 puts [format "vref_core: %.2f x %.2f um, %d resistor rows of %d columns, %d bank units" \
     [expr {([lindex $b 2] - [lindex $b 0]) * 0.005}] [expr {([lindex $b 3] - [lindex $b 1]) * 0.005}] $NR $NC $NU]
 for {set r 0} {$r < $NR} {incr r} {
-    lassign [lindex $rows $r] sa na sb nb dir
-    puts [format "vref_core: row %d (%s): %s %d + %s %d units, %d dummies" $r [expr {$dir > 0 ? "L to R" : "R to L"}] \
-        $sa $na [expr {$sb eq {} ? "-" : $sb}] $nb [expr {$NC - $na - $nb}]]
+    lassign [lindex $rows $r] sa na sb nb dir sc nc
+    puts [format "vref_core: row %d (%s): %s %d + %s %d%s units, %d dummies" $r [expr {$dir > 0 ? "L to R" : "R to L"}] \
+        $sa $na [expr {$sb eq {} ? "-" : $sb}] $nb [expr {$nc > 0 ? " + $sc $nc" : ""}] [expr {$NC - $na - $nb - $nc}]]
 }
 puts "vref_core: bank order [join $order { }]"
+# centroids of the resistors that set the PTAT ratio, and of each group's degeneration (um, in the cell)
+proc centroid {ss} {
+    global upos
+    set sx 0.0; set sy 0.0; set n 0
+    foreach s $ss { foreach u $upos($s) { lassign $u c y; set sx [expr {$sx + [ucol $c]}]; set sy [expr {$sy + $y}]; incr n } }
+    return [format "(%.2f, %.2f) um, %d units" [expr {$sx / $n}] [expr {$sy / $n}] $n]
+}
+foreach s {R1 R2a R2b} { puts "vref_core: centroid $s [centroid $s]" }
+puts "vref_core: centroid R2 (R2a and R2b) [centroid {R2a R2b}]"
+foreach g $groups { puts "vref_core: centroid degeneration $g [centroid $gstr($g)]" }
 set outdir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 file mkdir $outdir
 gds write $outdir/vref_core.gds

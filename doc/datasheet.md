@@ -146,7 +146,7 @@ Made by `make plots` (`scripts/plots.py`) from the runs it makes; each names its
 
 ## Layout
 
-vref_core (Q1 and Q2 x 8 common-centroid with a dummy ring, R1 and R2 interleaved, the input pair and the
-PMOS bank common-centroid with their degeneration, dummies) is drawn in Magic (`layout/vref_core.tcl`): DRC
-clean, LVS matched (973 devices, 13 ports), 194.8 x 342.3 um. The other five cells are schematics with
-estimated wire loads.
+vref_core (Q1 and Q2 x 8 common-centroid with a dummy ring, R1 interleaved over R2's three rows with its
+centroid on R2's, the input pair and the PMOS bank common-centroid with their degeneration, dummies) is
+drawn in Magic (`layout/vref_core.tcl`): DRC clean, LVS matched (973 devices, 13 ports), 194.8 x 342.3 um.
+The other five cells are schematics with estimated wire loads.
