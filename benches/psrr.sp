@@ -68,12 +68,16 @@ while ci lt 3
     let b = floor(pc/pw[$k]) - 2*floor(pc/(2*pw[$k]))
     let vb = b*vhigh
     alter vt$k dc = $&vb
-    alter vt$k acmag = $&b
   end
   op
   if (v(vref) lt 0.88) or (v(vref) gt 1.12) or (-i(vsup) lt idd_lo) or (-i(vsup) gt idd_hi)
     let nbad = nbad + 1
     echo off-branch operating point at code $&pc
+  end
+* the AC magnitudes after the .op, as doc/notes/bench-psrr-pin-ripple.md asks
+  foreach k 0 1 2 3 4 5
+    let b = floor(pc/pw[$k]) - 2*floor(pc/(2*pw[$k]))
+    alter vt$k acmag = $&b
   end
   ac lin 1 1k 1k
   let p = -db(v(vref)/v(vsrc))

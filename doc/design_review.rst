@@ -416,6 +416,200 @@ review. The runs below were made afterwards.
      - this reading of the file
      - closed
 
+Review of the second and third landings (M1..M5)
+------------------------------------------------
+
+Held on the corners, the drawn core, the model and the datasheet (``../shared/design-review.md``). Runs below
+are ``signoff sim`` with the extracted core unless a row says schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 22 22 23
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+     - result
+   * - M1
+     - mc_tc_yield 0.78 (row 0.9): with the pair's offset at zero the load, bank, resistor and BF terms still
+       leave about 0.90; the W=480 pair moved no failing sample
+     - high
+     - chop the amplifier, pair and load together (section 6.1 of the plan); the chopper's plan
+       (``doc/plan-chopper.md``) reviewed (C1..C11 below), then built as a variant and measured
+       (``doc/design/chopper.md``)
+     - ``make chop-proto`` (the variant, tt, slow_cold, fast_hot, nominal, schematic); the mc bench rewritten
+       for the two static phases, run on the variant (signoff sim, schematic, slow_cold, 50 seeds)
+     - open. The variant suppresses the pair's offset (15..20 uV of VREF a mV, against 20 mV unchopped) but
+       leaves a residual of 0.9..3.6 mV at VREF that moves 1..3 mV over temperature, so it is not in the product.
+       Its two-phase mc run was not usable: 11 of 50 samples failed their transient operating point and 29 more
+       left the right branch in a temperature sweep (.dc continuation in the second phase); the 10 that gave a
+       figure had a trimmed TC of 9.8 to 42.2 ppm/C (9 within 35). The row stays in ``signoff/pending``
+   * - M2
+     - the split and ``make model-yield`` use the W=300 design's load term; on the landed sizes the load refers
+       0.141 mV to the input (about 9.4 ppm/C), and the model's 0.806 is optimistic
+     - medium
+     - rerun the split and the model's yield on the landed sizes
+     - ``make mm-split`` on the landed sizes; ``make model-yield`` from it
+     - not run in this step (the time went to the chopper); listed in ``signoff/pending``
+       (review-M2-split-stale)
+   * - M3
+     - psrr judged at code 32 only; code 63 was 1 dB lower on the schematic
+     - medium
+     - the psrr bench now searches the trimmed code (binary search on .op points, the rule of tc) and
+       judges the worst of that code and codes 0 and 63
+     - psrr at slow_cold, both supplies (signoff sim, extracted core); the whole sign-off (README)
+     - row met, margin smaller: slow_cold 1.62 V: 41.24 / 43.83 / 40.56 dB at codes 35 / 0 / 63, figure
+       40.56 dB; 1.98 V: 43.78 / 46.33 / 43.37 dB at codes 34 / 0 / 63 (core with R1 interleaved). The note
+       ``doc/notes/bench-psrr-pin-ripple.md`` is corrected
+   * - M4
+     - the datasheet said R1 is interleaved with R2; the script drew R1 in one row, its centroid 47 um from R2's
+     - low
+     - R1's 20 units as a third lane in R2's three rows (7 + 6 + 7)
+     - LVS and DRC (``signoff run signoff/vref_core.toml``); the centroid table of
+       ``doc/design/vref_core_layout.md``; core_loop_pm at slow_cold
+     - closed: R1's centroid 0.03 um from R2's (was 46.9 um); 973 devices and 13 ports matched, DRC clean;
+       3718 fF of wiring; core_loop_pm 68.69 deg, GM 16.66 dB at slow_cold 1.62 V. Area unchanged
+       (194.84 x 342.35 um)
+   * - M5
+     - ``make sim`` failed in a fresh clone: the configuration simulates the drawn core and the target did not
+       build it; its last line said "schematic"
+     - medium
+     - ``make sim`` (and the one-bench targets) depend on ``layout``; the line says what is simulated
+     - ``make sim`` in a fresh clone with an empty HOME
+     - closed (see the README's results for the run)
+
+Review of section 6 of the plan (B1..B5)
+----------------------------------------
+
+One reviewer, by reading and hand calculation (``../shared/design-review.md``). B2, B3 and B5 are owed with the
+buffered output (step 5) and were not run in this step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 22 22 23
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+     - result
+   * - B1
+     - ripple: the chopped offset's square current into CC; 0.12 mV pp at 1 sigma at 1 MHz, growing as 1/f^2
+     - medium
+     - CHOP 2..4 MHz; ripple at most 0.3 mV on the worst seed
+     - the variant at 2 MHz (``make chop-proto``); 1 mV in series with MN2's gate (scratch deck, tt)
+     - measured, not in the product: nominal ripple 3.5..6.1 uV pp; 0.095 mV pp a mV of offset at 2 MHz (tt),
+       0.50 mV pp a mV at 1 MHz. With the small pair's 1.9 mV sigma the worst of 50 seeds would reach about
+       0.4..0.5 mV pp (hand, review C6); no mismatch run of the ripple was made
+   * - B4
+     - the input chopper starves the 0.18 MOhm SENSE tap: a quarter of the loop gain at 1 MHz with the landed
+       pair, start-up 65..80 us
+     - high
+     - a gate small enough for SENSE's time constant
+     - the landed pair chopped at 2 MHz (scratch deck, tt); pairs of 20, 100, 200 um2 at slow_cold
+     - confirmed and worse than estimated: at 2 MHz the landed pair sees the error with the wrong sign for most
+       of each half period; VREF 1.50 V (``doc/notes/chop-big-pair-sign.md``). 100 um2: start-up 67 us at
+       2 MHz, no settling at 4 MHz; 20 um2: 39.3 / 45.7 us (worse of 2 and 4 MHz, slow_cold 1.62 / 1.98 V)
+   * - B2, B3, B5
+     - noise of the buffered output, the sampled load, headroom of the buffer at slow_cold
+     - 
+     - owed with the buffered output (step 5)
+     - 
+     - not run in this step
+
+Review of the chopper's plan (C1..C11)
+--------------------------------------
+
+One fresh reviewer read only the specification, section 6.1 of the plan, ``doc/plan-chopper.md`` and the
+amplifier's and core's netlists; it simulated small device decks (switches, gate capacitance, tail, the input
+chopper alone with ideal clocks) and worked the rest by hand. Results are of the variant
+(``doc/design/chopper.md``), schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 22 22 23
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+     - result
+   * - C1
+     - the mean of the two static phases is not the chopped value: 5.2 mV apart in the plan's own prototype
+       figures, against 0.05 mV; every DC figure would rest on it
+     - high
+     - keep the variant out of the product until the residual is small; the agreement check runs at three
+       corners
+     - ``make chop-proto`` at tt, slow_cold, fast_hot
+     - confirmed: 0.9..3.6 mV apart (``doc/notes/chop-residual.md``). Not in the product
+   * - C2
+     - "a residual constant in temperature moves VREF27, not the trimmed TC" is not shown; at 51 ppm/C a mV the
+       residual is 4..11 ppm/C of slope
+     - high
+     - the statement withdrawn; the residual measured over temperature
+     - the variant's deck on the tt kit at -40, 27 and 125 C (scratch copies)
+     - confirmed: the residual moves by 1..3 mV over -40..125 C (6..17 ppm/C of trimmed TC unseen by the
+       two-phase method)
+   * - C3
+     - the plan's mechanism (C_D (V_DO - V_DG)) gives 16 uV, not the 50..150 uV seen; output switch charge missing
+     - medium
+     - split the residual by source before any fix
+     - input or output switches ideal in turn (scratch copies of the variant)
+     - done: output side alone 0.62 / 2.59 / 3.22 mV, input side alone (tt) 3.15 mV, both ideal 0.54 mV at tt
+   * - C4
+     - the input chopper's own residual from unequal source impedances at A and SENSE, 18..46 uV at 2 MHz, and
+       its supply dependence
+     - medium
+     - an equal resistance from A to the A-side switches
+     - the variant with 0.14 MOhm from A (scratch copy), tt and fast_hot
+     - tried, worse: 3.68 mV at tt, 12.1 mV at fast_hot (W=0.5 switches). Not kept
+   * - C5
+     - tail in triode at 125 C and 1.62 V with the W=5 L=4 pair (TAIL 0.03..0.05 V), gm1 down 30..35%
+     - medium
+     - the same area at W=10 L=2
+     - the variant's amp_op in both phases, slow_cold (signoff sim, schematic)
+     - taken: least margin 136.8 mV (MN5), pair 220 / 225 mV at slow_cold; not rerun at 125 C
+   * - C6
+     - ripple on the worst seed 0.42..0.50 mV pp against 0.3
+     - medium
+     - a filter on M4's gate line, or 4 MHz
+     - (none run)
+     - open with the variant
+   * - C7
+     - CHOP stopped: 3.4% sigma, about 8.5% on the worst seed; the spread row would read about 10% unclocked
+     - medium
+     - put it to the specification's owner, or change the front end
+     - (hand)
+     - agreed; one of the three reasons the variant is not in the product (``doc/design/chopper.md``)
+   * - C8
+     - start-up phases: below the generator's threshold both phases may be partly on
+     - medium
+     - a defined power-up phase
+     - the variant's start-up with the clock from the start, 2 and 4 MHz, slow_cold (signoff sim, schematic)
+     - nominal part starts: 39.3 / 45.7 us at 1.62 / 1.98 V; no seed run
+   * - C9
+     - switch resistance 7.7 kOhm at 0.84 V (slow_cold); leakage at fast_hot 33 pA a switch, under 1 ppm/C
+     - low
+     - document the bodies on VSS and VDD
+     - (reviewer's device decks)
+     - recorded in ``doc/design/chopper.md``
+   * - C10
+     - the gate load is 0.11 pF, not 0.07: 19 ns at 0.17 MOhm, above a tenth of the 4 MHz half period
+     - low
+     - correct the figures
+     - (reviewer's device decks)
+     - corrected in ``doc/design/chopper.md`` (about 0.1 pF)
+   * - C11
+     - clock current 0.79 uA at 1.98 V and 2 MHz, thin margin to 1 uA
+     - low
+     - quote it at 1.98 V
+     - ``make chop-proto``
+     - 0.26..0.66 uA at 2 MHz over the three corners (fast_hot at 1.98 V: 0.66 uA)
+
 Key
 ---
 
