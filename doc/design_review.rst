@@ -452,8 +452,9 @@ are ``signoff sim`` with the extracted core unless a row says schematic.
      - medium
      - rerun the split and the model's yield on the landed sizes
      - ``make mm-split`` on the landed sizes; ``make model-yield`` from it
-     - not run in this step (the time went to the chopper); listed in ``signoff/pending``
-       (review-M2-split-stale)
+     - closed. ``make mm-split MM_SETS="all pair load"`` (schematic, slow_cold, 50 seeds; doc/design/mismatch-split.md
+       section 7): pair 15.98, load 9.03 ppm/C of slope sigma (the load refers 0.113 mV sigma to the input),
+       all 23.09, yield 0.82 on the schematic; ``make model-yield`` from it 0.802 (was 0.806)
    * - M3
      - psrr judged at code 32 only; code 63 was 1 dB lower on the schematic
      - medium

@@ -18,13 +18,13 @@ import numpy as np
 
 from model.core import box_tc_ppm
 
-# Slope sigma of each source, ppm/C: doc/design/mismatch-split.md section 2 (schematic, slow_cold, the
-# pair W=300 L=5 design); the pair's is scaled to the drawn pair's 1000 um2 by the area law,
-# 13.15 x sqrt(1500/1000).
+# Slope sigma of each source, ppm/C. The pair and the load: doc/design/mismatch-split.md section 7, the
+# landed sizes (pair W=50 L=20, load W=200 L=12.5; schematic, slow_cold, 50 seeds; review M2). The others:
+# section 2 (the pair W=300 L=5 design; the pnp, bank and resistor terms do not depend on the amplifier).
 SPLIT_SIGMA = {
     "q1": 15.93,
-    "pair": 13.15 * np.sqrt(1500.0 / 1000.0),
-    "load": 7.71,
+    "pair": 15.98,
+    "load": 9.03,
     "bank": 7.19,
     "res": 3.84,
     "q3": 3.82,

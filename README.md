@@ -69,7 +69,17 @@ extracted core): median 24.7 ppm/C, mean 26.8, standard deviation 14.0, 90th per
 the amplifier's input pair second (13.2); the kit's pnp terms alone would allow 0.95. Of three recorded
 attempts, the pair that reaches 0.94 (W=480 L=5) costs the PSRR row through its gate-drain overlap into
 SENSE (37.0 dB), so the row stays open in `signoff/pending` with this figure. The model, over 10,000
-draws from the split's sigmas on its slow_cold curve (`make model-yield`), gives 0.806.
+draws from the split's sigmas on its slow_cold curve (`make model-yield`, the pair's and the load's terms
+split again on the landed sizes), gives 0.802.
+
+**The chopped amplifier (section 6.1 of the plan) is not in the product.** A chopped variant (small input pair
+with its input chopper, the load's diode and the output moved between the first stage's sides, two phases
+from a CHOP pin) was built at transistor level and measured (`make chop-proto`, schematic,
+`doc/design/chopper.md`): it cuts the pair's offset from 20 mV to 15..20 uV of VREF a mV, but leaves a residual
+of 0.9..3.6 mV at VREF that moves 1..3 mV over -40..125 C, charge pumped into the two high-impedance nodes
+SENSE (0.14 MOhm) and the first stage's output, and with the clock stopped its small pair would leave about
+1.9 mV of offset sigma. The plan's review of it (C1..C11) is in `doc/design_review.rst`; the item stands in
+`signoff/pending` (chopper).
 
 **The model** (`model/`, `doc/design/model.md`) solves equations (1) and (2) of the plan at each
 temperature from block runs at the same corner (pnp VEB fits, unit counts and a simulated unit, the
@@ -98,7 +108,8 @@ test`). `make layout-png` redraws `doc/plots/vref_core_layout.png`. Design runs 
 and mirror), `make tc-codes` (TC and VREF of chosen codes at tt), `make crossings` (each block's shortest bench at
 the crossings of the specification's ranges, `crossings/goolev.toml`; results in `doc/crossings.md`; `make
 -j3 crossings` runs three benches side by side), `make mm-split` (the trimmed-TC spread split by source on
-the mc seeds, `doc/design/mismatch-split.md`). Block decks under `benches/blocks/` run in plain ngspice after
+the mc seeds, `doc/design/mismatch-split.md`), `make chop-proto` (the chopped variant's static phases,
+chopped mean, residual, ripple and clock current at three corners, `doc/design/chopper.md`). Block decks under `benches/blocks/` run in plain ngspice after
 `make netlist kit` (each names its command in its first lines), except the noise's, which `make noise`
 runs through `signoff sim`.
 
@@ -173,7 +184,7 @@ times slower, doc/notes/layout-extracted-solver-time.md).
 
 | path | what |
 |---|---|
-| `xschem/*.sch` | the six leaf cells (netlisted by `make netlist` into `build/netlist/`) |
+| `xschem/*.sch` | the six leaf cells (netlisted by `make netlist` into `build/netlist/`), and `vref_chop.sch`, the phase generator of the chopped variant (not in the product) |
 | `cells/goolev_vref.spice` | the top cell (hand-written SPICE), and its open-loop form for the loop bench |
 | `layout/vref_core.tcl` | the drawn core (Magic Tcl), built by `make layout` into `build/layout/` |
 | `benches/*.sp` | the benches, plain ngspice decks: those of `signoff/goolev.toml`, and those that `noise/` and `plots/` name; `benches/include/` what they share |
@@ -182,6 +193,6 @@ times slower, doc/notes/layout-extracted-solver-time.md).
 | `model/` | the model of VREF(T, code) and its noise, its command bench and block decks, the trim search, the yield of many draws |
 | `noise/`, `plots/`, `crossings/` | configurations run outside CI: `make noise`, `make plots`, `make crossings` |
 | `doc/datasheet.md`, `doc/plots/` | the datasheet and its plots (made by `make plots`, `scripts/plots.py`) |
-| `scripts/`, `tests/` | the project's own measurement scripts (VEB fit, mismatch split: `mm_switch.py`, `mm_split.py`) and their tests; `scripts/layout_png.py` and `scripts/plots.py` draw `doc/plots/` (`make plots`); `tests/faults/` the planted faults |
+| `scripts/`, `tests/` | the project's own measurement scripts (VEB fit, mismatch split: `mm_switch.py`, `mm_split.py`), the chopped variant's netlists (`chop_variant.py`) and their tests; `scripts/layout_png.py` and `scripts/plots.py` draw `doc/plots/` (`make plots`); `tests/faults/` the planted faults |
 | `doc/design_review.rst` | the review table: one row a finding, with its severity, fix and the run that covers it |
 | `doc/design/` | design notes of the blocks; `doc/notes/` one note a design failure met |

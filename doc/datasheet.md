@@ -51,7 +51,7 @@ at 1.62 and 1.98 V. Minimum and maximum are over those points unless a row says 
 | TC, box, trimmed at 27 C | every corner, both supplies | 9.37 | | 15.69 | ppm/C | X, CI (tc) |
 | TC over mismatch, trimmed | slow_cold, 50 seeds: median / 90th percentile / largest | | 24.7 | 46.5 / 67.4 | ppm/C | X, CI (mc) |
 | share of parts with TC <= 35 ppm/C | slow_cold, 50 seeds | | 0.78 | | | X, CI (mc) |
-| share of parts with TC <= 35 ppm/C | slow_cold, 10,000 draws of the split sigmas | | 0.806 | | | M, `make model-yield` |
+| share of parts with TC <= 35 ppm/C | slow_cold, 10,000 draws of the split sigmas | | 0.802 | | | M, `make model-yield` |
 | VREF untrimmed (code 32), 27 C | tt, mismatch, mean -+ 3 sigma | 0.9751 | 0.9948 | 1.0145 | V | X, CI (spread) |
 | supply current | tt | | 19.85 | | uA | X, CI (idd) |
 | supply current | slow_cold / fast_hot, code 32 | 17.80 | | 22.00 | uA | X, N (operating point) |

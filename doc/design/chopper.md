@@ -55,7 +55,9 @@ same size as the input's; the input switches alone (output switches ideal, tt) 3
 nfet-only input switches: W=2 4.09, W=1 1.60, W=0.5 0.87 mV at tt. With the transmission gates the residual
 moves from 3.76 to 3.26 to 4.26 mV at -40, 27 and 125 C on the tt kit; with W=0.5 nfets from 1.95 to 0.87 to
 3.67 mV (magnitudes). A 0.14 MOhm resistor from A to the A-side switches (review C4) made it worse: 12.1 mV at
-fast_hot with W=0.5.
+fast_hot with W=0.5. A first stage with four times the tail current (6 uA) and four times CC, to divide
+the input-referred residual by the gm, did not start at any of the three corners (VREF 0.24..0.44 V at 100 us in
+phase 1; the start-up's kick ends on a ratio of the amplifier's bias); not pursued.
 
 What the variant does meet: start-up with CHOP static in either phase 33.3..42.8 us, and with the clock running
 from the start 39.3 / 45.7 us (worse of 2 and 4 MHz) at slow_cold 1.62 / 1.98 V; loop in either static phase

@@ -257,3 +257,31 @@ miss is the input stage's, not the kit's.
 - Attempt 3's sizes are not in the schematics; a larger dVEB would need the loop compensated again and the
   trim law checked (the R1 : Rd ratio changes) before it could be weighed.
 - A cascoded input pair or a low-impedance SENSE (section 5): not designed.
+
+## 7. The split on the landed sizes (review M2)
+
+Review M2 found the split stale: its pair and load terms were run on the W=300 L=5 design, while the landed
+pair (W=50 L=20 nf=4) sits in moderate inversion (gm/ID 25.7 /V at slow_cold, VGS - VT = -10 mV), where the
+load's share is larger (gm_load/gm_pair 0.85, not 0.62). "Weak inversion" in section 3 describes the W=300 and
+W=480 pairs of attempt 1, not the landed one. Rerun on the design as it stands (schematic, the mm_split deck,
+seeds 1..50, slow_cold):
+
+    make mm-split MM_SETS="all pair load" MM_JOBS=6
+
+| set | samples (failed) | TC mean | TC sigma | TC median | TC 90th pct | TC largest | share <= 35 | slope mean | slope sigma | VREF(32) mean | VREF(32) sigma | vos mean | vos sigma |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| all | 50 (1) | 22.15 | 12.54 | 19.86 | 38.75 | 75.60 | 0.82 | +2.18 | 23.09 | 0.99532 V | 0.595% | 0.0378 mV | 0.2668 mV |
+| pair | 50 (0) | 16.14 | 9.66 | 14.00 | 28.77 | 59.16 | 0.94 | +1.10 | 15.98 | 0.99529 V | 0.497% | 0.0430 mV | 0.2418 mV |
+| load | 50 (0) | 12.57 | 3.98 | 11.08 | 17.11 | 24.76 | 1.00 | -0.41 | 9.03 | 0.99562 V | 0.232% | 0.0272 mV | 0.1131 mV |
+
+(One sample of the set `all` gave no figure and is left out of its statistics; the table is
+`scripts/mm_split.py table` of build/mmsplit/split_slow_cold.csv.)
+
+- The pair's term is 15.98 ppm/C (the area-scaled estimate used before was 16.11) and the load's 9.03 (7.71
+  on the W=300 design; the review's estimate 9.4): the load refers 0.113 mV sigma to the input.
+- All together 23.09 ppm/C, a yield of 0.82 on the schematic (41 of 49), beside 0.78 with the extracted core
+  (sign-off). By section 4's formula the terms other than the pnps' now take sqrt(23.09^2 - 16.55^2) = 16.1
+  ppm/C against the 11.1 that the row allows.
+- `make model-yield` with these two terms: 0.802 (doc/design/model.md).
+- Not rerun on the landed sizes: q1, q2, q3, bf, bank, res, rest (section 2's figures stand for them; they do
+  not depend on the amplifier's sizes).
