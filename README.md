@@ -37,15 +37,15 @@ datasheet is `doc/datasheet.md`.
 | trimmed VREF at 27 C, every corner and supply | 0.999..1.001 V | 0.99928..1.00060 V | all, both supplies (tc) | met |
 | every mismatch sample starts at -40 C | 1 | 1 in all 50 samples | slow_cold, 50 seeds (mc) | met |
 | share of samples with trimmed TC <= 35 ppm/C | >= 0.9 | **0.78** (39 of 50) | slow_cold, 50 seeds (mc) | missed, pending |
-| untrimmed VREF at 27 C, mean +-3 sigma | 0.96..1.04 V | 0.9751..1.0145 V | tt, 50 seeds (spread) | met |
-| PSRR at 1 kHz, trim pins carrying the ripple | >= 40 dB | 41.21..45.85 dB, worst slow_cold 1.62 V | all, both supplies (psrr) | met |
-| start-up to 0.1% from a 10 us ramp | <= 50 us | 27.8..35.5 us, worst slow_cold 1.62 V | all, both supplies (startup) | met |
+| untrimmed VREF at 27 C, mean +-3 sigma | 0.96..1.04 V | 0.9766..1.0127 V | tt, 50 seeds (spread) | met |
+| PSRR at 1 kHz, trim pins carrying the ripple, worst of the trimmed code and codes 0 and 63 | >= 40 dB | 40.56..45.63 dB, worst slow_cold 1.62 V at code 63 | all, both supplies (psrr) | met |
+| start-up to 0.1% from a 10 us ramp | <= 50 us | 27.9..35.6 us, worst slow_cold 1.62 V | all, both supplies (startup) | met |
 | supply current | <= 40 uA | 19.85 uA | tt (idd) | met |
 | trim span up (code 63 over 32) | >= 5% | 5.311..5.328% | all, at 27 C (trim) | met |
 | trim span down (code 0 under 32) | >= 5% | 5.478..5.491% | all, at 27 C (trim) | met |
 | largest trim step | <= 0.2% | 0.1751..0.1756% | all, at 27 C (trim) | met |
-| loop phase margin | >= 45 deg | 68.4..73.7 deg, worst slow_cold 1.62 V | all, both supplies (loop) | met |
-| loop gain margin | >= 10 dB | 15.6..16.8 dB | all, both supplies (loop) | met |
+| loop phase margin | >= 45 deg | 68.7..73.9 deg, worst slow_cold 1.62 V | all, both supplies (loop) | met |
+| loop gain margin | >= 10 dB | 15.5..16.7 dB | all, both supplies (loop) | met |
 | amplifier saturation margin | >= 0 mV | 136.7 mV | slow_cold (amp_op) | met |
 | model against transistors, VREF(T) at codes 0, 16, 32, 48, 63 | <= 0.5 mV | 0.0192..0.0329 mV (model and extracted core) | all three corners (model) | met |
 | the model's code from one reading at code 32 (project row) | <= 0.1% from 1.0 V | 0.0366..0.055% (codes 35, 35, 36) | all three corners (model) | met |
@@ -54,19 +54,21 @@ datasheet is `doc/datasheet.md`.
 | stretch: line regulation | <= 1 mV/V | 1.47..1.91 mV/V | all (line) | missed (stretch) |
 
 **The drawn core** (`signoff run signoff/vref_core.toml`, same CI run): DRC clean in the kit's KLayout deck
-and in Magic, LVS 973 devices and 13 ports matched, 3694 fF of extracted wiring, 194.8 x 342.3 um
-(66,693 um2, over the plan's 200 x 200 um, in `signoff/pending`); its row core_loop_pm, the loop with the
-extracted core, 68.4..73.7 deg at its three corners (met; the check stays open because the other five
+and in Magic, LVS 973 devices and 13 ports matched, 3718 fF of extracted wiring, 194.8 x 342.3 um
+(66,693 um2, over the plan's 200 x 200 um, in `signoff/pending`); R1 runs as a third lane in R2's three rows,
+its centroid 0.03 um from R2's (review M4); its row core_loop_pm, the loop with the extracted core,
+68.7..73.9 deg at its three corners (met; the check stays open because the other five
 cells are not drawn). The three planted faults were caught: a Q2 emitter wired to A, Q1's emitter,
 instead of E2 (lvs); the start-up's kick driven from the wrong phase (spec:startup); R3a and R3b drawn with
 9 units instead of 18, which fails spec:tc_typ (tc bench: code 22, 237 ppm/C) and moves the model's code
 from 35 to 22 and its TC from 9.7 to 237 ppm/C (doc/design/model.md).
 
 **The principal risk, measured.** The trimmed TC over mismatch at slow_cold (mc, 50 fixed seeds,
-extracted core): median 24.7 ppm/C, mean 26.8, standard deviation 14.0, 90th percentile 46.5, largest
-67.4; 39 of the 50 samples are within 35 ppm/C, with codes 26 to 42. A split by source
-(`doc/design/mismatch-split.md`, schematic) puts Q1's IS/XTI draw first (15.9 ppm/C of slope sigma) and
-the amplifier's input pair second (13.2); the kit's pnp terms alone would allow 0.95. Of three recorded
+extracted core): median 20.1 ppm/C, mean 25.3, standard deviation 14.9, 90th percentile 46.2, largest
+65.8; 39 of the 50 samples are within 35 ppm/C, with codes 26 to 41 (sample 4's 80 C point comes from a
+transient, doc/notes/bench-dc-sweep-false-point.md). A split by source (`doc/design/mismatch-split.md`,
+schematic) puts the amplifier's input pair first on the landed sizes (16.0 ppm/C of slope sigma, section 7
+there), Q1's IS/XTI draw next (15.9) and the load third (9.0); the kit's pnp terms alone would allow 0.95. Of three recorded
 attempts, the pair that reaches 0.94 (W=480 L=5) costs the PSRR row through its gate-drain overlap into
 SENSE (37.0 dB), so the row stays open in `signoff/pending` with this figure. The model, over 10,000
 draws from the split's sigmas on its slow_cold curve (`make model-yield`, the pair's and the load's terms

@@ -49,7 +49,7 @@ at 1.62 and 1.98 V. Minimum and maximum are over those points unless a row says 
 | VREF, trimmed, 27 C | every corner, both supplies | 0.99928 | 0.99963 | 1.00060 | V | X, CI (tc) |
 | TC, box, trimmed at 27 C | tt, 1.8 V | | 9.71 | | ppm/C | X, CI (tc) |
 | TC, box, trimmed at 27 C | every corner, both supplies | 9.37 | | 15.69 | ppm/C | X, CI (tc) |
-| TC over mismatch, trimmed | slow_cold, 50 seeds: median / 90th percentile / largest | | 24.7 | 46.5 / 67.4 | ppm/C | X, CI (mc) |
+| TC over mismatch, trimmed | slow_cold, 50 seeds: median / 90th percentile / largest | | 20.1 | 46.2 / 65.8 | ppm/C | X, CI (mc) |
 | share of parts with TC <= 35 ppm/C | slow_cold, 50 seeds | | 0.78 | | | X, CI (mc) |
 | share of parts with TC <= 35 ppm/C | slow_cold, 10,000 draws of the split sigmas | | 0.802 | | | M, `make model-yield` |
 | VREF untrimmed (code 32), 27 C | tt, mismatch, mean -+ 3 sigma | 0.9751 | 0.9948 | 1.0145 | V | X, CI (spread) |

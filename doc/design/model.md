@@ -88,8 +88,8 @@ the trimmed slope by source (doc/design/mismatch-split.md: the pair 15.98 and th
 run on the landed sizes (review M2); q1 15.93, bank 7.19, resistors 3.84, q3 3.82, BF 2.57, q2 2.36 from
 section 2; 26.2 ppm/C together) and reads each draw's box TC. 10,000 draws, seed 1, on the slow_cold model
 (signoff sim, schematic of the other cells, extracted core): **0.802** within 35 ppm/C (median 20.5, 90th
-percentile 43.9 ppm/C), beside the 50-sample mc row on the extracted core, 0.78 (39 of 50; median 24.7, 90th
-percentile 46.5). Before section 7 the pair's term was the W=300 L=5 design's scaled by area (16.11) and the
+percentile 43.9 ppm/C), beside the 50-sample mc row on the extracted core, 0.78 (39 of 50; median 20.1, 90th
+percentile 46.2). Before section 7 the pair's term was the W=300 L=5 design's scaled by area (16.11) and the
 load's that design's (7.71), which gave 0.806. The terms do not add exactly (section 2 there), so this figure
 ranks the design against the row; it does not replace the mc row.
 
