@@ -479,7 +479,8 @@ are ``signoff sim`` with the extracted core unless a row says schematic.
      - medium
      - ``make sim`` (and the one-bench targets) depend on ``layout``; the line says what is simulated
      - ``make sim`` in a fresh clone with an empty HOME
-     - closed (see the README's results for the run)
+     - closed: ``make sim`` in a fresh clone of b22e383 with an empty HOME built the netlists and the drawn
+       core and ran tc at tt on the extracted core (exit 0; tc_typ 9.71 ppm/C); its line names the extracted core
 
 Review of section 6 of the plan (B1..B5)
 ----------------------------------------

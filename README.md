@@ -21,7 +21,7 @@ rests on ratios.
 ## Results
 
 Every figure below comes from `signoff run signoff/goolev.toml` in `.ci/run` on a clean clone with an
-empty HOME (commit 99b4290: 22 min 19 s in all, 1213 s of it the spec check and 93 s the planted faults,
+empty HOME (commit b22e383: 22 min 24 s in all, 1201 s of it the spec check and 112 s the planted faults,
 8 cores), with the **extracted core**: vref_core's drawn layout, extracted, in place of its schematic, and
 the schematics of the other five cells (xschem netlists with the kit's models), through the bench named in
 each row. Corners: tt (1.8 V, 27 C), slow_cold (ss, high R and C, 1.62 V, -40 C), fast_hot (ff, low R and
@@ -34,7 +34,7 @@ datasheet is `doc/datasheet.md`.
 | TC at typical, trimmed | <= 15 ppm/C | 9.71 ppm/C | tt (tc) | met |
 | TC at every corner and supply, trimmed | <= 25 ppm/C | 9.37..15.69 ppm/C, worst fast_hot 1.62 V | all, both supplies (tc) | met |
 | trimmed VREF at 27 C, typical | 0.999..1.001 V | 0.99963 V | tt (tc) | met |
-| trimmed VREF at 27 C, every corner and supply | 0.999..1.001 V | 0.99928..1.00060 V | all, both supplies (tc) | met |
+| trimmed VREF at 27 C, every corner and supply | 0.999..1.001 V | 0.99928..1.00055 V | all, both supplies (tc) | met |
 | every mismatch sample starts at -40 C | 1 | 1 in all 50 samples | slow_cold, 50 seeds (mc) | met |
 | share of samples with trimmed TC <= 35 ppm/C | >= 0.9 | **0.78** (39 of 50) | slow_cold, 50 seeds (mc) | missed, pending |
 | untrimmed VREF at 27 C, mean +-3 sigma | 0.96..1.04 V | 0.9766..1.0127 V | tt, 50 seeds (spread) | met |

@@ -36,9 +36,9 @@ vref_amp (the rest of the two-stage Miller amplifier), vref_startup, vref_comp (
 
 Source of each figure: **X** the extracted core (vref_core's drawn layout, extracted, with the other five
 cells' schematics), **M** the model (`model/`), **S** the schematic. Runs: **CI**, `signoff run
-signoff/goolev.toml` in `.ci/run` on a clean clone of commit 99b4290 (the run the README names; its
-model and mc run folders also feed `make plots`); **N**, `make noise`; **P**,
-`make plots`; **A**, the output runs of doc/design/vref_output.md (`signoff sim plots/goolev.toml vref_zout` and `vref_loadstep`). Corners: tt (1.8 V, 27 C), slow_cold (ss,
+signoff/goolev.toml` in `.ci/run` on a clean clone of commit b22e383 (the run the README names); **N**,
+`make noise`; **P**, `make plots`, whose runs (and the model and mc run folders that fed them) are of commit
+99b4290, before R1 was interleaved over R2 and before psrr judged three codes; **A**, the output runs of doc/design/vref_output.md (`signoff sim plots/goolev.toml vref_zout` and `vref_loadstep`). Corners: tt (1.8 V, 27 C), slow_cold (ss,
 high R and C, 1.62 V, -40 C), fast_hot (ff, low R and C, 1.98 V, 125 C); "both supplies" runs each corner
 at 1.62 and 1.98 V. Minimum and maximum are over those points unless a row says mismatch.
 
@@ -46,16 +46,16 @@ at 1.62 and 1.98 V. Minimum and maximum are over those points unless a row says 
 |---|---|---|---|---|---|---|
 | supply voltage | | 1.62 | 1.8 | 1.98 | V | |
 | temperature | | -40 | | 125 | C | |
-| VREF, trimmed, 27 C | every corner, both supplies | 0.99928 | 0.99963 | 1.00060 | V | X, CI (tc) |
+| VREF, trimmed, 27 C | every corner, both supplies | 0.99928 | 0.99963 | 1.00055 | V | X, CI (tc) |
 | TC, box, trimmed at 27 C | tt, 1.8 V | | 9.71 | | ppm/C | X, CI (tc) |
 | TC, box, trimmed at 27 C | every corner, both supplies | 9.37 | | 15.69 | ppm/C | X, CI (tc) |
 | TC over mismatch, trimmed | slow_cold, 50 seeds: median / 90th percentile / largest | | 20.1 | 46.2 / 65.8 | ppm/C | X, CI (mc) |
 | share of parts with TC <= 35 ppm/C | slow_cold, 50 seeds | | 0.78 | | | X, CI (mc) |
 | share of parts with TC <= 35 ppm/C | slow_cold, 10,000 draws of the split sigmas | | 0.802 | | | M, `make model-yield` |
-| VREF untrimmed (code 32), 27 C | tt, mismatch, mean -+ 3 sigma | 0.9751 | 0.9948 | 1.0145 | V | X, CI (spread) |
+| VREF untrimmed (code 32), 27 C | tt, mismatch, mean -+ 3 sigma | 0.9766 | 0.9946 | 1.0127 | V | X, CI (spread) |
 | supply current | tt | | 19.85 | | uA | X, CI (idd) |
 | supply current | slow_cold / fast_hot, code 32 | 17.80 | | 22.00 | uA | X, N (operating point) |
-| PSRR at 1 kHz | trim pins carrying the ripple, every corner, both supplies | 41.21 | 44.36 | 45.85 | dB | X, CI (psrr); typ at tt 1.8 V, P |
+| PSRR at 1 kHz | trim pins carrying the ripple, every corner, both supplies, worst of the trimmed code and codes 0 and 63 | 40.56 | | 45.63 | dB | X, CI (psrr); the least at code 63 |
 | PSRR, least over 10 Hz..1 MHz | tt 1.8 V / slow_cold 1.62 V (near the loop's crossover) | 9.5 | 11.6 | | dB | X, P (psrr_sweep) |
 | line regulation | 1.62..1.98 V | 1.47 | | 1.91 | mV/V | X, CI (line) |
 | start-up to 0.1% from a 10 us supply ramp | every corner, both supplies | 27.8 | | 35.5 | us | X, CI (startup) |
@@ -124,11 +124,12 @@ pole and most of it the kit pnps' flicker noise through the core's gain (Q1 70%)
 remove it. A 12-bit ADC at 1 V full scale (244 uV a code) sees it as about 0.6 LSB rms
 (doc/design/noise.md).
 
-**Supply.** PSRR is 41..46 dB at 1 kHz with the trim pins driven from VDD (a CMOS output on VDD carries
-the ripple), falling to 9.5..11.6 dB near 60..70 kHz, the loop's crossover; keep supply ripple in that
+**Supply.** PSRR is 40.6..45.6 dB at 1 kHz with the trim pins driven from VDD (a CMOS output on VDD carries
+the ripple), the worst of the trimmed code and codes 0 and 63 (code 63 is the worst: 40.6 dB at slow_cold
+1.62 V; 41.2 dB at the trimmed code there), falling to 9.5..11.6 dB near 60..70 kHz, the loop's crossover; keep supply ripple in that
 band low, or filter VDD.
 
-**Start-up.** From a 10 us supply ramp VREF is within 0.1% in 27.8..35.5 us; on the way it overshoots
+**Start-up.** From a 10 us supply ramp VREF is within 0.1% in 27.9..35.6 us; on the way it overshoots
 (to about 1.34 V at slow_cold 1.62 V; to 1.34..1.71 V on 1..10 us ramps, schematic) before it settles.
 Inputs that cannot take 1.7 V during power-up should be held off until the reference has settled.
 
