@@ -123,7 +123,7 @@ mm-step: netlist
 # corner it is given; at a crossing they are read against the rows for every corner (tc_corners,
 # vref_corners) and do not fail the target (signoff sim's own exit code counts only where no such row
 # missed). The results are written up in doc/crossings.md.
-CROSS_CORNERS := ss_hot ff_cold ff_hot_low ss_low_rc ff_high_rc
+CROSS_CORNERS := ss_hot ff_cold ff_hot_low ss_low_rc ff_high_rc ff_high_rc_cold
 CROSS_BENCHES := startup loop amp_op psrr trim tc
 # One bench's runs at every crossing (its corners one after another; `make -j3 crossings` runs three
 # benches side by side, one ngspice thread each). A bench's runs all go ahead; its status file says

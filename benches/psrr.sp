@@ -26,6 +26,7 @@ let ci = 0
 let p = 0
 let pm = 0
 let vtr = 0
+let vsel = 0
 tran 0.2u 100u
 meas tran vt avg v(vref) from=90u to=100u
 meas tran vpp pp v(vref) from=90u to=100u
@@ -50,11 +51,23 @@ while bit ge 1
     alter vt$k dc = $&vb
   end
   op
+  let vsel = v(vref)
   if (v(vref) lt 0.88) or (v(vref) gt 1.12) or (-i(vsup) lt idd_lo) or (-i(vsup) gt idd_hi)
-    let nbad = nbad + 1
-    echo off-branch operating point at code $&trial
+  * the .op fell on a false solution of the DC equations: the part's own start-up at this code, a
+  * transient of the supply ramp that must end on the right branch, decides the bit
+  * (doc/notes/bench-psrr-op-false-solution.md)
+    echo operating point at code $&trial off the right branch: the bit from a transient of the supply ramp
+    tran 0.2u 100u
+    meas tran vk avg v(vref) from=90u to=100u
+    meas tran vkp pp v(vref) from=90u to=100u
+    meas tran ik avg i(vsup) from=90u to=100u
+    let vsel = vk
+    if (vk lt 0.88) or (vk gt 1.12) or (vkp gt 0.5m) or (-ik lt idd_lo) or (-ik gt idd_hi)
+      let nbad = nbad + 1
+      echo off-branch transient at code $&trial
+    end
   end
-  if v(vref) le 1.0
+  if vsel le 1.0
     let code = trial
   end
   let bit = floor(bit/2)
@@ -88,6 +101,25 @@ while ci lt 3
   end
   let ci = ci + 1
 end
+* code 32, the code of the psrr_sweep bench (make plots), printed for its 1 kHz cross-check; not in the worst
+foreach k 0 1 2 3 4 5
+  let b = floor(32/pw[$k]) - 2*floor(32/(2*pw[$k]))
+  let vb = b*vhigh
+  alter vt$k dc = $&vb
+end
+op
+if (v(vref) lt 0.88) or (v(vref) gt 1.12) or (-i(vsup) lt idd_lo) or (-i(vsup) gt idd_hi)
+  let nbad = nbad + 1
+  echo off-branch operating point at code 32
+end
+foreach k 0 1 2 3 4 5
+  let b = floor(32/pw[$k]) - 2*floor(32/(2*pw[$k]))
+  alter vt$k acmag = $&b
+end
+ac lin 1 1k 1k
+let p = -db(v(vref)/v(vsrc))
+let pm = real(p)
+echo code 32 (not judged): PSRR $&pm dB
 if nbad eq 0
   echo psrr_db = $&psrr
 else

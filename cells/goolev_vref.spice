@@ -16,8 +16,8 @@ Xamp VDD VSS D1 D2 TAIL IB PGA vref_amp
 Xstart VDD VSS PGB A VREF IB D1 D2 vref_startup
 * VT lnT compensation
 Xcomp VSS A B E3 vref_comp
-* 6-bit trim: Kelvin divider across R1, tap tree to SENSE
-Xtrim VDD VSS B E2 SENSE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 vref_trim
+* 6-bit trim: Kelvin divider across R1, tap tree to SENSE; PG biases the tree's deep n-well (a PG-gated copy)
+Xtrim VDD VSS B E2 SENSE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 PGB vref_trim
 * R4 and MIM filter
 Xout VSS VREF vref_out
 * inter-cell wire loads (ideal C), 0.1 fF/um, core in the middle: 200 um for PG, A, B; 100 um others
@@ -32,8 +32,9 @@ CwD2 D2 VSS 10f
 CwTAIL TAIL VSS 10f
 CwIB IB VSS 10f
 CwVREF VREF VSS 20f
-* start-up branches of IB, D1, D2 (100 um each)
+* start-up branches of IB, D1, D2 (100 um each); the trim cell's branch of PG (100 um)
 CwIBs IB VSS 10f
 CwD1s D1 VSS 10f
 CwD2s D2 VSS 10f
+CwPGt PGB VSS 10f
 .ends goolev_vref_open

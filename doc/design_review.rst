@@ -612,6 +612,29 @@ chopper alone with ideal clocks) and worked the rest by hand. Results are of the
      - ``make chop-proto``
      - 0.26..0.66 uA at 2 MHz over the three corners (fast_hot at 1.98 V: 0.66 uA)
 
+Review of the trim cell's well bias (W1)
+----------------------------------------
+
+One fresh reviewer read only the specification, the plan and ``doc/plan-trim-well.md`` and worked by hand;
+nothing was simulated. Result: ``signoff sim``, extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 22 22 23
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+     - result
+   * - W1
+     - p-well to deep n-well leakage still enters tp[32] at 125 C, about 2.7 mV of VREF a nA
+     - medium
+     - both junctions kit diodes, area and perimeter
+     - tc tt, fast_hot; mc
+     - modelled already: tc 9.72, 14.48 ppm/C; mc_tc_yield 0.76
+
 Key
 ---
 

@@ -61,7 +61,7 @@ def build_model(folder, header, cells, vdd, log):
 
     tt, cell = blocks.trim(folder, header, cells, vdd, TEMPS_C, blocks.CODES,
                            {c: sweeps[c]["vb"] for c in blocks.CODES},
-                           {c: sweeps[c]["ve2"] for c in blocks.CODES})
+                           {c: sweeps[c]["ve2"] for c in blocks.CODES}, pg)
     tables = {}
     for c, (vs, vbt, ve2t, ibm, iem) in cell.items():
         rd = counts["rd"] * ru

@@ -181,11 +181,12 @@ wrdata startup.txt ia
 
 # ---- the trim cell ----------------------------------------------------------------------------------
 
-def trim(folder, header, netlist, vdd, temps, codes, vb, ve2):
-    """vref_trim at each code with B and E2 held at the model's values (vb, ve2: {code: [...]});
-    returns V(SENSE), V(B), V(E2) and the currents from B into the cell and from E2 into the cell
-    (ngspice's sense: into the 0 V source's positive node) over temperature for each code."""
-    lines = [f"Vsup vsrc 0 {vdd}", "Rsup vsrc vdd 1"]
+def trim(folder, header, netlist, vdd, temps, codes, vb, ve2, pg):
+    """vref_trim at each code with B and E2 held at the model's values (vb, ve2: {code: [...]}) and PG, the
+    gate of its deep n-well's bias, at the amplifier block's (pg: [...]); returns V(SENSE), V(B), V(E2) and
+    the currents from B into the cell and from E2 into the cell (ngspice's sense: into the 0 V source's
+    positive node) over temperature for each code."""
+    lines = [f"Vsup vsrc 0 {vdd}", "Rsup vsrc vdd 1", f"Bpg pg 0 V = {pwl_temper(temps, pg)}"]
     vecs = []
     for c in codes:
         pins = []
@@ -194,7 +195,7 @@ def trim(folder, header, netlist, vdd, temps, codes, vb, ve2):
             lines.append(f"Vt{c}_{k} tp{c}_{k} 0 {vdd * bit:g}")
             lines.append(f"Rt{c}_{k} tp{c}_{k} t{c}_{k} 1k")
             pins.append(f"t{c}_{k}")
-        lines.append(f"Xtrim{c} vdd 0 b{c} e2{c} s{c} {' '.join(pins)} vref_trim")
+        lines.append(f"Xtrim{c} vdd 0 b{c} e2{c} s{c} {' '.join(pins)} pg vref_trim")
         lines.append(f"Vmb{c} b{c} fb{c} 0")
         lines.append(f"Vme{c} e2{c} fe{c} 0")
         lines.append(f"Bb{c} fb{c} 0 V = {pwl_temper(temps, vb[c])}")

@@ -33,7 +33,7 @@ Xamp VDD VSS D1 D2 TAIL IB PG DG DO P1 P2 vref_amp
 Xchop VDD VSS CHOP P1 P1B P2 P2B vref_chop
 Xstart VDD VSS PG A VREF IB DG DO vref_startup
 Xcomp VSS A B E3 vref_comp
-Xtrim VDD VSS B E2 SENSE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 vref_trim
+Xtrim VDD VSS B E2 SENSE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 PG vref_trim
 Xout VSS VREF vref_out
 * inter-cell wire loads (ideal C), as the product's top cell, and the phases' lines (100 um each)
 CwPG PG VSS 20f

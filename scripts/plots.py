@@ -146,10 +146,27 @@ def parse_tc_log(path):
     return run
 
 
+# the psrr_sweep bench runs at benches/include/dut.spice's default code; the psrr bench prints that code's
+# 1 kHz figure apart from the three it judges
+SWEEP_CODE = 32
+
+
+def code_psrr(path, text, code):
+    """The psrr bench's line 'code N (not judged): PSRR x dB' for one code, or None where it has none."""
+    lines = re.findall(rf"^code {code} \(not judged\): PSRR (.*?) dB\s*$", text, re.M)
+    if not lines:
+        return None
+    values = {to_float(path, v) for v in lines}
+    if len(values) > 1:
+        fail(path, f"code {code} printed with different values {sorted(values)}")
+    return values.pop()
+
+
 def parse_psrr_log(path):
     text = read_text(path)
     refused(path, text)
-    return {"path": path, **run_point(path, text), "psrr_db": figure(path, text, "psrr_db")}
+    return {"path": path, **run_point(path, text), "psrr_db": figure(path, text, "psrr_db"),
+            "sweep_code_db": code_psrr(path, text, SWEEP_CODE)}
 
 
 def parse_startup_log(path):
@@ -427,21 +444,24 @@ def plot_psrr_freq(out, sweep_folders, bench_folders, limit_db=40.0):
     for folder in sweep_folders:
         s = parse_psrr_sweep(os.path.dirname(one_run(folder)))
         b = matching_run(s, bench, "psrr bench")
-        if abs(s["psrr_1k_db"] - b["psrr_db"]) > 0.01:
-            fail(s["path"], f"1 kHz of the sweep {s['psrr_1k_db']} dB against {b['psrr_db']} dB of the psrr "
-                 f"bench ({b['path']})")
+        if b["sweep_code_db"] is None:
+            fail(b["path"], f"the psrr bench printed no figure at code {SWEEP_CODE}, the sweep's code")
+        if abs(s["psrr_1k_db"] - b["sweep_code_db"]) > 0.01:
+            fail(s["path"], f"1 kHz of the sweep {s['psrr_1k_db']} dB against {b['sweep_code_db']} dB of the psrr "
+                 f"bench at code {SWEEP_CODE} ({b['path']})")
         s["bench"] = b
         sweeps.append(s)
     plt = pyplot()
     fig, ax = plt.subplots(figsize=(6.4, 4.2))
     for s in sweeps:
         line, = ax.semilogx(s["freq_hz"], s["psrr_db"],
-                            label=f"{s['corner']} ({s['point']}): {s['psrr_1k_db']:.2f} dB at 1 kHz")
+                            label=f"{s['corner']} ({s['point']}), code {SWEEP_CODE}: {s['psrr_1k_db']:.2f} dB at 1 kHz")
         ax.plot([1e3], [s["bench"]["psrr_db"]], "o", mfc="none", color=line.get_color(), ms=6)
     ax.plot([400, 2500], [limit_db, limit_db], color="k", ls="--", lw=1, label=f"limit {limit_db:g} dB at 1 kHz")
     kinds = sorted({s["kind"] for s in sweeps})
     ax.set_title("PSRR against frequency, trim pins carrying the supply's ripple (trim_ac = 1)\n"
-                 f"psrr_sweep bench, transistors, {' and '.join(kinds)}; circles: psrr bench at 1 kHz")
+                 f"psrr_sweep bench at code {SWEEP_CODE}, transistors, {' and '.join(kinds)}\n"
+                 "circles: psrr bench at 1 kHz, worst of the trimmed code and codes 0 and 63", fontsize=9)
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("PSRR (dB)")
     ax.grid(alpha=0.3, which="both")
@@ -668,8 +688,8 @@ def main(argv):
                       f"tc {r['tc_ppm']} ppm/C")
         elif a.cmd == "psrr-freq":
             for r in plot_psrr_freq(a.out, a.sweep, a.bench):
-                print(f"  {r['corner']} {r['vdd']:g} V: sweep {r['psrr_1k_db']} dB at 1 kHz, psrr bench "
-                      f"{r['bench']['psrr_db']} dB")
+                print(f"  {r['corner']} {r['vdd']:g} V: sweep {r['psrr_1k_db']} dB at 1 kHz and code {SWEEP_CODE}, "
+                      f"psrr bench {r['bench']['sweep_code_db']} dB there, {r['bench']['psrr_db']} dB worst")
         elif a.cmd == "startup":
             r = plot_startup(a.out, a.wave, a.bench)
             print(f"  {r['corner']} {r['vdd']:g} V: settled at {r['t_settle_us']} us")

@@ -110,19 +110,21 @@ def test_psrr_folder_supply_must_match(tmp_path):
 
 def test_psrr_sweep_real_run():
     s = plots.parse_psrr_sweep(str(CASES / "psrr_sweep" / "tt_vdd_1.8"))
-    assert s["psrr_1k_db"] == pytest.approx(44.3583)
+    assert s["psrr_1k_db"] == pytest.approx(50.3485)
     assert len(s["freq_hz"]) == 101 and s["freq_hz"][40] == pytest.approx(1e3)
-    assert s["psrr_db"][0] == pytest.approx(56.139732995)
+    assert s["psrr_db"][0] == pytest.approx(56.128141218)
     b = plots.parse_psrr_log(str(CASES / "psrr_tt" / "tt_vdd_1.8" / "run.log"))
     assert plots.matching_run(s, [b], "psrr bench") is b
+    # the bench judges the worst of its three codes and prints the sweep's code 32 apart
+    assert (b["psrr_db"], b["sweep_code_db"]) == (49.1223, 50.3485)
 
 
 @pytest.mark.parametrize("rel,old,new,why", [
-    ("psrr_sweep.txt", " 1.0000000000e+03  4.4358343132e+01", " 1.0000000000e+03  4.5358343132e+01",
+    ("psrr_sweep.txt", " 1.0000000000e+03  5.0348519413e+01", " 1.0000000000e+03  5.1348519413e+01",
      "differs from the log"),
     ("psrr_sweep.txt", " frequency         psrr", " frequency", "header"),
-    ("psrr_sweep.txt", " 1.1220184543e+03  4.3418091929e+01", " 1.1220184543e+03", "unparsed line"),
-    ("run.log", "psrr_1k_db = 44.3583", "psrr_1k_db = nan", "not a finite number"),
+    ("psrr_sweep.txt", " 1.1220184543e+03  4.9591315858e+01", " 1.1220184543e+03", "unparsed line"),
+    ("run.log", "psrr_1k_db = 50.3485", "psrr_1k_db = nan", "not a finite number"),
 ])
 def test_psrr_sweep_garbled(tmp_path, rel, old, new, why):
     d = copy_case(tmp_path, "psrr_sweep/tt_vdd_1.8")
@@ -141,11 +143,23 @@ def test_psrr_sweep_missing(tmp_path):
 def test_psrr_sweep_against_bench(tmp_path):
     sweep = copy_case(tmp_path, "psrr_sweep")
     bench = copy_case(tmp_path, "psrr_tt")
-    edit(bench / "tt_vdd_1.8" / "run.log", "psrr_db = 44.3583", "psrr_db = 44.5583")
-    with pytest.raises(plots.InputError, match="against 44.5583 dB"):
+    log = bench / "tt_vdd_1.8" / "run.log"
+    edit(log, "code 32 (not judged): PSRR 50.3485 dB", "code 32 (not judged): PSRR 50.5485 dB")
+    with pytest.raises(plots.InputError, match="against 50.5485 dB of the psrr bench at code 32"):
+        plots.plot_psrr_freq(str(tmp_path / "p.png"), [str(sweep)], [str(bench)])
+    edit(log, "code 32 (not judged): PSRR 50.5485 dB\n", "")
+    with pytest.raises(plots.InputError, match="no figure at code 32"):
         plots.plot_psrr_freq(str(tmp_path / "p.png"), [str(sweep)], [str(bench)])
     with pytest.raises(plots.InputError, match="no psrr bench run at tt"):
         plots.plot_psrr_freq(str(tmp_path / "p.png"), [str(sweep)], [str(CASES / "psrr")])
+
+
+def test_psrr_code_line_garbled(tmp_path):
+    bench = copy_case(tmp_path, "psrr_tt")
+    log = bench / "tt_vdd_1.8" / "run.log"
+    edit(log, "code 32 (not judged): PSRR 50.3485 dB", "code 32 (not judged): PSRR fifty dB")
+    with pytest.raises(plots.InputError, match="not a"):
+        plots.parse_psrr_log(str(log))
 
 
 # ---- start-up ----

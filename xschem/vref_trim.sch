@@ -15,10 +15,11 @@ C {devices/iopin.sym} -400 -320 0 0 {name=p8 lab=T2}
 C {devices/iopin.sym} -400 -280 0 0 {name=p9 lab=T3}
 C {devices/iopin.sym} -400 -240 0 0 {name=p10 lab=T4}
 C {devices/iopin.sym} -400 -200 0 0 {name=p11 lab=T5}
+C {devices/iopin.sym} -400 -160 0 0 {name=p12 lab=PG}
 T {Kelvin divider Rd, E2 to B: 300 unit res_high_po (L=18, W=1.41), Rd = 229.385 units} -400 -1000 0 0 0.3 0.3 {}
 T {taps tp[0] (E2 side, code 63) .. tp[63] (B side, code 0); a = R(E2..tap)/Rd} -400 -970 0 0 0.3 0.3 {}
 T {tap tree: 6 levels of lvt switches, code T5..T0; SENSE drives a gate only (no DC current)} -400 -940 0 0 0.3 0.3 {}
-T {tree bodies: isolated p-well on the mid tap tp[32], deep n-well on VDD: every junction within a few mV,} -400 -910 0 0 0.3 0.3 {}
+T {tree bodies: isolated p-well on the mid tap tp[32], deep n-well on the quiet node DNW: every junction within a few mV,} -400 -910 0 0 0.3 0.3 {}
 T {so junction leakage at 125 C neither pulls the taps nor raises Vth} -400 -880 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 0 -600 0 0 {name=RU[17:0] L=18 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -630 0 0 {name=l1 lab=B,nu[16:0]}
@@ -176,10 +177,38 @@ C {devices/lab_pin.sym} 3020 -420 0 0 {name=l90 lab=VSS}
 C {devices/lab_pin.sym} 2980 -450 0 0 {name=l91 lab=T5,T4,T3,T2,T1,T0}
 C {devices/lab_pin.sym} 3020 -450 0 0 {name=l92 lab=VSS}
 T {W=0.42 (minimum) L=0.5: drives at most 32 switch gates (about 60 fF)} 3050 -475 0 0 0.25 0.25 {}
-C {devices/code_shown.sym} 3000 -150 0 0 {name=PWELL only_toplevel=false value="* Estimated junction of the tree's isolated p-well (tied to tp[32]) to its deep n-well (VDD): 500 um2, 90 um,
-* until the cell is drawn. Parameters of the kit's pw2dn diode (tt capacitance) with rs = 0: the kit subckt's
-* area-scaled rs (about 1e-12 Ohm) upsets the operating point of the divider node it sits on.
+C {sky130_fd_pr/pfet_01v8.sym} 3600 -600 0 0 {name=MW L=10 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3620 -630 0 0 {name=l93 lab=VDD}
+C {devices/lab_pin.sym} 3620 -570 0 0 {name=l94 lab=DNW}
+C {devices/lab_pin.sym} 3580 -600 0 0 {name=l95 lab=PG}
+C {devices/lab_pin.sym} 3620 -600 0 0 {name=l96 lab=VDD}
+T {deep n-well bias DNW: MW, gate on PG as the bank's, copies the bank's gate voltage from VDD: 0.44..0.61 uA,} 3650 -625 0 0 0.25 0.25 {}
+T {little of the supply's ripple; L=10, W=1: a small current without a degeneration string} 3650 -600 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3600 -450 0 0 {name=MDW1 L=2 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3620 -480 0 0 {name=l97 lab=DNW}
+C {devices/lab_pin.sym} 3620 -420 0 0 {name=l98 lab=dw1}
+C {devices/lab_pin.sym} 3580 -450 0 0 {name=l99 lab=DNW}
+C {devices/lab_pin.sym} 3620 -450 0 0 {name=l100 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3600 -300 0 0 {name=MDW2 L=2 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3620 -330 0 0 {name=l101 lab=dw1}
+C {devices/lab_pin.sym} 3620 -270 0 0 {name=l102 lab=VSS}
+C {devices/lab_pin.sym} 3580 -300 0 0 {name=l103 lab=dw1}
+C {devices/lab_pin.sym} 3620 -300 0 0 {name=l104 lab=VSS}
+T {two lvt diodes: DNW 0.99..1.07 V at -40 C, 0.71 V at 125 C, 0.19 V or more above the p-well (tp[32], near A);} 3650 -475 0 0 0.25 0.25 {}
+T {W=8 L=2: a low current density keeps DNW low enough that MW stays saturated at 1.62 V, -40 C} 3650 -450 0 0 0.25 0.25 {}
+T {their 1/gm holds DNW at 1 kHz; they also carry the deep n-well's leakage to the substrate (about 3 nA at 125 C)} 3650 -325 0 0 0.25 0.25 {}
+C {devices/code_shown.sym} 3000 -150 0 0 {name=PWELL only_toplevel=false value="* Estimated junctions of the tree's isolated p-well until the cell is drawn. DPW: p-well (tp[32]) to deep
+* n-well (DNW), 500 um2, 90 um. DNS: deep n-well and its n-well ring to the substrate, 625 um2, 100 um.
+* Parameters of the kit's pw2dn and ps2dn diodes (tt capacitance) with rs = 0: the kit subckts' area-scaled rs
+* (about 1e-12 Ohm) upsets the operating point of the divider node it sits on.
 .model dpw2dn_est d level=3 tlevc=1 area=1e12 js=1.4693e-17 jsw=7.41e-18 n=1.0791 eg=1.17 xti=3 tref=30
 + cj=3.824e-16 mj=0.33982 pb=0.58758 cjsw=3.743e-16 mjsw=0.23357 php=0.5348 cta=0.0016157 ctp=0.0008
 + tpb=0.0025003 tphp=0.001675
-DPW tp[32] VDD dpw2dn_est area=500 pj=90"}
+.model dps2dn_est d level=3 tlevc=1 area=1e12 js=6.1049e-17 jsw=8.1115e-16 n=1.0791 eg=1.17 xti=1 tref=30
++ cj=7.743e-17 mj=0.49 pb=0.5348 cjsw=8.1664e-16 mjsw=0.20024 php=0.5348 cta=0.0016157 ctp=0.0008
++ tpb=0.0025003 tphp=0.001675
+DPW tp[32] DNW dpw2dn_est area=500 pj=90
+DNS VSS DNW dps2dn_est area=625 pj=100
+* wire-load estimates (ideal C): DNW and dw1, 20 um each
+CwDNW DNW VSS 2f
+Cwdw1 dw1 VSS 2f"}

@@ -15,7 +15,8 @@ Iq3 vdd e3 dc 1u ac 1
 XQ3 0 0 e3 sky130_fd_pr__pnp_05v5_W3p40L3p40 m=1 mult=1
 * trim divider Rd and its tap at code 32
 Id 0 b dc 1u
-Xtrim vdd 0 b 0 sense 0 0 0 0 0 vdd vref_trim
+* PG on VSS: the deep n-well's bias on, the well reverse-biased; the divider's noise alone is read
+Xtrim vdd 0 b 0 sense 0 0 0 0 0 vdd 0 vref_trim
 * Q2: eight devices, each its own instance
 Iq2 vdd e2 dc 1u ac 1
 XQ2a 0 0 e2 sky130_fd_pr__pnp_05v5_W3p40L3p40 m=1 mult=1

@@ -10,7 +10,8 @@ Cload out 0 10p
 * Rd across B-E2 at code 32
 Vdd vdd 0 dc {vdd}
 Id 0 b dc 1u
-Xtrim vdd 0 b 0 sense 0 0 0 0 0 vdd vref_trim
+* PG on VSS: the deep n-well's bias on, the well reverse-biased; the divider's noise alone is read
+Xtrim vdd 0 b 0 sense 0 0 0 0 0 vdd 0 vref_trim
 .control
 set num_threads=1
 op

@@ -22,7 +22,10 @@ Rt2 t2_src t2 1k
 Rt3 t3_src t3 1k
 Rt4 t4_src t4 1k
 Rt5 t5_src t5 1k
-Xdut vdd 0 b e2 sense t0 t1 t2 t3 t4 t5 vref_trim
+* PG, the gate of the deep n-well's bias MW, 1.44 V under VDD and following it, as the bank holds it
+* (its VSG plus its degeneration at slow_cold 1.62 V)
+Vpg vdd pg 1.44
+Xdut vdd 0 b e2 sense t0 t1 t2 t3 t4 t5 pg vref_trim
 Iinj 0 sense 0
 
 * SENSE load: the amplifier input pair of vref_core

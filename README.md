@@ -142,7 +142,7 @@ The cells follow the plan's cut (the matched devices that will be drawn live in 
 | `vref_amp` | the rest of the two-stage Miller amplifier: tail, PMOS load mirror, current-limited PMOS second stage, NMOS sink, CC with RZ, a clamp that keeps MP5 off without bias | VDD VSS D1 D2 TAIL IB PG |
 | `vref_startup` | triode bias; a zero-state kick released on a copy of the amplifier's bias IB, which pulls PG low, pulls the load mirror's gate line D1 down and ties D2 to D1; a comparator (VREF against VA + about 5 kT/q) that injects into A while the core is below it | VDD VSS PG A **VREF IB D1 D2** |
 | `vref_comp` | Q3, R3a (A to E3), R3b (B to E3) | VSS A B E3 |
-| `vref_trim` | Kelvin divider Rd across R1 (193 units below, 63 graded segments in five groups, 18 above; 229.4 units), a 6-level tree of nfet_01v8_lvt switches in an isolated p-well, six inverters | VDD VSS B E2 SENSE T0..T5 |
+| `vref_trim` | Kelvin divider Rd across R1 (193 units below, 63 graded segments in five groups, 18 above; 229.4 units), a 6-level tree of nfet_01v8_lvt switches in an isolated p-well, six inverters; the p-well's deep n-well on a quiet bias of its own (a PG-gated PMOS into two lvt diodes) | VDD VSS B E2 SENSE T0..T5 **PG** |
 | `vref_out` | R4 (29 units) and cap_mim_m3_1 (about 2.9 pF) | VSS OUT |
 
 Port change: `vref_startup` has the ports VREF, IB, D1 and D2 beside those of the plan. Its core-tracking
@@ -151,7 +151,10 @@ resistor matched to R2, about 1000..2400 unit resistors at the start-up's 0.5 uA
 (doc/notes/startup-copy-resistor-area.md). VREF is that signal already (4 R4 I, R4 of the same unit as R2),
 and the start-up puts only a gate on it. IB (a gate) gives the zero-state kick a release that does not
 wait for the output filter; D1 and D2 let the kick bias the amplifier's load mirror, so the amplifier is
-not wound up when the kick ends (doc/design/vref_startup.md, doc/plan-changes.md).
+not wound up when the kick ends (doc/design/vref_startup.md, doc/plan-changes.md). Port change:
+`vref_trim` has PG beside the ports of the plan. It gates MW, which biases the switch tree's deep n-well
+from the bank's gate line, so the well's capacitance couples no supply ripple into the taps (on VDD it put
+PSRR under its row at ff with high R and C, 1.62 V, -40 C; doc/plan-trim-well.md).
 
 Estimated parasitics in the schematics: every cell but `vref_core` has wire-load estimates (ideal C) on
 its nets, and the top cell on the nets between cells. `vref_core` is drawn (`layout/vref_core.tcl`), and

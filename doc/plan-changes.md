@@ -69,6 +69,7 @@ VSS was measured and refused: the switches' own source and drain junctions then 
 the trimmed TC at fast_hot goes from 14.4 / 15.6 to 73.0 / 79.2 ppm/C
 (`doc/notes/trim-tree-junction-leakage.md`). The trim cell therefore keeps its isolated p-well, and the
 row keeps its 2.4 dB margin at the worst point; the 55 dB of the plan stays a target, listed as open.
+The p-well's deep n-well has since moved off VDD onto a quiet bias of its own (`doc/plan-trim-well.md`).
 
 **Amplifier offset and the PMOS bank (in work, answering L2 and L5).** A split of the trimmed TC's spread
 by source (50 seeds at slow_cold, one group's mismatch on at a time) puts the amplifier's input pair and

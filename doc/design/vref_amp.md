@@ -151,12 +151,14 @@ Over the 40 dB limit everywhere, under the 55 dB target at tt. At 10 Hz and 1 kH
 at tt against 16.7). The 1 kHz path, split by device group (`doc/notes/amp-psrr-trim-path.md`): the PMOS
 bank and this amplifier cancel to about 3.7 mV/V at slow_cold 1.62 V; the trim cell's estimated deep
 n-well junction and its inverters put 5.4 mV/V in at SENSE, where the loop gain does not act. Without that
-junction (a what-if copy) psrr is 46.1..54.0 dB over the six points.
+junction (a what-if copy) psrr is 46.1..54.0 dB over the six points. That junction's deep n-well now sits on
+its own quiet bias in vref_trim (`doc/notes/psrr-crossing-trim-well.md`).
 
 ## 4. Open
 
-- PSRR at 1 kHz 42..47 dB against the plan's 55 dB and the 46 dB aimed at for the worst point: the largest
-  single path is in vref_trim (`doc/notes/amp-psrr-trim-path.md`).
+- PSRR at 1 kHz under the plan's 55 dB (figures in the README): what is left is the remainder of the bank and
+  this amplifier, which grows at 1.62 V, and the high trim pins' ripple through the tree's switch gates
+  (`doc/notes/psrr-crossing-trim-well.md`).
 - Load offset 0.16 mV against about 0.1: 0.1 mV needs about 2.7 times the load's area, and the mirror pole
   drops to about 60 kHz, under the UGB.
 - Phase margin at the crossing of ss fets with low R and C, 1.62 V, -40 C: 57.5 deg, under the plan's

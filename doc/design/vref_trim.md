@@ -17,13 +17,21 @@
   Level 1 is selected by T0 (LSB) and level 6 by T5 (MSB). On the even side of each pair the gate is
   the pin itself, and on the odd side it is the complement. Six inverters (pfet_01v8 and nfet_01v8) inside
   the cell make the complements. The trim pins see only gates.
-- **Tree bodies in an isolated p-well tied to the middle tap tp[32]**, inside a deep n-well tied to VDD.
-  Every source/drain junction of the tree then sits within a few mV of its p-well, not 0.45 to 0.8 V
-  above a grounded body. This is what keeps the tree's junction leakage at 125 C out of the taps
-  (section 4 and `doc/notes/trim-tree-junction-leakage.md`). It also removes the body effect, which
-  cuts a W = 1 switch's on-resistance at slow_cold from 29 to 6.7 kOhm. The p-well's own junction to the deep n-well
-  is not a schematic device. The cell carries an estimate of it (500 um2, 90 um; the kit's pw2dn
-  parameters) in a netlist block, so that every bench sees its leakage and its coupling to VDD.
+- **Tree bodies in an isolated p-well tied to the middle tap tp[32]**, inside a deep n-well biased from
+  the cell's own quiet node DNW. Every source/drain junction of the tree then sits within a few mV of its
+  p-well, not 0.45 to 0.8 V above a grounded body. This is what keeps the tree's junction leakage at 125 C
+  out of the taps (section 4 and `doc/notes/trim-tree-junction-leakage.md`). It also removes the body
+  effect, which cuts a W = 1 switch's on-resistance at slow_cold from 29 to 6.7 kOhm. The well's junctions
+  are not schematic devices. The cell carries estimates of them in a netlist block (the kit's pw2dn and
+  ps2dn parameters): the p-well to the deep n-well (500 um2, 90 um) and the deep n-well with its n-well
+  ring to the substrate (625 um2, 100 um), so that every bench sees their leakage and their capacitance.
+- **Deep n-well bias DNW.** MW (pfet_01v8, gate on PG, the bank's gate line) feeds two diode-connected
+  nfet_01v8_lvt in series to VSS. MW sees the bank's gate voltage from VDD, as the bank does, so its
+  current follows the bank's and carries little of the supply's ripple, and the diodes' 1/gm holds DNW
+  at 1 kHz: the p-well's 0.15 pF to its deep n-well couples next to nothing into tp[32]. On VDD it had
+  been the largest single path of the supply into VREF at 1 kHz (`doc/notes/psrr-crossing-trim-well.md`).
+  DNW is 0.99..1.07 V at -40 C and 0.71 V at 125 C, 0.19 V or more above the p-well, and MW supplies the
+  deep n-well's leakage to the substrate (about 3 nA at 125 C), which so stays off VREF and the core.
 
 | part | units | segment (unit) | taps (k) | codes |
 |---|---:|---:|---|---|
@@ -61,7 +69,7 @@ in section 3). Unit mismatch acts on one segment at a time: a 1%
 error in one fine unit moves its own step by 1% of 0.172%, that is 0.002% of VREF.
 
 Schematic `xschem/vref_trim.sch`, netlisted by `make build/netlist/vref_trim.spice`. Ports, in order:
-`VDD VSS B E2 SENSE T0 T1 T2 T3 T4 T5`. Bench `benches/blocks/trim_taps.sp` (plain ngspice, one thread).
+`VDD VSS B E2 SENSE T0 T1 T2 T3 T4 T5 PG`. Bench `benches/blocks/trim_taps.sp` (plain ngspice, one thread).
 Every figure here comes from the schematic (xschem netlist, kit models) through that bench; the corner is
 the kit header the bench includes (section 5).
 
@@ -76,7 +84,9 @@ the kit header the bench includes (section 5).
 | tree bodies | isolated p-well on tp[32], deep n-well on VDD | junctions biased within about +-4 mV: no leakage into the taps at 125 C, no body effect |
 | MIP[5:0] | pfet_01v8 W = 0.84, L = 0.5 | complement inverters, static; twice the n width for a mid-rail trip |
 | MIN[5:0] | nfet_01v8 W = 0.42, L = 0.5 | minimum width; L = 0.5 cuts off-state leakage at ff, 125 C; the load is at most 32 switch gates |
-| PWELL block | D, 500 um2, 90 um | estimate of the p-well to deep n-well junction until the cell is drawn |
+| MW | pfet_01v8 W = 1, L = 10, gate PG | the deep n-well's bias current, 0.44..0.61 uA over the corners: a small current without a degeneration string |
+| MDW1, MDW2 | nfet_01v8_lvt W = 8, L = 2, diodes in series | DNW 0.99..1.07 V at -40 C, 0.71 V at 125 C; the low current density keeps MW saturated at 1.62 V, -40 C (W = 1, L = 4 put DNW at 1.27..1.36 V, and MW left saturation) |
+| PWELL block | DPW: D, 500 um2, 90 um; DNS: D, 625 um2, 100 um | estimates of the p-well to deep n-well and deep n-well to substrate junctions until the cell is drawn |
 
 L = 0.15 is the lvt minimum. At slow_cold, VDD - 0.8 V is all the gate drive a switch gets. The tree's
 total series resistance is about 21 kOhm at slow_cold, against 143 kOhm of tap resistance at the worst
@@ -143,11 +153,11 @@ a(c) is a ratio of identical units. It came out the same to within 1e-6 in the t
 
 | figure | required | result | run |
 |---|---|---|---|
-| SENSE pole, worst code | >= 500 kHz at slow_cold | **258.4 kHz** (code 57; 258.6 kHz with the bench's earlier nf = 5 pair of the same W and L); 264 kHz without the well estimate | slow_cold, -40 C, 1.62 V, schematic |
+| SENSE pole, worst code | >= 500 kHz at slow_cold | **257.1 kHz** (code 57); 264 kHz without the well estimates | slow_cold, -40 C, 1.62 V, schematic |
 | resistance seen by SENSE, worst code | | 179 kOhm (code 57): 143 kOhm tap + about 21 kOhm tree + the rest spread in the divider | slow_cold, -40 C, schematic |
-| SENSE error from leakage, worst code | < 0.1 of the tap pitch (95 uV): < 9.5 uV | tree alone 3.9 uV (0.04 pitch); **with the well estimate 39.5 uV (0.42 pitch)** | fast_hot, 125 C, 1.98 V, schematic |
-| same, at the other corners (125 C) | | 46.0 uV (tt), 51.9 uV (slow_cold) with the well; 4.5 and 5.1 uV without | tt, slow_cold at 125 C |
-| VDD to SENSE at 1 kHz, code 32 | | -75.2 dB (tt), -74.2 (slow_cold), -76.4 (fast_hot); -83.4 dB without the well | 27 C, 1.8 V |
+| SENSE error from leakage, worst code | < 0.1 of the tap pitch (95 uV): < 9.5 uV | tree alone 3.9 uV (0.04 pitch); **with the well estimates 39.4 uV (0.41 pitch)** | fast_hot, 125 C, 1.98 V, schematic |
+| same, at the other corners (125 C) | | 45.9 uV (tt), 51.7 uV (slow_cold) with the well estimates; 4.5 and 5.1 uV without | tt, slow_cold at 125 C |
+| VDD to SENSE at 1 kHz, code 32 | | -83.4 dB (tt), -82.5 (slow_cold), -84.6 (fast_hot), PG held 1.44 V under VDD | 27 C, 1.8 V |
 
 - **Pole.** The SENSE node sees the divider's own tap resistance, a(1 - a) Rd (at most 143 kOhm at
   slow_cold, with res high), plus the tree. That resistance drives MN2's gate, about 3.4 pF in its
@@ -158,12 +168,12 @@ a(c) is a ratio of identical units. It came out the same to within 1e-6 in the t
   its source. The leakage is junction leakage, and with grounded bodies the tree's 252 diffusions drew
   about 4 nA from the taps at 125 C: 399 uV, 4.2 pitches. The isolated p-well on tp[32] cuts the tree's
   own share to 3.9 uV. What is left is the estimated p-well to deep n-well junction, which injects about
-  0.35 nA into tp[32] at 125 C. See `doc/notes/trim-tree-junction-leakage.md`: open, and its size
-  depends on the drawn well.
-- **VDD coupling.** The p-well to deep n-well capacitance (about 0.15 pF from VDD to tp[32]) and
-  the switch gates driven by the inverters couple VDD into the taps. At the amplifier's offset gain of
-  about 15, -75 dB at SENSE is about -52 dB at VREF at 1 kHz. That is inside the 40 dB limit but short
-  of the 55 dB target. It is a term in the psrr budget.
+  0.35 nA into tp[32] at 125 C whatever biases the deep n-well. See
+  `doc/notes/trim-tree-junction-leakage.md`: open, and its size depends on the drawn well.
+- **VDD coupling.** With the deep n-well on DNW, what couples VDD into the taps is the switch gates
+  driven from VDD (the inverters' outputs, and the pins themselves where a high pin carries the supply's
+  ripple). At the amplifier's offset gain of about 15, -83 dB at SENSE is about -60 dB at VREF at 1 kHz.
+  It is a term in the psrr budget.
 
 ## 5. Bench runs
 
@@ -184,10 +194,10 @@ prints every figure. The table above names the run each figure comes from.
 
 ## 6. Open items
 
-1. SENSE pole 259 kHz against 500 kHz at slow_cold: set by Rd and MN2, not by this cell (note).
-2. Leakage with the estimated p-well junction at 0.42 to 0.55 of a pitch (note). Its size depends on the
+1. SENSE pole 257 kHz against 500 kHz at slow_cold: set by Rd and MN2, not by this cell (note).
+2. Leakage with the estimated p-well junction at 0.41 to 0.54 of a pitch (note). Its size depends on the
    drawn p-well area. Each 100 um2 of well adds about 7 uV at 125 C.
 3. The deep n-well must be drawn (layout of this cell is not in the plan), and LVS must see the tree's
-   body net as tp[32].
+   body net as tp[32] and the deep n-well's as DNW.
 4. Mismatch: the step table is from the nominal schematic. Unit mismatch acts per segment (section 1),
    and the trim's spread over corners and mismatch is the `trim` bench's to show on the whole reference.

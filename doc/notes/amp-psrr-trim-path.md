@@ -29,5 +29,6 @@ design), psrr is 46.1..54.0 dB over the six points, 46.1 at slow_cold 1.62 V.
 it, VREF +3 mV (offset not re-centred). CC of 3 units: -0.2 dB and PM down to 53.6 deg. 2 pF from PG to VDD
 or to VSS: under 0.1 dB. MN5 W=64 L=8: -2.1 dB without DPW.
 
-**Status.** Open in the trim cell (review L4 asks its switch bodies to move to VSS, which removes DPW).
-The psrr row (40 dB) stays met: 42.4..47.4 dB.
+**Status.** DPW's deep n-well moved off VDD onto its own quiet bias inside vref_trim
+(`doc/notes/psrr-crossing-trim-well.md`, where the split is run again). Switch bodies on VSS (review L4)
+were refused for their junction leakage (`doc/notes/trim-tree-junction-leakage.md`).

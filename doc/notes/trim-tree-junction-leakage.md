@@ -15,7 +15,8 @@ this current, about 4 nA, is drawn out of the tap region. It moves every tap by 
 I x a(1 - a) Rd, about 100 kOhm. The shift is nearly the same for every code, so it acts as an amplifier
 offset that grows exponentially with temperature. The trim at 27 C cannot remove it.
 
-Fix: the tree sits in one isolated p-well (deep n-well tied to VDD), and the p-well is tied to the
+Fix: the tree sits in one isolated p-well (its deep n-well on the cell's quiet bias DNW, which was VDD
+here, `doc/notes/psrr-crossing-trim-well.md`), and the p-well is tied to the
 middle tap tp[32]. The tap region spans only about 7 mV at 125 C, so every junction of the tree is
 biased within about +-4 mV. Junction currents are then a tenth of their saturation value or less, and
 they flow both ways and cancel to first order. The tree's own error fell to 3.9 uV (0.04 pitch) at
@@ -26,8 +27,8 @@ sizes.
 Still open: the p-well's own junction to the deep n-well leaks into tp[32]. The cell carries an
 estimate of it (500 um2, 90 um, the kit's pw2dn parameters): about 0.35 nA at 125 C, which gives 39.5 uV
 (0.42 pitch) at fast_hot and 52 uV at slow_cold's 125 C point. That is ten times better than bodies on VSS,
-but four times the target. The same junction couples VDD into the taps (VDD to SENSE -75 dB at 1 kHz
-against -83 dB without it). Other choices were tried (W = 0.42, exploration runs) and are worse:
+but four times the target. With the deep n-well on VDD the same junction coupled VDD into the taps (VDD
+to SENSE -75 dB at 1 kHz against -83 dB without it); on DNW it does not. Other choices were tried (W = 0.42, exploration runs) and are worse:
 - p-well on E2: the junctions sit 60 to 75 mV reverse-biased, -141 uV.
 - p-well on B: they sit 6 to 13 mV forward-biased, +45 uV, and the pw2dn current goes into B, where it
   acts as a mirror error.
