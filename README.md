@@ -21,52 +21,56 @@ rests on ratios.
 ## Results
 
 Every figure below comes from `signoff run signoff/goolev.toml` in `.ci/run` on a clean clone with an
-empty HOME (commit b22e383: 22 min 24 s in all, 1201 s of it the spec check and 112 s the planted faults,
-8 cores), with the **extracted core**: vref_core's drawn layout, extracted, in place of its schematic, and
+empty HOME (commit 5d0341b: 35 min 38 s in all, 1888 s of it the spec check and 190 s the planted faults,
+8 cores, over the 30 minutes CI aims at: the mc bench's 50 samples took 1697 s), with the **extracted core**: vref_core's drawn layout, extracted, in place of its schematic, and
 the schematics of the other five cells (xschem netlists with the kit's models), through the bench named in
 each row. Corners: tt (1.8 V, 27 C), slow_cold (ss, high R and C, 1.62 V, -40 C), fast_hot (ff, low R and
-C, 1.98 V, 125 C); rows marked "both supplies" run each corner at 1.62 and 1.98 V. The crossings of these
-ranges (five more corners, extracted core) are in `doc/crossings.md`: every row is met there. The
+C, 1.98 V, 125 C); rows marked "both supplies" run each corner at 1.62 and 1.98 V. Six crossings of these
+ranges (ss_hot, ff_cold, ff_hot_low, ss_low_rc, ff_high_rc, ff_high_rc_cold; `make crossings`, outside CI,
+extracted core) are in `doc/crossings.md`: every row that `make crossings` runs is met at those six. The
 datasheet is `doc/datasheet.md`.
 
 | row | limit | figure (extracted core) | where (bench) | status |
 |---|---|---|---|---|
-| TC at typical, trimmed | <= 15 ppm/C | 9.71 ppm/C | tt (tc) | met |
-| TC at every corner and supply, trimmed | <= 25 ppm/C | 9.37..15.69 ppm/C, worst fast_hot 1.62 V | all, both supplies (tc) | met |
-| trimmed VREF at 27 C, typical | 0.999..1.001 V | 0.99963 V | tt (tc) | met |
-| trimmed VREF at 27 C, every corner and supply | 0.999..1.001 V | 0.99928..1.00055 V | all, both supplies (tc) | met |
+| TC at typical, trimmed | <= 15 ppm/C | 9.72 ppm/C | tt (tc) | met |
+| TC at every corner and supply, trimmed | <= 25 ppm/C | 9.35..15.69 ppm/C, worst fast_hot 1.62 V | all, both supplies (tc) | met |
+| trimmed VREF at 27 C, typical | 0.999..1.001 V | 0.99964 V | tt (tc) | met |
+| trimmed VREF at 27 C, every corner and supply | 0.999..1.001 V | 0.99929..1.00060 V | all, both supplies (tc) | met |
 | every mismatch sample starts at -40 C | 1 | 1 in all 50 samples | slow_cold, 50 seeds (mc) | met |
-| share of samples with trimmed TC <= 35 ppm/C | >= 0.9 | **0.78** (39 of 50) | slow_cold, 50 seeds (mc) | missed, pending |
-| untrimmed VREF at 27 C, mean +-3 sigma | 0.96..1.04 V | 0.9766..1.0127 V | tt, 50 seeds (spread) | met |
-| PSRR at 1 kHz, trim pins carrying the ripple, worst of the trimmed code and codes 0 and 63 | >= 40 dB | 40.56..45.63 dB, worst slow_cold 1.62 V at code 63 | all, both supplies (psrr) | met |
-| start-up to 0.1% from a 10 us ramp | <= 50 us | 27.9..35.6 us, worst slow_cold 1.62 V | all, both supplies (startup) | met |
-| supply current | <= 40 uA | 19.85 uA | tt (idd) | met |
+| share of samples with trimmed TC <= 35 ppm/C | >= 0.9 | **0.76** (38 of 50) | slow_cold, 50 seeds (mc) | missed, pending |
+| untrimmed VREF at 27 C, mean +-3 sigma | 0.96..1.04 V | 0.9763..1.0128 V | tt, 50 seeds (spread) | met |
+| PSRR at 1 kHz, trim pins carrying the ripple, worst of the trimmed code and codes 0 and 63 | >= 40 dB | 43.49..50.64 dB, worst slow_cold 1.62 V at code 63 | all, both supplies (psrr) | met |
+| start-up to 0.1% from a 10 us ramp, code 32 | <= 50 us | 28.2..35.9 us, worst slow_cold 1.62 V | all, both supplies (startup) | met |
+| supply current | <= 40 uA | 20.31 uA | tt (idd) | met |
 | trim span up (code 63 over 32) | >= 5% | 5.311..5.328% | all, at 27 C (trim) | met |
 | trim span down (code 0 under 32) | >= 5% | 5.478..5.491% | all, at 27 C (trim) | met |
 | largest trim step | <= 0.2% | 0.1751..0.1756% | all, at 27 C (trim) | met |
-| loop phase margin | >= 45 deg | 68.7..73.9 deg, worst slow_cold 1.62 V | all, both supplies (loop) | met |
-| loop gain margin | >= 10 dB | 15.5..16.7 dB | all, both supplies (loop) | met |
+| loop phase margin | >= 45 deg | 70.2..75.7 deg, worst slow_cold 1.62 V | all, both supplies (loop) | met |
+| loop gain margin | >= 10 dB | 15.4..16.9 dB | all, both supplies (loop) | met |
 | amplifier saturation margin | >= 0 mV | 136.7 mV | slow_cold (amp_op) | met |
 | model against transistors, VREF(T) at codes 0, 16, 32, 48, 63 | <= 0.5 mV | 0.0192..0.0329 mV (model and extracted core) | all three corners (model) | met |
-| the model's code from one reading at code 32 (project row) | <= 0.1% from 1.0 V | 0.0366..0.055% (codes 35, 35, 36) | all three corners (model) | met |
-| output noise, 0.1..10 Hz / 10 Hz..10 kHz (no limit) | | 143.0 / 241.3 uV rms at tt; 129.7..152.3 / 240.4..248.7 over the corners | `make noise` (.noise, extracted core) | printed |
-| stretch: TC at typical | <= 8 ppm/C | 9.71 ppm/C | tt (tc) | missed (stretch) |
-| stretch: line regulation | <= 1 mV/V | 1.47..1.91 mV/V | all (line) | missed (stretch) |
+| the model's code from one reading at code 32 (project row) | <= 0.1% from 1.0 V | 0.0364..0.055% (codes 35, 35, 36) | all three corners (model) | met |
+| output noise, 0.1..10 Hz / 10 Hz..10 kHz (no limit) | | 143.0 / 241.2 uV rms at tt; 129.7..152.3 / 240.4..248.6 over the corners | `make noise` (.noise, extracted core, circuit of 5d0341b) | printed |
+| stretch: TC at typical | <= 8 ppm/C | 9.72 ppm/C | tt (tc) | missed (stretch) |
+| stretch: line regulation | <= 1 mV/V | 1.47..1.92 mV/V | all (line) | missed (stretch) |
 
 **The drawn core** (`signoff run signoff/vref_core.toml`, same CI run): DRC clean in the kit's KLayout deck
 and in Magic, LVS 973 devices and 13 ports matched, 3718 fF of extracted wiring, 194.8 x 342.3 um
 (66,693 um2, over the plan's 200 x 200 um, in `signoff/pending`); R1 runs as a third lane in R2's three rows,
 its centroid 0.03 um from R2's (review M4); its row core_loop_pm, the loop with the extracted core,
-68.7..73.9 deg at its three corners (met; the check stays open because the other five
+70.2..75.7 deg at its three corners (met; the check stays open because the other five
 cells are not drawn). The three planted faults were caught: a Q2 emitter wired to A, Q1's emitter,
 instead of E2 (lvs); the start-up's kick driven from the wrong phase (spec:startup); R3a and R3b drawn with
 9 units instead of 18, which fails spec:tc_typ (tc bench: code 22, 237 ppm/C) and moves the model's code
 from 35 to 22 and its TC from 9.7 to 237 ppm/C (doc/design/model.md).
 
 **The principal risk, measured.** The trimmed TC over mismatch at slow_cold (mc, 50 fixed seeds,
-extracted core): median 20.1 ppm/C, mean 25.3, standard deviation 14.9, 90th percentile 46.2, largest
-65.8; 39 of the 50 samples are within 35 ppm/C, with codes 26 to 41 (sample 4's 80 C point comes from a
-transient, doc/notes/bench-dc-sweep-false-point.md). A split by source (`doc/design/mismatch-split.md`,
+extracted core): median 20.0 ppm/C, mean 25.3, standard deviation 15.1, 90th percentile 46.4, largest
+70.4; 38 of the 50 samples are within 35 ppm/C, with codes 26 to 42. The three devices of the trim tree's
+deep n-well bias (doc/plan-trim-well.md) moved the mismatch draws of the devices after them in the
+netlist, so these are not the draws of the run before them (39 of 50): untrimmed VREF at -40 C moved by
+0.73 mV rms a sample against a run without them (the deep n-well on VREF, an attempt of
+doc/notes/psrr-crossing-trim-well.md; `signoff sim`, extracted core). A split by source (`doc/design/mismatch-split.md`,
 schematic) puts the amplifier's input pair first on the landed sizes (16.0 ppm/C of slope sigma, section 7
 there), Q1's IS/XTI draw next (15.9) and the load third (9.0); the kit's pnp terms alone would allow 0.95. Of three recorded
 attempts, the pair that reaches 0.94 (W=480 L=5) costs the PSRR row through its gate-drain overlap into
@@ -173,7 +177,8 @@ loop bench injects between them (Tian's method).
 10 pF on VREF (`benches/include/dut.spice`). A figure is printed only on the right branch: VREF within
 1.0 V +-6% (+-12% for trial trim codes), settled (under 0.5 mV peak to peak over 90..100 us of a transient
 from a 10 us supply ramp), and the supply current within +-30% of nominal; startup settles against the
-.op's value and must end there; psrr, loop and amp_op check that their .op agrees with the transient. tc
+.op's value and must end there; psrr, loop and amp_op check that their .op agrees with the transient (psrr's trim
+search decides a bit from the supply ramp's transient where an .op falls on a false solution). tc
 and mc trim at 27 C by a binary search on the pins (set with `alter`), then sweep -40..125 C.
 
 **The drawn core.** `make layout` draws `vref_core` in Magic from `layout/vref_core.tcl` (the kit's

@@ -36,9 +36,10 @@ vref_amp (the rest of the two-stage Miller amplifier), vref_startup, vref_comp (
 
 Source of each figure: **X** the extracted core (vref_core's drawn layout, extracted, with the other five
 cells' schematics), **M** the model (`model/`), **S** the schematic. Runs: **CI**, `signoff run
-signoff/goolev.toml` in `.ci/run` on a clean clone of commit b22e383 (the run the README names); **N**,
-`make noise`; **P**, `make plots`, whose runs (and the model and mc run folders that fed them) are of commit
-99b4290, before R1 was interleaved over R2 and before psrr judged three codes; **A**, the output runs of doc/design/vref_output.md (`signoff sim plots/goolev.toml vref_zout` and `vref_loadstep`). Corners: tt (1.8 V, 27 C), slow_cold (ss,
+signoff/goolev.toml` in `.ci/run` on a clean clone of commit 5d0341b (the run the README names); **N**,
+`make noise` on the circuit of 5d0341b; **P**, `make plots`: `psrr_freq.png` and `startup.png` on the circuit
+of 5d0341b, the other plots (and the model and mc run folders that fed them) of commit 99b4290, before R1
+was interleaved over R2, before psrr judged three codes and before the trim tree's deep n-well bias; **A**, the output runs of doc/design/vref_output.md (`signoff sim plots/goolev.toml vref_zout` and `vref_loadstep`). Corners: tt (1.8 V, 27 C), slow_cold (ss,
 high R and C, 1.62 V, -40 C), fast_hot (ff, low R and C, 1.98 V, 125 C); "both supplies" runs each corner
 at 1.62 and 1.98 V. Minimum and maximum are over those points unless a row says mismatch.
 
@@ -46,29 +47,29 @@ at 1.62 and 1.98 V. Minimum and maximum are over those points unless a row says 
 |---|---|---|---|---|---|---|
 | supply voltage | | 1.62 | 1.8 | 1.98 | V | |
 | temperature | | -40 | | 125 | C | |
-| VREF, trimmed, 27 C | every corner, both supplies | 0.99928 | 0.99963 | 1.00055 | V | X, CI (tc) |
-| TC, box, trimmed at 27 C | tt, 1.8 V | | 9.71 | | ppm/C | X, CI (tc) |
-| TC, box, trimmed at 27 C | every corner, both supplies | 9.37 | | 15.69 | ppm/C | X, CI (tc) |
-| TC over mismatch, trimmed | slow_cold, 50 seeds: median / 90th percentile / largest | | 20.1 | 46.2 / 65.8 | ppm/C | X, CI (mc) |
-| share of parts with TC <= 35 ppm/C | slow_cold, 50 seeds | | 0.78 | | | X, CI (mc) |
+| VREF, trimmed, 27 C | every corner, both supplies | 0.99929 | 0.99964 | 1.00060 | V | X, CI (tc) |
+| TC, box, trimmed at 27 C | tt, 1.8 V | | 9.72 | | ppm/C | X, CI (tc) |
+| TC, box, trimmed at 27 C | every corner, both supplies | 9.35 | | 15.69 | ppm/C | X, CI (tc) |
+| TC over mismatch, trimmed | slow_cold, 50 seeds: median / 90th percentile / largest | | 20.0 | 46.4 / 70.4 | ppm/C | X, CI (mc) |
+| share of parts with TC <= 35 ppm/C | slow_cold, 50 seeds | | 0.76 | | | X, CI (mc) |
 | share of parts with TC <= 35 ppm/C | slow_cold, 10,000 draws of the split sigmas | | 0.802 | | | M, `make model-yield` |
-| VREF untrimmed (code 32), 27 C | tt, mismatch, mean -+ 3 sigma | 0.9766 | 0.9946 | 1.0127 | V | X, CI (spread) |
-| supply current | tt | | 19.85 | | uA | X, CI (idd) |
-| supply current | slow_cold / fast_hot, code 32 | 17.80 | | 22.00 | uA | X, N (operating point) |
-| PSRR at 1 kHz | trim pins carrying the ripple, every corner, both supplies, worst of the trimmed code and codes 0 and 63 | 40.56 | | 45.63 | dB | X, CI (psrr); the least at code 63 |
-| PSRR, least over 10 Hz..1 MHz | tt 1.8 V / slow_cold 1.62 V (near the loop's crossover) | 9.5 | 11.6 | | dB | X, P (psrr_sweep) |
-| line regulation | 1.62..1.98 V | 1.47 | | 1.91 | mV/V | X, CI (line) |
-| start-up to 0.1% from a 10 us supply ramp | every corner, both supplies | 27.8 | | 35.5 | us | X, CI (startup) |
+| VREF untrimmed (code 32), 27 C | tt, mismatch, mean -+ 3 sigma | 0.9763 | 0.9946 | 1.0128 | V | X, CI (spread) |
+| supply current | tt | | 20.31 | | uA | X, CI (idd) |
+| supply current | slow_cold / fast_hot, code 32 | 18.31 | | 22.40 | uA | X, N (operating point) |
+| PSRR at 1 kHz | trim pins carrying the ripple, every corner, both supplies, worst of the trimmed code and codes 0 and 63 | 43.49 | | 50.64 | dB | X, CI (psrr); the least at code 63 |
+| PSRR, least over 10 Hz..1 MHz | code 32, tt 1.8 V / slow_cold 1.62 V (near the loop's crossover) | 16.0 | 19.4 | | dB | X, P (psrr_sweep) |
+| line regulation | 1.62..1.98 V | 1.47 | | 1.92 | mV/V | X, CI (line) |
+| start-up to 0.1% from a 10 us supply ramp | every corner, both supplies, code 32 | 28.2 | | 35.9 | us | X, CI (startup) |
 | trim span up, code 63 over 32 | 27 C, every corner | 5.311 | | 5.328 | % | X, CI (trim) |
 | trim span down, code 0 under 32 | 27 C, every corner | 5.478 | | 5.491 | % | X, CI (trim) |
 | largest trim step | 27 C, every corner | 0.1751 | | 0.1756 | % | X, CI (trim) |
 | output noise, 0.1..10 Hz | code 32, 10 pF | 129.7 | 143.0 | 152.3 | uV rms | X, N |
-| output noise, 10 Hz..10 kHz | code 32, 10 pF | 240.4 | 241.3 | 248.7 | uV rms | X, N |
+| output noise, 10 Hz..10 kHz | code 32, 10 pF | 240.4 | 241.2 | 248.6 | uV rms | X, N |
 | output noise density at 1 kHz | code 32, 10 pF | 2673 | | 2699 | nV/rtHz | X, N |
 | output resistance at DC | code 32, tt / slow_cold / fast_hot | 115.6 | 126.9 | 139.3 | kOhm | X, A (vref_zout) |
 | output pole with 10 pF | code 32 | 86.6 | 96.2 | 107.1 | kHz | X, A (vref_zout) |
-| loop phase margin | every corner, both supplies | 68.4 | | 73.7 | deg | X, CI (loop) |
-| loop gain margin | every corner, both supplies | 15.6 | | 16.8 | dB | X, CI (loop) |
+| loop phase margin | every corner, both supplies | 70.2 | | 75.7 | deg | X, CI (loop) |
+| loop gain margin | every corner, both supplies | 15.4 | | 16.9 | dB | X, CI (loop) |
 | model against transistors, VREF(T) at codes 0, 16, 32, 48, 63 | tt, slow_cold, fast_hot | | | 0.033 | mV | M and X, CI (model) |
 
 The TC row over mismatch misses the specification's 0.9 (listed as unmet in `signoff/pending`, with its
@@ -87,7 +88,7 @@ analysis): Q1's IS/XTI draw and the amplifier's input pair set most of the sprea
   1.000 V, then the nearer of that code and the next; what the sign-off benches do), or one reading at code
   32 and the model's law: the code whose predicted VREF lies nearest 1.000 V. From one reading the model
   picks codes 35, 35 and 36 at tt, slow_cold and fast_hot, the codes of the binary search, and VREF there
-  is within 0.030..0.055% of 1.000 V (M and X, CI (model), row model_code, at most 0.1%); on 10 mismatch
+  is within 0.036..0.055% of 1.000 V (M and X, CI (model), row model_code, at most 0.1%); on 10 mismatch
   samples at slow_cold the pick is within 0.008..0.082% (M and X, doc/design/model.md).
 - The pins carry no current and may switch at any time; VREF follows within the output's settling time.
 
@@ -124,12 +125,13 @@ pole and most of it the kit pnps' flicker noise through the core's gain (Q1 70%)
 remove it. A 12-bit ADC at 1 V full scale (244 uV a code) sees it as about 0.6 LSB rms
 (doc/design/noise.md).
 
-**Supply.** PSRR is 40.6..45.6 dB at 1 kHz with the trim pins driven from VDD (a CMOS output on VDD carries
-the ripple), the worst of the trimmed code and codes 0 and 63 (code 63 is the worst: 40.6 dB at slow_cold
-1.62 V; 41.2 dB at the trimmed code there), falling to 9.5..11.6 dB near 60..70 kHz, the loop's crossover; keep supply ripple in that
-band low, or filter VDD.
+**Supply.** PSRR is 43.5..50.6 dB at 1 kHz with the trim pins driven from VDD (a CMOS output on VDD carries
+the ripple), the worst of the trimmed code and codes 0 and 63 (code 63 is the worst: 43.5 dB at slow_cold
+1.62 V; 44.6 dB at the trimmed code there), falling to 16.0..19.4 dB near 60..70 kHz, the loop's crossover,
+at code 32; higher codes reject less there. Keep supply ripple in that band low, or filter VDD.
 
-**Start-up.** From a 10 us supply ramp VREF is within 0.1% in 27.9..35.6 us; on the way it overshoots
+**Start-up.** From a 10 us supply ramp VREF is within 0.1% in 28.2..35.9 us at code 32; higher codes settle
+later. On the way it overshoots
 (to about 1.34 V at slow_cold 1.62 V; to 1.34..1.71 V on 1..10 us ramps, schematic) before it settles.
 Inputs that cannot take 1.7 V during power-up should be held off until the reference has settled.
 

@@ -280,7 +280,7 @@ seeds 1..50, slow_cold):
 - The pair's term is 15.98 ppm/C (the area-scaled estimate used before was 16.11) and the load's 9.03 (7.71
   on the W=300 design; the review's estimate 9.4): the load refers 0.113 mV sigma to the input.
 - All together 23.09 ppm/C, a yield of 0.82 on the schematic (41 of 49), beside 0.78 with the extracted core
-  (sign-off). By section 4's formula the terms other than the pnps' now take sqrt(23.09^2 - 16.55^2) = 16.1
+  (sign-off of b22e383, before the trim tree's deep n-well bias). By section 4's formula the terms other than the pnps' now take sqrt(23.09^2 - 16.55^2) = 16.1
   ppm/C against the 11.1 that the row allows.
 - `make model-yield` with these two terms: 0.802 (doc/design/model.md).
 - Not rerun on the landed sizes: q1, q2, q3, bf, bank, res, rest (section 2's figures stand for them; they do

@@ -32,7 +32,7 @@ core and the other cells' schematics) and sweeps -40..125 C in 15 C steps.
 | VEB1, VEB2, VEB3 (T, IE) | Q1 (one device), the eight Q2, Q3 (one), each forced at 0.5..2 x its nominal emitter current; at each current the fit of `scripts/veb_fit.py`: VEB = VG0 - (VG0 - V27) T/T27 - eta VT ln(T/T27); between currents a cubic in ln IE | `block_pnp` |
 | Vos(T), the amplifier's offset V(SENSE) - V(A) | vref_core, vref_amp and vref_startup with their real load (the bank's gates, the start-up), SENSE on B, the loop closed through M2 and the core's own B side; A, E3 and OUT held at the first pass's values | `block_amp` |
 | k2, k3, k4 (T, I1, VOUT) | the bank of vref_core alone (its PG-gated devices and degeneration strings, cut from the netlist), the gate swept +-0.1 V about the amplifier block's PG, drains held at the first pass's node voltages of codes 0, 32 and 63 | `block_bank` |
-| dtree, Ib, Ie (T, code) | vref_trim at codes 0, 16, 32, 48, 63 with B and E2 held at the first pass's values: the error of V(SENSE) against the ideal tap, and the cell's currents at B and E2 beyond (VB - VE2)/Rd (the tree's isolated p-well leaks into the divider when hot); linear in the code between | `block_trim` |
+| dtree, Ib, Ie (T, code) | vref_trim at codes 0, 16, 32, 48, 63 with B and E2 held at the first pass's values and PG, the gate of its deep n-well's bias, at the amplifier block's: the error of V(SENSE) against the ideal tap, and the cell's currents at B and E2 beyond (VB - VE2)/Rd (the tree's isolated p-well leaks into the divider when hot); linear in the code between | `block_trim` |
 | Isu(T), the start-up's current into A | vref_startup alone, every port held at the running circuit's voltages | `block_startup` |
 
 The first pass solves the model with unit-count bank ratios and no offset or leakage; its node voltages
@@ -88,8 +88,8 @@ the trimmed slope by source (doc/design/mismatch-split.md: the pair 15.98 and th
 run on the landed sizes (review M2); q1 15.93, bank 7.19, resistors 3.84, q3 3.82, BF 2.57, q2 2.36 from
 section 2; 26.2 ppm/C together) and reads each draw's box TC. 10,000 draws, seed 1, on the slow_cold model
 (signoff sim, schematic of the other cells, extracted core): **0.802** within 35 ppm/C (median 20.5, 90th
-percentile 43.9 ppm/C), beside the 50-sample mc row on the extracted core, 0.78 (39 of 50; median 20.1, 90th
-percentile 46.2). Before section 7 the pair's term was the W=300 L=5 design's scaled by area (16.11) and the
+percentile 43.9 ppm/C), beside the 50-sample mc row on the extracted core, 0.76 (38 of 50; median 20.0, 90th
+percentile 46.4; the sign-off run the README names). Before section 7 the pair's term was the W=300 L=5 design's scaled by area (16.11) and the
 load's that design's (7.71), which gave 0.806. The terms do not add exactly (section 2 there), so this figure
 ranks the design against the row; it does not replace the mc row.
 

@@ -38,9 +38,9 @@ model's figures (below) in brackets.
 
 | corner | 0.1..10 Hz | 10 Hz..10 kHz | 10 Hz..100 kHz | at 1 kHz | at 0.1 Hz |
 |---|---|---|---|---|---|
-| tt (1.8 V, 27 C) | 143.0 (144.1) | 241.3 (242.1) | 487.9 (528.7) | 2673 (2684) | 213,000 |
-| slow_cold (ss, 1.62 V, -40 C) | 152.3 (153.7) | 240.4 (240.0) | 465.9 (479.5) | 2699 (2701) | 227,000 |
-| fast_hot (ff, 1.98 V, 125 C) | 129.7 (130.5) | 248.7 (249.3) | 533.8 (602.0) | 2696 (2702) | 194,000 |
+| tt (1.8 V, 27 C) | 143.0 (144.1) | 241.2 (242.1) | 482.9 (528.7) | 2673 (2684) | 213,000 |
+| slow_cold (ss, 1.62 V, -40 C) | 152.3 (153.7) | 240.4 (240.0) | 461.0 (479.5) | 2699 (2701) | 227,000 |
+| fast_hot (ff, 1.98 V, 125 C) | 129.7 (130.5) | 248.6 (249.3) | 527.8 (602.0) | 2696 (2702) | 194,000 |
 
 143 uV rms over 0.1..10 Hz is about 0.9 mV peak to peak (6.6 sigma), 0.09% of VREF. The specification
 sets no noise limit; its later buffered low-noise output is where a filter would go, since nearly all of
