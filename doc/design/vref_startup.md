@@ -258,7 +258,10 @@ then the same counted from the ramp's end, then VREF's peak:
 | 1 ms | 1003 / 3 us, 1.02 V | 1003 / 3 us, 1.03 V | 1001.4 / 1.4 us, 1.00 V | 1001.4 / 1.4 us, 0.99 V |
 | 10 ms | within 0.1% before the ramp's end, 1.23 V | before the end, 1.00 V | before the end, 0.99 V | before the end, 0.99 V |
 
-The 100 us ramp to 1.62 V at slow_cold settles 72.7 us after the ramp's end, more than the 50 us that
+On the circuit of 5d0341b (the start-up of this note, the trim tree's deep n-well on its own bias) the same
+deck gives, at slow_cold 1.62 V, 28.8 / 27.8 us (1 us ramp), 36.0 / 26.0 us (10 us) and 147.5 / 47.5 us
+(100 us), with peaks of 1.34 V; at 1.98 V peaks of 1.66 V; at fast_hot 106.1 / 6.1 us on the 100 us ramp.
+The table above is the run of the text below. In that run the 100 us ramp to 1.62 V at slow_cold settled 72.7 us after the ramp's end, more than the 50 us that
 the start-up row allows after a 10 us ramp (the row names no other ramp). The longer kick overshoots
 during the ramp, and the loop collapses once before it climbs out (in the waveform, VREF falls to
 0.16 V 2 us after the ramp's end). Before the change,

@@ -24,7 +24,7 @@ stage's sink MN5 sits at PG = 0.18 V (gm/gds 136 against 214 at 1.98 V) and M4 a
 loop's gain at 1 kHz has more real part. The two trim-cell terms enter at SENSE, the amplifier's (+) input,
 where the loop does not reject them, and DPW was the largest single term left.
 
-**Tried.**
+**Tried** (psrr bench through `signoff sim`, extracted core, unless a figure names its run).
 1. The second stage's gain: MN5 W=64 L=8 alone gave 39.14 dB (its current moved with its length and VREF
    rose 5 mV); MB, MT, MN5 and MNL all at L=8 with W/L kept gave 40.20 dB (+0.36 dB): the remainder's real
    part fell from 5.34 to 4.74 mV/V only.
